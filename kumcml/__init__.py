@@ -1,0 +1,3 @@
+# kumcml package
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+# Module entry point
+
+from kumcml.cli import main
+
+raise SystemExit(main())

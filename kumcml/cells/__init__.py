@@ -1,0 +1,5 @@
+# Cells
+
+from kumcml.cells.base import Cell, CellError, Device, Instance, MatchGroup, Port, PortKind, read, write
+
+__all__ = ["Cell", "CellError", "Device", "Instance", "MatchGroup", "Port", "PortKind", "read", "write"]

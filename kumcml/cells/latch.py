@@ -1,0 +1,113 @@
+# Master-slave latch comparator
+
+from dataclasses import dataclass
+
+from kumcml.cells.base import Cell, Device, MatchGroup, Port
+
+PORTS = [
+    Port("INP", "diff_in", "INN"), Port("INN", "diff_in", "INP"),
+    Port("CKP", "clock", "CKN"), Port("CKN", "clock", "CKP"),
+    Port("OUTP", "diff_out", "OUTN"), Port("OUTN", "diff_out", "OUTP"),
+    Port("VBN", "bias"), Port("VDD", "supply"), Port("VSS", "ground"),
+]
+
+
+@dataclass(frozen=True)
+class LatchDevices:
+    """The sizes the latch is built from; every count is of separate instances."""
+    sense_a: int
+    sense_b: int
+    sense_nx: int
+    regen_nx: int
+    clock_nx: int
+    slave_nx: int
+    regen_count: int
+    slave_count: int
+    load_count: int
+    load_w: float
+    load_l: float
+    tail_w: float
+    tail_l: float
+    tail_ng: int
+    sense_dummies: int
+    pair_dummies: int
+
+
+def _npn(name, c, b, e, nx):
+    return Device(name, "npn13G2", {"Nx": nx}, {"c": c, "b": b, "e": e, "bn": "VSS"})
+
+
+def _dummy_npn(name, nx):
+    return _npn(name, "VSS", "VSS", "VSS", nx)
+
+
+def _rppd(name, top, bottom, w, l):
+    return Device(name, "rppd", {"w": w, "l": l}, {"1": top, "2": bottom, "bn": "VSS"})
+
+
+def _tail(name, drain, sizes):
+    return Device(name, "sg13_hv_nmos", {"w": sizes.tail_w, "l": sizes.tail_l, "ng": sizes.tail_ng, "m": 1},
+                  {"d": drain, "g": "VBN", "s": "VSS", "b": "VSS"})
+
+
+def _pair_group(name, side_a, side_b, dummy_prefix, count, make_dummy):
+    dummies = [make_dummy(f"{dummy_prefix}{index + 1}") for index in range(count)]
+    group = MatchGroup(name, [[device.name for device in side_a], [device.name for device in side_b]],
+                       [device.name for device in dummies])
+    return group, dummies
+
+
+def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
+    """One CML latch: sense pair, regenerative pair, clock pair, tail and loads."""
+    plus_in, minus_in = inputs
+    plus_out, minus_out = outputs
+    track_clock, hold_clock = clocks
+    sense_node, regen_node, tail_node = f"ES{prefix}", f"ER{prefix}", f"T{prefix}"
+    count_a, count_b = sense_counts
+    devices, groups = [], []
+
+    # sense pair: side A pulls the minus output down
+    side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, sense_node, sense_nx) for index in range(count_a)]
+    side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, sense_node, sense_nx) for index in range(count_b)]
+    group, dummies = _pair_group(f"{_role(prefix)}_sense", side_a, side_b, f"QDS{prefix}", sizes.sense_dummies,
+                                 lambda name: _dummy_npn(name, sense_nx))
+    devices += side_a + side_b + dummies
+    groups.append(group)
+
+    # regenerative pair
+    regen_a = [_npn(f"QR{prefix}A{index + 1}", minus_out, plus_out, regen_node, sizes.regen_nx)
+               for index in range(sizes.regen_count)]
+    regen_b = [_npn(f"QR{prefix}B{index + 1}", plus_out, minus_out, regen_node, sizes.regen_nx)
+               for index in range(sizes.regen_count)]
+    group, dummies = _pair_group(f"{_role(prefix)}_regen", regen_a, regen_b, f"QDR{prefix}", sizes.pair_dummies,
+                                 lambda name: _dummy_npn(name, sizes.regen_nx))
+    devices += regen_a + regen_b + dummies
+    groups.append(group)
+
+    # clock pair and tail
+    devices += [_npn(f"QC{prefix}A", sense_node, track_clock, tail_node, sizes.clock_nx),
+                _npn(f"QC{prefix}B", regen_node, hold_clock, tail_node, sizes.clock_nx),
+                _tail(f"MT{prefix}", tail_node, sizes)]
+
+    # load pair, each side parallel resistors
+    load_p = [_rppd(f"RL{prefix}P{index + 1}", "VDD", plus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
+    load_n = [_rppd(f"RL{prefix}N{index + 1}", "VDD", minus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
+    group, dummies = _pair_group(f"{_role(prefix)}_load", load_p, load_n, f"RD{prefix}", sizes.pair_dummies,
+                                 lambda name: _rppd(name, "VSS", "VSS", sizes.load_w, sizes.load_l))
+    devices += load_p + load_n + dummies
+    groups.append(group)
+    return devices, groups
+
+
+def _role(prefix):
+    return {"M": "master", "S": "slave"}[prefix]
+
+
+def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spec: dict, bias: dict) -> Cell:
+    """The master-slave latch: the master tracks while CKN is high, so the decision is taken at the CKP rising edge."""
+    master, master_groups = _stage("M", sizes, ("INP", "INN"), ("MP", "MN"), ("CKN", "CKP"),
+                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx)
+    slave, slave_groups = _stage("S", sizes, ("MP", "MN"), ("OUTP", "OUTN"), ("CKP", "CKN"), (sizes.slave_count, sizes.slave_count), sizes.slave_nx)
+    return Cell(generator=generator, kind="MasterSlaveLatch", name=name, ports=list(PORTS),
+                devices=master + slave, match_groups=master_groups + slave_groups,
+                predictions=predictions, spec=spec, bias=bias)

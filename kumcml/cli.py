@@ -1,0 +1,181 @@
+# Command line
+
+import argparse
+import os
+import shlex
+import sys
+from pathlib import Path
+
+from kumcml import pdk, units
+
+CORNER_ORDER = ("typ", "slow", "fast", "cold_low")
+
+TABLE = [
+    ("tail current (mA)", "tail_ma", "{:.3f}"),
+    ("R_L (ohm)", "load_ohm", "{:.1f}"),
+    ("sense instances, small side", "n_small", "{:.0f}"),
+    ("sense instances, large side", "n_large", "{:.0f}"),
+    ("N", "ratio", "{:.3f}"),
+    ("threshold (mV)", "threshold_mv", "{:+.2f}"),
+    ("  nF VT ln N (mV)", "ideal_mv", "{:.2f}"),
+    ("  r_e term (mV)", "re_term_mv", "{:+.2f}"),
+    ("  heating and injection (mV)", "heating_mv", "{:+.2f}"),
+    ("threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
+    ("offset sigma (mV)", "sigma_mv", "{:.2f}"),
+    ("  sense pair (mV)", "sigma_sense_mv", "{:.2f}"),
+    ("  regenerative pair (mV)", "sigma_regen_mv", "{:.2f}"),
+    ("  loads (mV)", "sigma_load_mv", "{:.2f}"),
+    ("track gain", "track_gain", "{:.2f}"),
+    ("C_in at balance, small side (fF)", "cin_small_ff", "{:.1f}"),
+    ("C_in at balance, large side (fF)", "cin_large_ff", "{:.1f}"),
+    ("clock to output (ps)", "clock_to_output_ps", "{:.1f}"),
+    ("largest Vce (V)", "vce_max_v", "{:.3f}"),
+]
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def _value(text, what):
+    try:
+        return units.parse(text)
+    except units.UnitError as error:
+        raise UsageError(f"{what}: {error}") from None
+
+
+def _writable(folder: Path):
+    """Refuse an output folder that can't be made or written, before anything is written."""
+    folder = Path(folder)
+    probe = folder
+    while not probe.exists():
+        probe = probe.parent
+    if not probe.is_dir() or not os.access(probe, os.W_OK | os.X_OK):
+        raise UsageError(f"output folder {folder} can't be written")
+    if folder.exists() and not (folder.is_dir() and os.access(folder, os.W_OK | os.X_OK)):
+        raise UsageError(f"output folder {folder} can't be written")
+
+
+def latch_table(cell, listing) -> str:
+    columns = [name for name in CORNER_ORDER if name in cell.predictions]
+    width = max(len(label) for label, _, _ in TABLE) + 2
+    lines = [f"{cell.name}: {cell.generator}", "", "".ljust(width) + "".join(name.rjust(11) for name in columns)]
+    for label, key, form in TABLE:
+        lines.append(label.ljust(width) + "".join(form.format(cell.predictions[name][key]).rjust(11) for name in columns))
+
+    # group the npn13G2 devices that share collector and emitter nets
+    lines += ["", f"operating-point Vce of every npn13G2 against the {VCE_RULE:.1f} V design rule", ""]
+    groups = {}
+    for name in columns:
+        for device, vce, state in listing[name]:
+            pins = cell.device(device).pins
+            groups.setdefault((pins["c"], pins["e"]), {}).setdefault(name, []).append((device, vce, state))
+    lines.append("devices".ljust(24) + "c/e".ljust(12) + "".join(name.rjust(11) for name in columns) + "  worst state")
+    for (collector, emitter), by_corner in groups.items():
+        names = [device for device, _, _ in by_corner[columns[0]]]
+        shown = names[0] if len(names) == 1 else f"{names[0]}..{names[-1]} ({len(names)})"
+        values = [max(vce for _, vce, _ in by_corner[name]) for name in columns]
+        worst = max(((value, by_corner[name][0][2]) for value, name in zip(values, columns)))
+        flag = "  OVER RULE" if max(values) > VCE_RULE else ""
+        lines.append(shown.ljust(24) + f"{collector}/{emitter}".ljust(12) + "".join(f"{value:.3f}".rjust(11) for value in values)
+                     + f"  {worst[1]}{flag}")
+    slow = cell.predictions.get("slow", {})
+    if slow.get("sigma_mv", 0) > SIGMA_TARGET * 1e3:
+        lines += ["", f"note: offset sigma at slow, {slow['sigma_mv']:.2f} mV, is above the {SIGMA_TARGET * 1e3:.1f} mV design target"]
+    return "\n".join(lines) + "\n"
+
+
+def size_latch_command(args):
+    from kumcml.sizing.latch import LatchSpec, SizingError, size_latch
+    from kumcml import cells
+
+    pdk.check_kit(args.kit)
+    pdk.model_folder()
+    spec = LatchSpec(swing=_value(args.swing, "--swing"), rate=_value(args.rate, "--rate"),
+                     threshold=_value(args.threshold, "--threshold"), tail=_value(args.tail, "--tail"), name=args.name)
+    _writable(Path(args.output))
+    generator = "kumcml size latch " + " ".join(shlex.quote(word) for word in args.words)
+    try:
+        cell, listing = size_latch(spec, generator)
+    except SizingError as error:
+        raise UsageError(str(error)) from None
+    text = latch_table(cell, listing)
+    path = cells.write(cell, Path(args.output))
+    (Path(args.output) / "predictions.txt").write_text(f"# written by {generator}\n" + text)
+    sys.stdout.write(text)
+    print(f"wrote {path}")
+    return 0
+
+
+def emit_command(args):
+    from kumcml import cells, netlist
+
+    folder = Path(args.folder)
+    cell = cells.read(folder)
+    if args.view == "spice":
+        path = netlist.write(cell, folder)
+    elif args.view == "gds":
+        from kumcml.layout import emit_gds
+        path = emit_gds(folder)
+    else:
+        raise UsageError(f"view {args.view} is not built yet")
+    print(f"wrote {path}")
+    return 0
+
+
+def predictions_command(args):
+    from kumcml.checks import predictions
+
+    return predictions.main(args.report, [Path(folder) for folder in args.cells])
+
+
+def parser():
+    top = Parser(prog="kumcml", description="Size current-mode-logic blocks on IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    size = commands.add_parser("size", help="size a cell from its figures")
+    kinds = size.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    latch = kinds.add_parser("latch", help="a master-slave latch comparator")
+    latch.add_argument("--swing", required=True, help="differential half swing, such as 300m")
+    latch.add_argument("--rate", required=True, help="sample rate, such as 5G")
+    latch.add_argument("--threshold", required=True, help="embedded threshold, such as +67m or 0")
+    latch.add_argument("--tail", default="1m", help="latch tail current (default 1m)")
+    latch.add_argument("--name", default="", help="cell name (default cmp_thr, or cmp_zero for 0)")
+    latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
+    latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
+    latch.set_defaults(run=size_latch_command)
+
+    emit = commands.add_parser("emit", help="write a view of a sized cell")
+    emit.add_argument("view", choices=["spice", "gds", "lef"])
+    emit.add_argument("folder", help="folder of the sized cell, such as build/latch")
+    emit.set_defaults(run=emit_command)
+
+    check = commands.add_parser("check", help="the project's own checks")
+    checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
+    compare = checks.add_parser("predictions", help="sizing predictions against the sign-off figures")
+    compare.add_argument("--report", required=True, help="signoff's report.json")
+    compare.add_argument("cells", nargs="+", help="folders of the sized cells")
+    compare.set_defaults(run=predictions_command)
+    return top
+
+
+def main(argv=None):
+    from kumcml.cells import CellError
+    from kumcml.sizing.latch import SizingError
+
+    words = list(sys.argv[1:] if argv is None else argv)
+    try:
+        args = parser().parse_args(words)
+        args.words = words[2:]
+        return args.run(args)
+    except (UsageError, units.UnitError, pdk.KitError, CellError, SizingError, RuntimeError, OSError) as error:
+        print(f"kumcml: error: {error}", file=sys.stderr)
+        return 2
+
+
+from kumcml.sizing.latch import SIGMA_TARGET, VCE_RULE  # noqa: E402

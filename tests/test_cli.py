@@ -1,0 +1,112 @@
+# Command-line tests
+
+import pytest
+
+from kumcml import cells
+
+
+def test_size_latch_writes_cell_and_table(run_kumcml, tmp_path):
+    out = tmp_path / "latch"
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "+67m", "-o", str(out))
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    for corner in ("typ", "slow", "fast", "cold_low"):
+        assert corner in done.stdout
+    for label in ("threshold (mV)", "offset sigma (mV)", "C_in at balance", "clock to output", "1.3 V design rule"):
+        assert label in done.stdout
+    cell = cells.read(out)
+    assert cell.name == "cmp_thr"
+    assert set(cell.predictions) == {"typ", "slow", "fast", "cold_low"}
+
+
+def test_zero_threshold_names_cmp_zero(run_kumcml, tmp_path):
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "0", "-o", str(tmp_path / "z"))
+    assert done.returncode == 0, done.stderr
+    assert cells.read(tmp_path / "z").name == "cmp_zero"
+
+
+def test_default_folder_is_build_latch(run_kumcml, tmp_path):
+    from kumcml.cli import parser
+    args = parser().parse_args(["size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "0"])
+    assert args.output == "build/latch"
+
+
+@pytest.mark.parametrize("words, words_in_error", [
+    (["--swing", "0", "--rate", "5G", "--threshold", "0"], "swing"),
+    (["--swing", "-300m", "--rate", "5G", "--threshold", "0"], "swing"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "300m"], "threshold"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "-400m"], "threshold"),
+    (["--swing", "300x", "--rate", "5G", "--threshold", "0"], "suffix"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", ""], "empty"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--kit", "nokit"], "nokit"),
+])
+def test_bad_input_is_refused(run_kumcml, tmp_path, words, words_in_error):
+    out = tmp_path / "latch"
+    done = run_kumcml("size", "latch", *words, "-o", str(out))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert words_in_error in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_pdk_root_unset_is_refused(run_kumcml, tmp_path):
+    out = tmp_path / "latch"
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "0", "-o", str(out),
+                      env={"PDK_ROOT": None})
+    assert done.returncode == 2
+    assert "PDK_ROOT" in done.stderr
+    assert not out.exists()
+
+
+def test_unknown_device_is_refused(tmp_path):
+    from kumcml import pdk
+    with pytest.raises(pdk.KitError):
+        pdk.check_device("npn99")
+
+
+def test_folder_that_cannot_be_made_is_refused(run_kumcml, tmp_path):
+    # even root can't make a folder under /proc
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "0", "-o", "/proc/kumcml/x")
+    print(done.stderr)
+    assert done.returncode == 2
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_output_that_is_a_file_is_refused(run_kumcml, tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "0", "-o", str(blocker / "x"))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert "can't be written" in done.stderr
+    assert blocker.read_text() == "not a folder"
+
+
+def test_emit_spice_writes_every_device(run_kumcml, tmp_path):
+    out = tmp_path / "latch"
+    assert run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "+67m", "-o", str(out)).returncode == 0
+    done = run_kumcml("emit", "spice", str(out))
+    assert done.returncode == 0, done.stderr
+    text = (out / "cmp_thr.spice").read_text()
+    assert text.splitlines()[0].startswith("* cmp_thr, written by kumcml emit spice")
+    assert ".subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN VDD VSS" in text
+    cell = cells.read(out)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == len(cell.devices)
+    assert "m=" not in "".join(line for line in devices if "npn13G2" in line)
+    assert sum("XQD" in line for line in devices) >= 4
+
+
+def test_emit_refuses_garbled_cell(run_kumcml, tmp_path):
+    (tmp_path / "cell.json").write_text("{ not json")
+    done = run_kumcml("emit", "spice", str(tmp_path))
+    assert done.returncode == 2
+    assert "not a readable sized cell" in done.stderr
+    assert not list(tmp_path.glob("*.spice"))
+
+
+def test_emit_refuses_missing_cell(run_kumcml, tmp_path):
+    done = run_kumcml("emit", "spice", str(tmp_path / "nothing"))
+    assert done.returncode == 2
+    assert "no sized cell" in done.stderr

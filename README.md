@@ -1,0 +1,34 @@
+# kumcml
+
+kumcml sizes current-mode-logic (CML) blocks on the IHP SG13G2 process and writes their netlists and layouts. Switching stages use npn13G2, tail and bias mirrors use sg13_hv_nmos, and loads use rppd. The tool proves itself on one block, a full-rate 4PAM decision-feedback equalizer slice with a direct first tap, at 2.5 V and 5 GS/s. This release holds the first cells of that slice, the two master-slave latch comparators `cmp_thr` (+67 mV embedded threshold, also used as the -67 mV comparator with its inputs and outputs swapped) and `cmp_zero` (0 mV).
+
+## Use
+
+```
+kumcml size latch --swing 300m --rate 5G --threshold +67m -o build/cmp_thr
+kumcml emit spice build/cmp_thr
+kumcml emit gds build/cmp_thr
+```
+
+`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): tail current, R_L, the sense pair's instance plan, the threshold with its r_e and self-heating terms, the offset sigma, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+
+## Build and check on a fresh machine
+
+```
+make
+make check
+```
+
+`make` installs the package and builds every netlist and layout into build/. `make check` runs the tests with pytest, then `signoff run signoff/dfe_slice.toml`, then prints the sizing predictions beside the sign-off figures with a list of those that differ by more than 20 %.
+
+The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a signoff run whose last line is `SIGNOFF PASS` is signed off. Until then, every row, cell, view and fault that is not yet built or not yet met stands in signoff/pending, which CI prints after every run.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| kumcml/ | the package: command line, units, kit data, typed cells, sizing, netlist and layout writers, checks |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | pytest tests, with test inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design notes and the design review table |
