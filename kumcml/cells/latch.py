@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from kumcml.cells.base import Cell, Device, MatchGroup, Port
+from kumcml.layout.plan import dummies_needed
 
 PORTS = [
     Port("INP", "diff_in", "INN"), Port("INN", "diff_in", "INP"),
@@ -29,8 +30,6 @@ class LatchDevices:
     tail_w: float
     tail_l: float
     tail_ng: int
-    sense_dummies: int
-    pair_dummies: int
 
 
 def _npn(name, c, b, e, nx):
@@ -50,7 +49,9 @@ def _tail(name, drain, sizes):
                   {"d": drain, "g": "VBN", "s": "VSS", "b": "VSS"})
 
 
-def _pair_group(name, side_a, side_b, dummy_prefix, count, make_dummy):
+def _pair_group(name, side_a, side_b, dummy_prefix, make_dummy):
+    # a dummy at each end of every row of the common-centroid array
+    count = dummies_needed(len(side_a), len(side_b))
     dummies = [make_dummy(f"{dummy_prefix}{index + 1}") for index in range(count)]
     group = MatchGroup(name, [[device.name for device in side_a], [device.name for device in side_b]],
                        [device.name for device in dummies])
@@ -69,7 +70,7 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
     # sense pair: side A pulls the minus output down
     side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, sense_node, sense_nx) for index in range(count_a)]
     side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, sense_node, sense_nx) for index in range(count_b)]
-    group, dummies = _pair_group(f"{_role(prefix)}_sense", side_a, side_b, f"QDS{prefix}", sizes.sense_dummies,
+    group, dummies = _pair_group(f"{_role(prefix)}_sense", side_a, side_b, f"QDS{prefix}",
                                  lambda name: _dummy_npn(name, sense_nx))
     devices += side_a + side_b + dummies
     groups.append(group)
@@ -79,7 +80,7 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
                for index in range(sizes.regen_count)]
     regen_b = [_npn(f"QR{prefix}B{index + 1}", plus_out, minus_out, regen_node, sizes.regen_nx)
                for index in range(sizes.regen_count)]
-    group, dummies = _pair_group(f"{_role(prefix)}_regen", regen_a, regen_b, f"QDR{prefix}", sizes.pair_dummies,
+    group, dummies = _pair_group(f"{_role(prefix)}_regen", regen_a, regen_b, f"QDR{prefix}",
                                  lambda name: _dummy_npn(name, sizes.regen_nx))
     devices += regen_a + regen_b + dummies
     groups.append(group)
@@ -92,7 +93,7 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
     # load pair, each side parallel resistors
     load_p = [_rppd(f"RL{prefix}P{index + 1}", "VDD", plus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
     load_n = [_rppd(f"RL{prefix}N{index + 1}", "VDD", minus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
-    group, dummies = _pair_group(f"{_role(prefix)}_load", load_p, load_n, f"RD{prefix}", sizes.pair_dummies,
+    group, dummies = _pair_group(f"{_role(prefix)}_load", load_p, load_n, f"RD{prefix}",
                                  lambda name: _rppd(name, "VSS", "VSS", sizes.load_w, sizes.load_l))
     devices += load_p + load_n + dummies
     groups.append(group)

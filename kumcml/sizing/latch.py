@@ -218,10 +218,10 @@ def first_cut_devices(spec, counts):
                           f"{REFERENCE_CURRENT * 1e6:g} uA reference")
     fingers = math.ceil(math.ceil(tail_w / TAIL_FINGER) / ratio) * ratio
     return latch_cell.LatchDevices(
-        sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=2, slave_nx=1,
+        sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=1, slave_nx=1,
         regen_count=2, slave_count=2, load_count=load_count, load_w=load_w,
         load_l=pdk.rppd_length(resistance * load_count, load_w), tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6,
-        tail_ng=fingers, sense_dummies=2, pair_dummies=2)
+        tail_ng=fingers)
 
 
 def size_latch(spec: LatchSpec, generator: str):

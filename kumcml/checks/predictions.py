@@ -1,0 +1,121 @@
+# Predictions against sign-off figures
+
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+from kumcml import cells
+
+TOLERANCE = 0.20
+CORNERS = ("typ", "slow", "fast", "cold_low")
+_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class PredictionError(ValueError):
+    pass
+
+
+def log_figures(path: Path) -> dict:
+    """The last value of every 'name = number' line of a bench log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"no bench log {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            found[match[1].lower()] = value
+    return found
+
+
+def sigma_rows(path: Path) -> dict:
+    """{(row, corner): value} of the sigma rows in signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"no table of values {path}")
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PredictionError(f"{path} lacks the columns row, where and value")
+        for record in reader:
+            match = re.fullmatch(r"(\w+), sigma of \d+ samples", record["where"].strip())
+            if not match:
+                continue
+            try:
+                found[(record["row"], match[1])] = float(record["value"])
+            except ValueError:
+                raise PredictionError(f"{path}: {record['row']} at {record['where']} is not a number") from None
+    return found
+
+
+def compare(rows, tolerance=TOLERANCE):
+    """Mark each (label, corner, predicted, measured) row whose prediction is off by more than the tolerance."""
+    marked = []
+    for label, corner, predicted, measured in rows:
+        if not (math.isfinite(predicted) and math.isfinite(measured)):
+            raise PredictionError(f"{label} at {corner} has no finite value")
+        scale = abs(measured) if measured else abs(predicted)
+        off = abs(predicted - measured) / scale if scale else 0.0
+        marked.append((label, corner, predicted, measured, off, off > tolerance))
+    return marked
+
+
+def gather(spec_folder: Path, thr_cell, zero_cell):
+    """The rows to compare: thresholds at every corner, offset sigma where mismatch was sampled."""
+    rows = []
+    for corner in CORNERS:
+        figures = log_figures(spec_folder / "comparator" / corner / "run.log")
+        predicted = thr_cell.predictions[corner]["threshold_mv"]
+        for name, sign in (("thr_hi_mv", 1), ("thr_lo_mv", -1)):
+            if name not in figures:
+                raise PredictionError(f"the comparator bench at {corner} printed no {name}")
+            rows.append((f"threshold {name}", corner, sign * predicted, figures[name]))
+    sigmas = sigma_rows(spec_folder / "values.csv")
+    for row, cell in (("offset_sigma_hi", thr_cell), ("offset_sigma_mid", zero_cell), ("offset_sigma_lo", thr_cell)):
+        measured = {corner: value for (name, corner), value in sigmas.items() if name == row}
+        if not measured:
+            raise PredictionError(f"values.csv holds no sigma of {row}")
+        for corner, value in sorted(measured.items()):
+            rows.append((f"offset sigma {row}", corner, cell.predictions[corner]["sigma_mv"], value))
+    return rows
+
+
+def report(marked) -> str:
+    lines = ["sizing predictions against the sign-off figures (extracted netlists)", "",
+             "figure".ljust(28) + "corner".ljust(10) + "predicted".rjust(11) + "measured".rjust(11) + "off".rjust(8)]
+    for label, corner, predicted, measured, off, miss in marked:
+        lines.append(label.ljust(28) + corner.ljust(10) + f"{predicted:11.3f}{measured:11.3f}{off * 100:7.1f}%"
+                     + ("  miss" if miss else ""))
+    misses = [row for row in marked if row[5]]
+    lines += ["", f"miss list: {len(misses)} of {len(marked)} predictions differ by more than {TOLERANCE * 100:.0f} %"]
+    lines += [f"  miss: {label} at {corner}: predicted {predicted:.3f}, measured {measured:.3f}"
+              for label, corner, predicted, measured, _, _ in misses]
+    return "\n".join(lines) + "\n"
+
+
+def main(report_path, folders) -> int:
+    try:
+        report_path = Path(report_path)
+        if not report_path.is_file():
+            raise PredictionError(f"no signoff report {report_path}")
+        by_name = {}
+        for folder in folders:
+            cell = cells.read(folder)
+            by_name[cell.name] = cell
+        if not {"cmp_thr", "cmp_zero"} <= set(by_name):
+            raise PredictionError("the comparison needs the sized cmp_thr and cmp_zero")
+        marked = compare(gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"]))
+    except (PredictionError, cells.CellError) as error:
+        print(f"kumcml: error: {error}", file=sys.stderr)
+        return 2
+    sys.stdout.write(report(marked))
+    return 0

@@ -1,0 +1,89 @@
+# Prediction miss list tests
+
+import shutil
+
+import pytest
+
+from kumcml import cells
+from kumcml.checks import predictions
+from kumcml.sizing.latch import LatchSpec, size_latch
+
+from conftest import CASES
+
+CASE = CASES / "predictions"
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folders = []
+    for value in (0.067, 0.0):
+        cell, _ = size_latch(LatchSpec(0.3, 5e9, value), "test")
+        folder = tmp_path_factory.mktemp(cell.name)
+        cells.write(cell, folder)
+        folders.append(folder)
+    return folders
+
+
+def test_lists_each_miss(sized, capsys):
+    assert predictions.main(CASE / "report.json", sized) == 0
+    text = capsys.readouterr().out
+    print(text)
+    assert "threshold thr_hi_mv" in text and "offset sigma offset_sigma_lo" in text
+    assert "miss: offset sigma offset_sigma_lo at slow" in text
+    assert "miss: threshold thr_hi_mv at typ" not in text
+
+
+@pytest.mark.parametrize("predicted, measured, miss", [(1.21, 1.0, True), (1.19, 1.0, False), (0.79, 1.0, True),
+                                                       (0.81, 1.0, False), (-1.21, -1.0, True), (-1.19, -1.0, False)])
+def test_just_past_twenty_percent(predicted, measured, miss):
+    assert predictions.compare([("x", "typ", predicted, measured)])[0][5] is miss
+
+
+def test_non_finite_value_fails():
+    with pytest.raises(predictions.PredictionError):
+        predictions.compare([("x", "typ", 1.0, float("nan"))])
+
+
+def _copy(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    return tmp_path / "run"
+
+
+def test_missing_log_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    (run / "spec/comparator/slow/run.log").unlink()
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "no bench log" in capsys.readouterr().err
+
+
+def test_missing_figure_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    log = run / "spec/comparator/fast/run.log"
+    log.write_text(log.read_text().replace("thr_lo_mv", "thr_low"))
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "thr_lo_mv" in capsys.readouterr().err
+
+
+def test_garbled_table_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    (run / "spec/values.csv").write_text("garbage;here\n1;2\n")
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "columns" in capsys.readouterr().err
+
+
+def test_garbled_value_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    table = run / "spec/values.csv"
+    table.write_text(table.read_text().replace("2.6,mV", "two,mV"))
+    assert predictions.main(run / "report.json", sized) == 2
+
+
+def test_missing_sigma_row_fails(sized, tmp_path):
+    run = _copy(tmp_path)
+    table = run / "spec/values.csv"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "offset_sigma_mid" not in line) + "\n")
+    assert predictions.main(run / "report.json", sized) == 2
+
+
+def test_missing_report_fails(sized, tmp_path):
+    assert predictions.main(tmp_path / "report.json", sized) == 2
