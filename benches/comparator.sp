@@ -1,0 +1,154 @@
+Comparator threshold bench
+
+* The corner's .param vdd comes after this one and wins.
+.param vdd=2.5
+.include build/cmp_thr/cmp_thr.spice
+.include build/cmp_zero/cmp_zero.spice
+
+* supply and the tail mirror's reference, as cell.json gives it
+VDD vdd 0 {vdd}
+IREF vdd vbn 100u
+XMREF vbn vbn 0 0 sg13_hv_nmos w=16u l=1u ng=2 m=1
+
+* 5 GHz clock at the clock buffer's levels, CKP rising at 25 ps
+VCKP ckp 0 pulse({vdd-1.07} {vdd-0.77} 10p 30p 30p 70p 200p)
+VCKN ckn 0 pulse({vdd-0.77} {vdd-1.07} 10p 30p 30p 70p 200p)
+
+* summing-node common mode, the preset and one trial source a comparator
+VCM cm 0 {vdd-0.2}
+VPRESET preset 0 dc 0
+VTHI dhi preset dc 66.7m
+EHIP inp_hi cm dhi 0 0.5
+EHIN inn_hi cm dhi 0 -0.5
+VTMID dmid preset dc 0
+EMIDP inp_mid cm dmid 0 0.5
+EMIDN inn_mid cm dmid 0 -0.5
+VTLO dlo preset dc -66.7m
+ELOP inp_lo cm dlo 0 0.5
+ELON inn_lo cm dlo 0 -0.5
+
+* cmp_hi, cmp_mid, and cmp_lo as cmp_thr with inputs and outputs swapped
+XHI inp_hi inn_hi ckp ckn outp_hi outn_hi vbn vdd 0 cmp_thr
+XMID inp_mid inn_mid ckp ckn outp_mid outn_mid vbn vdd 0 cmp_zero
+XLO inn_lo inp_lo ckp ckn outn_lo outp_lo vbn vdd 0 cmp_thr
+
+* start every latch in a definite state
+.nodeset v(outp_hi)={vdd-0.3} v(outn_hi)={vdd} v(outp_mid)={vdd-0.3} v(outn_mid)={vdd}
+.nodeset v(outp_lo)={vdd-0.3} v(outn_lo)={vdd}
+.nodeset v(xhi.mp)={vdd-0.3} v(xhi.mn)={vdd} v(xmid.mp)={vdd-0.3} v(xmid.mn)={vdd}
+.nodeset v(xlo.mp)={vdd-0.3} v(xlo.mn)={vdd}
+
+.control
+set comparators = ( hi mid lo )
+save outp_hi outn_hi outp_mid outn_mid outp_lo outn_lo
+foreach c $comparators
+  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts
+end
+
+* bisection set-up, each bracket centred on its target
+let target_hi = 66.7e-3
+let target_mid = 0
+let target_lo = -66.7e-3
+let sense_hi = 1
+let sense_mid = 1
+let sense_lo = -1
+let span = 50e-3
+let steps = 12
+let period = 200e-12
+let boundary = 115e-12
+let trials = 2 * steps * 2
+let finish = boundary + (trials + 1) * period
+echo bench_bisect span_v $&span steps $&steps
+let cycle = 0
+let next = 0
+let value = 0
+let held = 0
+let decision = 0
+foreach c $comparators
+  let low_$c = 0
+  let high_$c = 0
+  let trial_$c = 0
+end
+
+* settle one cycle from the operating point, which converges only with the inputs near balance
+delete all
+stop when time > $&boundary
+tran 1p $&finish 0 2p
+
+* bisect after a low and after a high decision
+foreach level -0.25 0.25
+  foreach c $comparators
+    let low_$c = target_$c - span
+    let high_$c = target_$c + span
+  end
+  let step = 0
+  while step lt steps
+    * preset cycle, with the trial value already in place
+    alter vpreset dc = $level
+    foreach c $comparators
+      let trial_$c = (low_$c + high_$c) / 2
+      let value = trial_$c
+      alter vt$c dc = $&value
+    end
+    let cycle = cycle + 1
+    let next = boundary + cycle * period
+    delete all
+    stop when time > $&next
+    resume
+    foreach c $comparators
+      let held = sense_$c * (v(x{$c}.mp)[length(time) - 1] - v(x{$c}.mn)[length(time) - 1])
+      echo bench_preset $c $level $&held
+    end
+
+    * trial cycle
+    alter vpreset dc = 0
+    let cycle = cycle + 1
+    let next = boundary + cycle * period
+    delete all
+    stop when time > $&next
+    resume
+    foreach c $comparators
+      let decision = sense_$c * (v(x{$c}.mp)[length(time) - 1] - v(x{$c}.mn)[length(time) - 1])
+      let value = trial_$c * 1000
+      echo bench_trial $c $level $&step $&value $&decision
+      if decision gt 0
+        let high_$c = trial_$c
+      else
+        let low_$c = trial_$c
+      end
+    end
+    let step = step + 1
+  end
+end
+
+* largest collector-emitter voltage of every npn13G2 group
+let finished = time[length(time) - 1] * 1e9
+echo simulated_ns $&finished
+foreach c $comparators
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
+  echo bench_vce $c qsma $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.esm))
+  echo bench_vce $c qsmb $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.erm))
+  echo bench_vce $c qrma $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.erm))
+  echo bench_vce $c qrmb $&vce
+  let vce = vecmax(v(x{$c}.esm) - v(x{$c}.tm))
+  echo bench_vce $c qcma $&vce
+  let vce = vecmax(v(x{$c}.erm) - v(x{$c}.tm))
+  echo bench_vce $c qcmb $&vce
+  let vce = vecmax(v(outn_$c) - v(x{$c}.ess))
+  echo bench_vce $c qssa $&vce
+  let vce = vecmax(v(outp_$c) - v(x{$c}.ess))
+  echo bench_vce $c qssb $&vce
+  let vce = vecmax(v(outn_$c) - v(x{$c}.ers))
+  echo bench_vce $c qrsa $&vce
+  let vce = vecmax(v(outp_$c) - v(x{$c}.ers))
+  echo bench_vce $c qrsb $&vce
+  let vce = vecmax(v(x{$c}.ess) - v(x{$c}.ts))
+  echo bench_vce $c qcsa $&vce
+  let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
+  echo bench_vce $c qcsb $&vce
+end
+.endc
+.end
