@@ -5,17 +5,22 @@ Comparator threshold bench
 .include build/cmp_thr/cmp_thr.spice
 .include build/cmp_zero/cmp_zero.spice
 
-* supply and the tail mirror's reference, as cell.json gives it
-VDD vdd 0 {vdd}
-IREF vdd vbn 100u
-XMREF vbn vbn 0 0 sg13_hv_nmos w=16u l=1u ng=2 m=1
+* Every source ramps up from zero within 1 ns, so the operating point is the trivial one near zero.
+* The bistable latches made the operating point at full supply fail at some corners and samples.
+
+* supply, and a reference 40 times the cells' unit (the tail's ratio kept) so that the six tail
+* gates settle within the ramp
+VDD vdd 0 pwl(0 0 1n {vdd})
+IREF vdd vbn pwl(0 10u 1n 4m)
+XMREF vbn vbn 0 0 sg13_hv_nmos w=640u l=1u ng=80 m=1
 
 * 5 GHz clock at the clock buffer's levels, CKP rising at 25 ps
-VCKP ckp 0 pulse({vdd-1.07} {vdd-0.77} 10p 30p 30p 70p 200p)
-VCKN ckn 0 pulse({vdd-0.77} {vdd-1.07} 10p 30p 30p 70p 200p)
+VCKCM ckcm 0 pwl(0 0 1n {vdd-0.92})
+VCKP ckp ckcm pulse(-0.15 0.15 10p 30p 30p 70p 200p)
+VCKN ckn ckcm pulse(0.15 -0.15 10p 30p 30p 70p 200p)
 
 * summing-node common mode, the preset and one trial source a comparator
-VCM cm 0 {vdd-0.2}
+VCM cm 0 pwl(0 0 1n {vdd-0.2})
 VPRESET preset 0 dc 0
 VTHI dhi preset dc 66.7m
 EHIP inp_hi cm dhi 0 0.5
@@ -32,12 +37,6 @@ XHI inp_hi inn_hi ckp ckn outp_hi outn_hi vbn vdd 0 cmp_thr
 XMID inp_mid inn_mid ckp ckn outp_mid outn_mid vbn vdd 0 cmp_zero
 XLO inn_lo inp_lo ckp ckn outn_lo outp_lo vbn vdd 0 cmp_thr
 
-* start every latch in a definite state
-.nodeset v(outp_hi)={vdd-0.3} v(outn_hi)={vdd} v(outp_mid)={vdd-0.3} v(outn_mid)={vdd}
-.nodeset v(outp_lo)={vdd-0.3} v(outn_lo)={vdd}
-.nodeset v(xhi.mp)={vdd-0.3} v(xhi.mn)={vdd} v(xmid.mp)={vdd-0.3} v(xmid.mn)={vdd}
-.nodeset v(xlo.mp)={vdd-0.3} v(xlo.mn)={vdd}
-
 .control
 set comparators = ( hi mid lo )
 save outp_hi outn_hi outp_mid outn_mid outp_lo outn_lo
@@ -49,13 +48,10 @@ end
 let target_hi = 66.7e-3
 let target_mid = 0
 let target_lo = -66.7e-3
-let sense_hi = 1
-let sense_mid = 1
-let sense_lo = -1
-let span = 50e-3
-let steps = 12
+let span = 30e-3
+let steps = 10
 let period = 200e-12
-let boundary = 115e-12
+let boundary = 115e-12 + 10 * period
 let trials = 2 * steps * 2
 let finish = boundary + (trials + 1) * period
 echo bench_bisect span_v $&span steps $&steps
@@ -64,29 +60,34 @@ let next = 0
 let value = 0
 let held = 0
 let decision = 0
+let preset = 0
 foreach c $comparators
-  let low_$c = 0
-  let high_$c = 0
   let trial_$c = 0
 end
 
-* settle one cycle from the operating point, which converges only with the inputs near balance
+* ramp up and settle for 10 clock cycles
 delete all
 stop when time > $&boundary
 tran 1p $&finish 0 2p
 
-* bisect after a low and after a high decision
-foreach level -0.25 0.25
+* Bisect after a low and after a high decision, step by step in turn, so that both searches see the
+* same self-heating history (the thermal time constant of an instance is about 5 ns).
+let level_n = -0.25
+let level_p = 0.25
+foreach side n p
   foreach c $comparators
-    let low_$c = target_$c - span
-    let high_$c = target_$c + span
+    let low_{$side}_{$c} = target_$c - span
+    let high_{$side}_{$c} = target_$c + span
   end
-  let step = 0
-  while step lt steps
+end
+let step = 0
+while step lt steps
+  foreach side n p
     * preset cycle, with the trial value already in place
-    alter vpreset dc = $level
+    let value = level_$side
+    alter vpreset dc = $&value
     foreach c $comparators
-      let trial_$c = (low_$c + high_$c) / 2
+      let trial_$c = (low_{$side}_{$c} + high_{$side}_{$c}) / 2
       let value = trial_$c
       alter vt$c dc = $&value
     end
@@ -96,8 +97,9 @@ foreach level -0.25 0.25
     stop when time > $&next
     resume
     foreach c $comparators
-      let held = sense_$c * (v(x{$c}.mp)[length(time) - 1] - v(x{$c}.mn)[length(time) - 1])
-      echo bench_preset $c $level $&held
+      let held = v(outp_$c)[length(time) - 1] - v(outn_$c)[length(time) - 1]
+      let value = level_$side
+      echo bench_preset $c $&value $&held
     end
 
     * trial cycle
@@ -108,17 +110,18 @@ foreach level -0.25 0.25
     stop when time > $&next
     resume
     foreach c $comparators
-      let decision = sense_$c * (v(x{$c}.mp)[length(time) - 1] - v(x{$c}.mn)[length(time) - 1])
+      let decision = v(outp_$c)[length(time) - 1] - v(outn_$c)[length(time) - 1]
       let value = trial_$c * 1000
-      echo bench_trial $c $level $&step $&value $&decision
+      let preset = level_$side
+      echo bench_trial $c $&preset $&step $&value $&decision
       if decision gt 0
-        let high_$c = trial_$c
+        let high_{$side}_{$c} = trial_$c
       else
-        let low_$c = trial_$c
+        let low_{$side}_{$c} = trial_$c
       end
     end
-    let step = step + 1
   end
+  let step = step + 1
 end
 
 * largest collector-emitter voltage of every npn13G2 group

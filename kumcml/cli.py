@@ -12,15 +12,17 @@ CORNER_ORDER = ("typ", "slow", "fast", "cold_low")
 
 TABLE = [
     ("tail current (mA)", "tail_ma", "{:.3f}"),
-    ("R_L (ohm)", "load_ohm", "{:.1f}"),
+    ("R_L, slave (ohm)", "load_ohm", "{:.1f}"),
+    ("R_L, master (ohm)", "master_load_ohm", "{:.1f}"),
     ("sense instances, small side", "n_small", "{:.0f}"),
     ("sense instances, large side", "n_large", "{:.0f}"),
     ("N", "ratio", "{:.3f}"),
-    ("threshold (mV)", "threshold_mv", "{:+.2f}"),
+    ("static threshold (mV)", "static_threshold_mv", "{:+.2f}"),
     ("  nF VT ln N (mV)", "ideal_mv", "{:.2f}"),
     ("  r_e term (mV)", "re_term_mv", "{:+.2f}"),
     ("  heating and injection (mV)", "heating_mv", "{:+.2f}"),
-    ("threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
+    ("clocked threshold (mV)", "threshold_mv", "{:+.2f}"),
+    ("clocked threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
     ("offset sigma (mV)", "sigma_mv", "{:.2f}"),
     ("  sense pair (mV)", "sigma_sense_mv", "{:.2f}"),
     ("  regenerative pair (mV)", "sigma_regen_mv", "{:.2f}"),
@@ -61,6 +63,16 @@ def _writable(folder: Path):
         raise UsageError(f"output folder {folder} can't be written")
 
 
+def _counts(text):
+    """A sense pair plan such as 3:24, small side first."""
+    if not text:
+        return ()
+    parts = text.split(":")
+    if len(parts) != 2 or not all(part.isdigit() for part in parts):
+        raise UsageError(f"--sense takes two instance counts such as 3:24, not {text!r}")
+    return tuple(int(part) for part in parts)
+
+
 def latch_table(cell, listing) -> str:
     columns = [name for name in CORNER_ORDER if name in cell.predictions]
     width = max(len(label) for label, _, _ in TABLE) + 2
@@ -97,7 +109,9 @@ def size_latch_command(args):
     pdk.check_kit(args.kit)
     pdk.model_folder()
     spec = LatchSpec(swing=_value(args.swing, "--swing"), rate=_value(args.rate, "--rate"),
-                     threshold=_value(args.threshold, "--threshold"), tail=_value(args.tail, "--tail"), name=args.name)
+                     threshold=_value(args.threshold, "--threshold"), tail=_value(args.tail, "--tail"), name=args.name,
+                     master_swing=_value(args.master_swing, "--master-swing") if args.master_swing else 0.0,
+                     sense=_counts(args.sense))
     _writable(Path(args.output))
     generator = "kumcml size latch " + " ".join(shlex.quote(word) for word in args.words)
     try:
@@ -146,6 +160,8 @@ def parser():
     latch.add_argument("--threshold", required=True, help="embedded threshold, such as +67m or 0")
     latch.add_argument("--tail", default="1m", help="latch tail current (default 1m)")
     latch.add_argument("--name", default="", help="cell name (default cmp_thr, or cmp_zero for 0)")
+    latch.add_argument("--master-swing", default="", help="master latch swing (default 0.4 of the swing)")
+    latch.add_argument("--sense", default="", help="sense pair instances, small:large (default chosen by sizing)")
     latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
     latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
     latch.set_defaults(run=size_latch_command)

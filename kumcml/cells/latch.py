@@ -27,6 +27,7 @@ class LatchDevices:
     load_count: int
     load_w: float
     load_l: float
+    master_load_l: float
     tail_w: float
     tail_l: float
     tail_ng: int
@@ -58,7 +59,7 @@ def _pair_group(name, side_a, side_b, dummy_prefix, make_dummy):
     return group, dummies
 
 
-def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
+def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l):
     """One CML latch: sense pair, regenerative pair, clock pair, tail and loads."""
     plus_in, minus_in = inputs
     plus_out, minus_out = outputs
@@ -74,6 +75,11 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
                                  lambda name: _dummy_npn(name, sense_nx))
     devices += side_a + side_b + dummies
     groups.append(group)
+
+    # Balance the collector capacitance of an unequal sense pair with devices held off (base on emitter).
+    # Unbalanced, the output with more collectors settles more slowly and moves the clocked threshold.
+    small, large, node = (count_a, count_b, minus_out) if count_a < count_b else (count_b, count_a, plus_out)
+    devices += [_npn(f"QB{prefix}{index + 1}", node, sense_node, sense_node, sense_nx) for index in range(large - small)]
 
     # regenerative pair
     regen_a = [_npn(f"QR{prefix}A{index + 1}", minus_out, plus_out, regen_node, sizes.regen_nx)
@@ -91,10 +97,10 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx):
                 _tail(f"MT{prefix}", tail_node, sizes)]
 
     # load pair, each side parallel resistors
-    load_p = [_rppd(f"RL{prefix}P{index + 1}", "VDD", plus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
-    load_n = [_rppd(f"RL{prefix}N{index + 1}", "VDD", minus_out, sizes.load_w, sizes.load_l) for index in range(sizes.load_count)]
+    load_p = [_rppd(f"RL{prefix}P{index + 1}", "VDD", plus_out, sizes.load_w, load_l) for index in range(sizes.load_count)]
+    load_n = [_rppd(f"RL{prefix}N{index + 1}", "VDD", minus_out, sizes.load_w, load_l) for index in range(sizes.load_count)]
     group, dummies = _pair_group(f"{_role(prefix)}_load", load_p, load_n, f"RD{prefix}",
-                                 lambda name: _rppd(name, "VSS", "VSS", sizes.load_w, sizes.load_l))
+                                 lambda name: _rppd(name, "VSS", "VSS", sizes.load_w, load_l))
     devices += load_p + load_n + dummies
     groups.append(group)
     return devices, groups
@@ -107,8 +113,19 @@ def _role(prefix):
 def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spec: dict, bias: dict) -> Cell:
     """The master-slave latch: the master tracks while CKN is high, so the decision is taken at the CKP rising edge."""
     master, master_groups = _stage("M", sizes, ("INP", "INN"), ("MP", "MN"), ("CKN", "CKP"),
-                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx)
-    slave, slave_groups = _stage("S", sizes, ("MP", "MN"), ("OUTP", "OUTN"), ("CKP", "CKN"), (sizes.slave_count, sizes.slave_count), sizes.slave_nx)
+                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx, sizes.master_load_l)
+    slave, slave_groups = _stage("S", sizes, ("MP", "MN"), ("OUTP", "OUTN"), ("CKP", "CKN"),
+                                 (sizes.slave_count, sizes.slave_count), sizes.slave_nx, sizes.load_l)
+
+    # Neutralise the slave's kickback into the master: each master output also meets the opposite slave
+    # output through a base-collector junction (emitter on base), so the slave's swing at its
+    # track entry couples equally into both master outputs and leaves no decision-dependent offset.
+    neutral_a = [_npn(f"QNSA{index + 1}", "OUTP", "MP", "MP", sizes.slave_nx) for index in range(sizes.slave_count)]
+    neutral_b = [_npn(f"QNSB{index + 1}", "OUTN", "MN", "MN", sizes.slave_nx) for index in range(sizes.slave_count)]
+    group, dummies = _pair_group("slave_neutral", neutral_a, neutral_b, "QDNS",
+                                 lambda name: _dummy_npn(name, sizes.slave_nx))
+    slave += neutral_a + neutral_b + dummies
+    slave_groups.append(group)
     return Cell(generator=generator, kind="MasterSlaveLatch", name=name, ports=list(PORTS),
                 devices=master + slave, match_groups=master_groups + slave_groups,
                 predictions=predictions, spec=spec, bias=bias)

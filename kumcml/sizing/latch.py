@@ -19,6 +19,12 @@ REFERENCE_CURRENT = 100e-6
 TAIL_FINGER = 8e-6
 TAIL_OVERDRIVE = 0.4
 SENSE_LIMIT = 32          # instances on the summing node per comparator
+MASTER_FRACTION = 0.4     # master swing as a share of the output swing
+
+# Clocked threshold over the static one, from the comparator bench on schematic netlists at the four corners
+# (3 against 24, balanced master outputs, 120 mV master swing): 1.049 to 1.061. The static equations
+# leave out the clocked operation, whose lower duty also halves the small side's self-heating.
+CLOCKED_FACTOR = 1.058
 
 
 class SizingError(ValueError):
@@ -32,6 +38,8 @@ class LatchSpec:
     threshold: float
     tail: float = 1e-3
     name: str = ""
+    master_swing: float = 0.0
+    sense: tuple = ()
 
     def __post_init__(self):
         if not self.swing > 0:
@@ -40,6 +48,11 @@ class LatchSpec:
             raise SizingError(f"rate must be positive, not {self.rate:g}")
         if not self.tail > 0:
             raise SizingError(f"tail current must be positive, not {self.tail:g} A")
+        if self.master_swing < 0 or self.master_swing > self.swing:
+            raise SizingError(f"master swing {self.master_swing * 1e3:g} mV must lie between 0 (half the swing) and "
+                              f"the swing")
+        if self.sense and (len(self.sense) != 2 or min(self.sense) < 1 or (self.sense[0] % 2 and self.sense[1] % 2)):
+            raise SizingError(f"sense pair {self.sense} must be two counts of at least 1, not both odd")
         if abs(self.threshold) >= self.swing:
             raise SizingError(f"threshold {self.threshold * 1e3:+.1f} mV must be smaller in magnitude than the "
                               f"swing {self.swing * 1e3:.0f} mV")
@@ -49,20 +62,29 @@ def load_resistance(spec: LatchSpec) -> float:
     return spec.swing / spec.tail
 
 
+def master_swing(spec: LatchSpec) -> float:
+    """The master's swing: it drives only the slave, and a smaller swing settles faster in track."""
+    return spec.master_swing or spec.swing * MASTER_FRACTION
+
+
+def master_resistance(spec: LatchSpec) -> float:
+    return master_swing(spec) / spec.tail
+
+
 def track_gain(spec, corner, counts, nx=1):
     """Differential small-signal gain of the master in track at balance, with the emitter resistances."""
     model = hbt.params(nx, corner)
     count_a, count_b = counts
     half = spec.tail / 2
-    resistance = load_resistance_at(spec, corner)
+    resistance = load_resistance_at(spec, corner, master=True)
     nvt = hbt.emission(model, corner.temp) * corner.vt
     re = hbt.emitter_resistance(model, corner.temp)
     return resistance * half / (nvt + half * (re / count_a + re / count_b) / 2)
 
 
-def load_resistance_at(spec, corner):
+def load_resistance_at(spec, corner, master=False):
     """R_L at a corner: the rppd drawn for typ, scaled by the corner's sheet resistance and temperature."""
-    nominal = load_resistance(spec)
+    nominal = master_resistance(spec) if master else load_resistance(spec)
     scale = pdk.rppd_sheet(corner.res) / pdk.rppd_sheet("typ") * (1 + 170e-6 * (corner.temp - 27.0))
     return nominal * scale
 
@@ -74,7 +96,7 @@ def threshold(spec, corner, counts, nx=1):
     half = spec.tail / 2
     vdd = corner.vdd
     emitter = vdd - SUMMING_CM - hbt.vbe(half / count_a, model, corner.temp)
-    vce = vdd - load_resistance_at(spec, corner) * half - emitter
+    vce = vdd - load_resistance_at(spec, corner, master=True) * half - emitter
     parts = {}
     for side, count in (("a", count_a), ("b", count_b)):
         current = half / count
@@ -84,7 +106,8 @@ def threshold(spec, corner, counts, nx=1):
     value = parts["a"] - parts["b"]
     ideal = hbt.emission(model, corner.temp) * corner.vt * math.log(count_b / count_a)
     re = hbt.emitter_resistance(model, corner.temp)
-    return {"threshold": value, "ideal": ideal, "re_term": half / count_a * re - half / count_b * re,
+    return {"static": value, "threshold": value * CLOCKED_FACTOR, "ideal": ideal,
+            "re_term": half / count_a * re - half / count_b * re,
             "heating": value - ideal - (half / count_a * re - half / count_b * re)}
 
 
@@ -101,7 +124,7 @@ def offset_sigma(spec, corner, counts, sizes, nx=1):
     regen = math.sqrt(2 / sizes.regen_count) * regen_each / gain
     nvt = hbt.emission(model, corner.temp) * corner.vt
     each = pdk.rppd_mismatch(sizes.load_w, sizes.load_l) / math.sqrt(sizes.load_count)
-    load = math.sqrt(2) * each * load_resistance_at(spec, corner) * half / gain
+    load = math.sqrt(2) * each * load_resistance_at(spec, corner, master=True) * half / gain
     total = math.sqrt(sense ** 2 + regen ** 2 + load ** 2)
     return {"sigma": total, "sense": sense, "regen": regen, "load": load, "nvt": nvt}
 
@@ -133,6 +156,7 @@ def operating_points(spec, corner, sizes, counts):
     """Node voltages of the latch in each clock phase, output state and input extreme."""
     vdd = corner.vdd
     swing = load_resistance_at(spec, corner) * spec.tail
+    inner = load_resistance_at(spec, corner, master=True) * spec.tail
     temp = corner.temp
     models = {nx: hbt.params(nx, corner) for nx in {sizes.sense_nx, sizes.regen_nx, sizes.clock_nx, sizes.slave_nx}}
     vt = hbt.emission(models[sizes.clock_nx], temp) * corner.vt
@@ -148,8 +172,8 @@ def operating_points(spec, corner, sizes, counts):
                 nets = {"VDD": vdd, "VSS": 0.0, "TM": tail, "TS": tail, "VBN": 0.0}
                 nets["INP"] = input_cm + drive * INPUT_SWING / 2
                 nets["INN"] = input_cm - drive * INPUT_SWING / 2
-                nets["MP"], nets["MN"] = (vdd, vdd - swing) if master > 0 else (vdd - swing, vdd)
-                nets["OUTP"], nets["OUTN"] = nets["MP"], nets["MN"]
+                nets["MP"], nets["MN"] = (vdd, vdd - inner) if master > 0 else (vdd - inner, vdd)
+                nets["OUTP"], nets["OUTN"] = (vdd, vdd - swing) if master > 0 else (vdd - swing, vdd)
                 if phase == "master_track":
                     nets["CKN"], nets["CKP"] = clock_high, clock_low
                     nets["ESM"] = max(nets["INP"], nets["INN"]) - hbt.vbe(spec.tail / count_a, models[sizes.sense_nx], temp)
@@ -198,7 +222,7 @@ def choose_counts(spec, corners, nx=1):
             worst = max(abs(error) for error in errors)
             sizes = first_cut_devices(spec, counts)
             sigma = offset_sigma(spec, pdk.CORNERS["slow"], counts, sizes, nx)["sigma"]
-            key = (round(worst * 2e3) / 2e3, sigma > SIGMA_TARGET, small + large)
+            key = (round(worst * 2e3) / 2e3, sigma > SIGMA_TARGET, round(sigma * 1e4), small + large)
             if best is None or key < best[0]:
                 best = (key, counts)
     if best is None:
@@ -219,15 +243,16 @@ def first_cut_devices(spec, counts):
     fingers = math.ceil(math.ceil(tail_w / TAIL_FINGER) / ratio) * ratio
     return latch_cell.LatchDevices(
         sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=1, slave_nx=1,
-        regen_count=2, slave_count=2, load_count=load_count, load_w=load_w,
-        load_l=pdk.rppd_length(resistance * load_count, load_w), tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6,
+        regen_count=4, slave_count=2, load_count=load_count, load_w=load_w,
+        load_l=pdk.rppd_length(resistance * load_count, load_w),
+        master_load_l=pdk.rppd_length(master_resistance(spec) * load_count, load_w), tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6,
         tail_ng=fingers)
 
 
 def size_latch(spec: LatchSpec, generator: str):
     """Size the latch and return the typed cell with its predictions at every corner."""
     corners = list(pdk.CORNERS.values())
-    counts = choose_counts(spec, corners)
+    counts = tuple(sorted(spec.sense)) if spec.sense else choose_counts(spec, corners)
     sizes = first_cut_devices(spec, counts)
     wired = counts if spec.threshold >= 0 else counts[::-1]
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "sense_a": wired[0], "sense_b": wired[1]})
@@ -237,7 +262,7 @@ def size_latch(spec: LatchSpec, generator: str):
             "reference_l": sizes.tail_l, "reference_ng": reference_fingers}
     cell = latch_cell.build(name, generator, sizes, {}, {
         "swing": spec.swing, "rate": spec.rate, "threshold": spec.threshold, "tail": spec.tail,
-        "load": load_resistance(spec)}, bias)
+        "load": load_resistance(spec), "master_swing": master_swing(spec)}, bias)
 
     # predict every corner
     predictions = {}
@@ -250,7 +275,9 @@ def size_latch(spec: LatchSpec, generator: str):
         predictions[corner.name] = {
             "tail_ma": spec.tail * 1e3,
             "load_ohm": load_resistance_at(spec, corner),
+            "master_load_ohm": load_resistance_at(spec, corner, master=True),
             "n_small": counts[0], "n_large": counts[1], "ratio": counts[1] / counts[0],
+            "static_threshold_mv": math.copysign(found["static"], spec.threshold) * 1e3 if spec.threshold else 0.0,
             "threshold_mv": predicted * 1e3,
             "threshold_error_mv": (predicted - spec.threshold) * 1e3,
             "ideal_mv": found["ideal"] * 1e3, "re_term_mv": found["re_term"] * 1e3,
