@@ -28,12 +28,12 @@ Findings of the design review
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
-     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, 3 separate Nx = 1 instances against 28, a regenerative pair of two separate instances a side, and 40 samples at typ and slow. The bench bisects the clocked threshold.
+     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances (3 against 24 after the threshold work below), a regenerative pair of four separate instances a side, and 40 samples at typ and slow. The bench bisects the clocked threshold.
      - tests/test_sizing.py holds the per-instance sensitivity and the sense-pair sigma against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``.
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner and picks 3 against 28 (N = 9.33) to centre the four corners. The table prints the error at each corner before layout.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner and centres the four corners. The clocked threshold of the built latch lies 5 to 6 % above the static equation, so the sizing scales it by a factor taken from the schematic-level bench and picks 3 against 24 (N = 8). The table prints both thresholds and the error at each corner before layout. The row is not met yet: see the latch findings below.
      - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring within the row); the comparator bench at all four corners after extraction gives threshold_error, and ``make check`` prints the sizing prediction beside each figure.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
@@ -60,6 +60,41 @@ Findings of the design review
      - medium
      - The stretch row is measured and printed and gates nothing.
      - Not built yet (signoff/pending, closure_7g5).
+
+Findings while building the latch comparators
+---------------------------------------------
+
+These came from the comparator bench on the first built latches and are not in the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The slave's sense pair kicks its swing back into the master outputs through Cbc when the slave enters track, at the very moment the master decides. The threshold of cmp_zero then depended on the previous decision by 5.5 mV (schematic, typ).
+     - high
+     - Each master output also meets the opposite slave output through the base-collector junction of a neutralising npn13G2 (emitter on base), so the kick is common to both master outputs. The hysteresis of cmp_zero fell to 0.5 mV.
+     - The comparator bench prints hyst_mid_mv at every corner; tests/test_sizing.py holds the neutralising devices' connections.
+   * - L2
+     - With 3 against 28 sense instances, one master output carries 28 collectors and the other 3. The heavier output settles more slowly in track, which left 10 mV of hysteresis and moved the clocked threshold of cmp_thr 10 mV below the static one (schematic, typ).
+     - high
+     - Devices held off (base on emitter) on the lighter output balance the collector capacitance, and the master swing is 0.4 of the output swing (120 mV), which shortens its settling. The schematic-level hysteresis of cmp_thr fell below 2 mV.
+     - The comparator bench prints hyst_hi_mv and hyst_lo_mv; tests/test_sizing.py holds the balancing devices.
+   * - L3
+     - The operating point of three bistable latches at full supply failed at some corners and samples, and a search that ran all trials after a low decision before those after a high one saw a different self-heating history in each half.
+     - medium
+     - The bench ramps every source from zero, keeps one transient for the whole search (stop, alter, resume), and takes the trials after a low and after a high decision in turn.
+     - The comparator bench at every corner and sample in ``signoff run``.
+   * - L4
+     - After extraction the wiring on the master outputs raises the hysteresis of cmp_thr at slow to 5.7 mV, and the threshold spread over the corners (VT ln N rises 31 % from 0 to 85 C) leaves no room for it: threshold_error is 11.7 mV at fast and cold_low against the 11 mV row.
+     - high
+     - Not fixed yet. The row stays in signoff/pending with its best figure. Shorter master-output wiring (the balancing devices inside the sense array) or a temperature-independent part of the threshold (an rppd emitter resistor on the small side) are the next steps.
+     - The comparator bench after extraction in ``signoff run`` (threshold_error).
 
 Cases of the second review
 --------------------------

@@ -51,14 +51,14 @@ def _copy(tmp_path):
 
 def test_missing_log_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
-    (run / "spec/comparator/slow/run.log").unlink()
+    (run / "spec/comparator/slow/post.log").unlink()
     assert predictions.main(run / "report.json", sized) == 2
     assert "no bench log" in capsys.readouterr().err
 
 
 def test_missing_figure_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
-    log = run / "spec/comparator/fast/run.log"
+    log = run / "spec/comparator/fast/post.log"
     log.write_text(log.read_text().replace("thr_lo_mv", "thr_low"))
     assert predictions.main(run / "report.json", sized) == 2
     assert "thr_lo_mv" in capsys.readouterr().err

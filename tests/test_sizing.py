@@ -62,11 +62,12 @@ def test_sense_pair_sigma_matches_formula(name):
     spec = LatchSpec(0.3, 5e9, 0.067)
     cell, _ = size_latch(spec, "test")
     re_factor = pdk.hbt_factors(corner.hbt)["vbic_re"]
-    small = hand_sensitivity(0.5e-3 / 3, corner.temp, re_factor)
-    large = hand_sensitivity(0.5e-3 / 28, corner.temp, re_factor)
-    by_hand = math.sqrt(small ** 2 / 3 + large ** 2 / 28)
-    print(f"sense pair sigma at {name}: {by_hand * 1e3:.3f} mV by hand")
-    assert cell.predictions[name]["sigma_sense_mv"] == pytest.approx(by_hand * 1e3, rel=0.01)
+    count_small, count_large = (int(cell.predictions[name][key]) for key in ("n_small", "n_large"))
+    small = hand_sensitivity(0.5e-3 / count_small, corner.temp, re_factor)
+    large = hand_sensitivity(0.5e-3 / count_large, corner.temp, re_factor)
+    by_hand = math.sqrt(small ** 2 / count_small + large ** 2 / count_large)
+    print(f"sense pair sigma at {name}, {count_small} against {count_large}: {by_hand * 1e3:.3f} mV by hand")
+    assert cell.predictions[name]["sigma_sense_mv"] == pytest.approx(by_hand * 1e3, rel=0.002)
     assert cell.predictions[name]["sigma_mv"] > cell.predictions[name]["sigma_sense_mv"]
 
 
@@ -118,3 +119,21 @@ def test_operating_point_vce_under_rule():
         npn = [device for device in cell.devices if device.model == "npn13G2" and not device.is_dummy]
         assert len(rows) == len(npn)
         assert max(vce for _, vce, _ in rows) < 1.3, corner
+
+
+def test_master_swing_sets_master_load():
+    from kumcml.sizing.latch import master_resistance
+    assert master_resistance(LatchSpec(0.3, 5e9, 0.0)) == pytest.approx(120.0)
+    assert master_resistance(LatchSpec(0.3, 5e9, 0.0, master_swing=0.15)) == pytest.approx(150.0)
+
+
+def test_unequal_pair_is_balanced_and_neutralised():
+    cell, _ = size_latch(LatchSpec(0.3, 5e9, 0.067), "test")
+    small = sum(device.name.startswith("QSMA") for device in cell.devices)
+    large = sum(device.name.startswith("QSMB") for device in cell.devices)
+    balance = [device for device in cell.devices if device.name.startswith("QBM")]
+    assert len(balance) == large - small
+    assert all(device.pins["c"] == "MN" and device.pins["b"] == device.pins["e"] == "ESM" for device in balance)
+    neutral = {device.name: device.pins for device in cell.devices if device.name.startswith("QNS")}
+    assert neutral["QNSA1"]["c"] == "OUTP" and neutral["QNSA1"]["b"] == "MP"
+    assert neutral["QNSB1"]["c"] == "OUTN" and neutral["QNSB1"]["b"] == "MN"

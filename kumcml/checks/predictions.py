@@ -73,7 +73,7 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
     """The rows to compare: thresholds at every corner, offset sigma where mismatch was sampled."""
     rows = []
     for corner in CORNERS:
-        figures = log_figures(spec_folder / "comparator" / corner / "run.log")
+        figures = log_figures(spec_folder / "comparator" / corner / "post.log")
         predicted = thr_cell.predictions[corner]["threshold_mv"]
         for name, sign in (("thr_hi_mv", 1), ("thr_lo_mv", -1)):
             if name not in figures:

@@ -1,6 +1,5 @@
 # Layout emitters
 
-import json
 import os
 import shutil
 import subprocess
@@ -32,16 +31,16 @@ def klayout_environment() -> dict:
 
 def emit_gds(cell_dir: Path) -> Path:
     """Draw the GDS of the sized cell in cell_dir with the kit's PCells, through klayout -zz."""
+    from kumcml import cells
+
     cell_dir = Path(cell_dir)
     source = cell_dir / "cell.json"
     try:
-        sized = json.loads(source.read_text())
-    except FileNotFoundError:
-        raise LayoutError(f"{source}: no sized cell here (run kumcml size first)") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise LayoutError(f"{source}: not a readable sized cell: {error}") from None
-    kind, name = sized.get("kind"), sized.get("name")
-    if kind not in GENERATORS or not name:
+        sized = cells.read(source)
+    except cells.CellError as error:
+        raise LayoutError(str(error)) from None
+    kind, name = sized.kind, sized.name
+    if kind not in GENERATORS:
         raise LayoutError(f"{source}: no layout generator for kind {kind!r}")
 
     # find the tools

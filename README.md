@@ -10,7 +10,9 @@ kumcml emit spice build/cmp_thr
 kumcml emit gds build/cmp_thr
 ```
 
-`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): tail current, R_L, the sense pair's instance plan, the threshold with its r_e and self-heating terms, the offset sigma, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): tail current, R_L of the slave and of the master, the sense pair's instance plan, the static threshold with its r_e and self-heating terms, the clocked threshold, the offset sigma, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `--sense 3:24` sets the sense pair's instance counts and `--master-swing` the master's swing (0.4 of the output swing by default).
+
+The latch is a static CML master-slave pair. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off balance the collector capacitance of its two outputs, and neutralising junctions cancel the slave's kickback into the master. doc/design_review.rst lists the findings behind these choices. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
 
 ## Build and check on a fresh machine
 
