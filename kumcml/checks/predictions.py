@@ -91,9 +91,9 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
 
 def report(marked) -> str:
     lines = ["sizing predictions against the sign-off figures (extracted netlists)", "",
-             "figure".ljust(28) + "corner".ljust(10) + "predicted".rjust(11) + "measured".rjust(11) + "off".rjust(8)]
+             "figure".ljust(34) + "corner".ljust(10) + "predicted".rjust(11) + "measured".rjust(11) + "off".rjust(8)]
     for label, corner, predicted, measured, off, miss in marked:
-        lines.append(label.ljust(28) + corner.ljust(10) + f"{predicted:11.3f}{measured:11.3f}{off * 100:7.1f}%"
+        lines.append(label.ljust(34) + corner.ljust(10) + f"{predicted:11.3f}{measured:11.3f}{off * 100:7.1f}%"
                      + ("  miss" if miss else ""))
     misses = [row for row in marked if row[5]]
     lines += ["", f"miss list: {len(misses)} of {len(marked)} predictions differ by more than {TOLERANCE * 100:.0f} %"]
