@@ -33,13 +33,14 @@ ELOP inp_lo cm dlo 0 0.5
 ELON inn_lo cm dlo 0 -0.5
 
 * cmp_hi, cmp_mid, and cmp_lo as cmp_thr with inputs and outputs swapped
-XHI inp_hi inn_hi ckp ckn outp_hi outn_hi vbn vdd 0 cmp_thr
-XMID inp_mid inn_mid ckp ckn outp_mid outn_mid vbn vdd 0 cmp_zero
-XLO inn_lo inp_lo ckp ckn outn_lo outp_lo vbn vdd 0 cmp_thr
+* (cop and con are each cell's own OUTP and OUTN)
+XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn vdd 0 cmp_thr
+XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn vdd 0 cmp_zero
+XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn vdd 0 cmp_thr
 
 .control
 set comparators = ( hi mid lo )
-save outp_hi outn_hi outp_mid outn_mid outp_lo outn_lo
+save cop_hi con_hi cop_mid con_mid cop_lo con_lo
 foreach c $comparators
   save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts
 end
@@ -48,6 +49,9 @@ end
 let target_hi = 66.7e-3
 let target_mid = 0
 let target_lo = -66.7e-3
+let sense_hi = 1
+let sense_mid = 1
+let sense_lo = -1
 let span = 30e-3
 let steps = 10
 let period = 200e-12
@@ -97,7 +101,7 @@ while step lt steps
     stop when time > $&next
     resume
     foreach c $comparators
-      let held = v(outp_$c)[length(time) - 1] - v(outn_$c)[length(time) - 1]
+      let held = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
       let value = level_$side
       echo bench_preset $c $&value $&held
     end
@@ -110,7 +114,7 @@ while step lt steps
     stop when time > $&next
     resume
     foreach c $comparators
-      let decision = v(outp_$c)[length(time) - 1] - v(outn_$c)[length(time) - 1]
+      let decision = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
       let value = trial_$c * 1000
       let preset = level_$side
       echo bench_trial $c $&preset $&step $&value $&decision
@@ -124,7 +128,7 @@ while step lt steps
   let step = step + 1
 end
 
-* largest collector-emitter voltage of every npn13G2 group
+* largest collector-emitter voltage of every npn13G2 group, by its collector and emitter nets
 let finished = time[length(time) - 1] * 1e9
 echo simulated_ns $&finished
 foreach c $comparators
@@ -140,18 +144,24 @@ foreach c $comparators
   echo bench_vce $c qcma $&vce
   let vce = vecmax(v(x{$c}.erm) - v(x{$c}.tm))
   echo bench_vce $c qcmb $&vce
-  let vce = vecmax(v(outn_$c) - v(x{$c}.ess))
+  let vce = vecmax(v(con_$c) - v(x{$c}.ess))
   echo bench_vce $c qssa $&vce
-  let vce = vecmax(v(outp_$c) - v(x{$c}.ess))
+  let vce = vecmax(v(cop_$c) - v(x{$c}.ess))
   echo bench_vce $c qssb $&vce
-  let vce = vecmax(v(outn_$c) - v(x{$c}.ers))
+  let vce = vecmax(v(con_$c) - v(x{$c}.ers))
   echo bench_vce $c qrsa $&vce
-  let vce = vecmax(v(outp_$c) - v(x{$c}.ers))
+  let vce = vecmax(v(cop_$c) - v(x{$c}.ers))
   echo bench_vce $c qrsb $&vce
   let vce = vecmax(v(x{$c}.ess) - v(x{$c}.ts))
   echo bench_vce $c qcsa $&vce
   let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
   echo bench_vce $c qcsb $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
+  echo bench_vce $c qbm $&vce
+  let vce = vecmax(v(cop_$c) - v(x{$c}.mp))
+  echo bench_vce $c qnsa $&vce
+  let vce = vecmax(v(con_$c) - v(x{$c}.mn))
+  echo bench_vce $c qnsb $&vce
 end
 .endc
 .end

@@ -142,3 +142,22 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_main_fails_without_log(tmp_path, capsys):
     assert main([str(tmp_path / "run.log")]) == 1
     assert "no bench log" in capsys.readouterr().err
+
+
+def test_deck_measures_every_npn_collector_emitter_pair():
+    import re
+
+    from conftest import ROOT
+    from kumcml.sizing.latch import LatchSpec, size_latch
+
+    deck = (ROOT / "benches" / "comparator.sp").read_text()
+    nets = {"cop_$c": "OUTP", "con_$c": "OUTN"}
+    measured = set()
+    for high, low in re.findall(r"let vce = vecmax\(v\(([^)]+)\) - v\(([^)]+)\)\)", deck):
+        measured.add(tuple(nets.get(name, name.replace("x{$c}.", "").upper()) for name in (high, low)))
+    print("measured pairs", sorted(measured))
+    for value in (0.067, 0.0):
+        cell, _ = size_latch(LatchSpec(0.3, 5e9, value), "test")
+        for device in cell.devices:
+            if device.model == "npn13G2" and not device.is_dummy:
+                assert (device.pins["c"], device.pins["e"]) in measured, device.name

@@ -9,7 +9,8 @@ from pathlib import Path
 
 TARGETS_MV = {"hi": 66.7, "mid": 0.0, "lo": -66.7}
 PRESETS = (-0.25, 0.25)
-DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb")
+DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
+           "qbm", "qnsa", "qnsb")
 RESOLVED_V = 1e-6
 HELD_V = 0.1
 AGREE_MV = 2e-3
