@@ -22,8 +22,8 @@ SENSE_LIMIT = 32          # instances on the summing node per comparator
 MASTER_FRACTION = 0.4     # master swing as a share of the output swing
 
 # Clocked threshold over the static one, from the comparator bench on schematic netlists at the four corners
-# (3 against 24, balanced master outputs, 120 mV master swing): 1.049 to 1.061. The static equations
-# leave out the clocked operation, whose lower duty also halves the small side's self-heating.
+# with 3 against 24 and balanced master outputs: 1.04 to 1.06 at a 150 mV master swing, 1.05 to 1.08 at the
+# 120 mV default. The static equations leave out what causes it, so the factor stands in for a model.
 CLOCKED_FACTOR = 1.058
 
 
@@ -49,8 +49,8 @@ class LatchSpec:
         if not self.tail > 0:
             raise SizingError(f"tail current must be positive, not {self.tail:g} A")
         if self.master_swing < 0 or self.master_swing > self.swing:
-            raise SizingError(f"master swing {self.master_swing * 1e3:g} mV must lie between 0 (half the swing) and "
-                              f"the swing")
+            raise SizingError(f"master swing {self.master_swing * 1e3:g} mV must lie between 0 (the default share "
+                              f"of the swing) and the swing")
         if self.sense and (len(self.sense) != 2 or min(self.sense) < 1 or (self.sense[0] % 2 and self.sense[1] % 2)):
             raise SizingError(f"sense pair {self.sense} must be two counts of at least 1, not both odd")
         if abs(self.threshold) >= self.swing:
@@ -245,8 +245,8 @@ def first_cut_devices(spec, counts):
         sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=1, slave_nx=1,
         regen_count=4, slave_count=2, load_count=load_count, load_w=load_w,
         load_l=pdk.rppd_length(resistance * load_count, load_w),
-        master_load_l=pdk.rppd_length(master_resistance(spec) * load_count, load_w), tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6,
-        tail_ng=fingers)
+        master_load_l=pdk.rppd_length(master_resistance(spec) * load_count, load_w),
+        tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6, tail_ng=fingers)
 
 
 def size_latch(spec: LatchSpec, generator: str):
