@@ -23,7 +23,7 @@ build/cmp_thr/cell.json: build/.installed
 	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold +67m -o build/cmp_thr
 
 build/cmp_zero/cell.json: build/.installed
-	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold 0 -o build/cmp_zero
+	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold 0 --regen 8 -o build/cmp_zero
 
 define views_of
 build/$(1)/$(1).spice: build/$(1)/cell.json

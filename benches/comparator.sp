@@ -15,9 +15,11 @@ IREF vdd vbn pwl(0 10u 1n 4m)
 XMREF vbn vbn 0 0 sg13_hv_nmos w=640u l=1u ng=80 m=1
 
 * 5 GHz clock at the clock buffer's levels, CKP rising at 25 ps
+* Draw the trapezoids with behavioural sources, which set no breakpoints: the corners of pulse sources
+* each cut the time step and cost 15 % more time points for the same thresholds.
 VCKCM ckcm 0 pwl(0 0 1n {vdd-0.92})
-VCKP ckp ckcm pulse(-0.15 0.15 10p 30p 30p 70p 200p)
-VCKN ckn ckcm pulse(0.15 -0.15 10p 30p 30p 70p 200p)
+BCKP ckp ckcm V = pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
+BCKN ckn ckcm V = pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
 * summing-node common mode, the preset and one trial source a comparator
 VCM cm 0 pwl(0 0 1n {vdd-0.2})
@@ -38,9 +40,10 @@ XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn vdd 0 cmp_thr
 XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn vdd 0 cmp_zero
 XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn vdd 0 cmp_thr
 
+
 .control
 set comparators = ( hi mid lo )
-save cop_hi con_hi cop_mid con_mid cop_lo con_lo
+save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
 foreach c $comparators
   save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts
 end
@@ -54,8 +57,9 @@ let sense_mid = 1
 let sense_lo = -1
 let span = 30e-3
 let steps = 10
+let warm = 7
 let period = 200e-12
-let boundary = 115e-12 + 10 * period
+let boundary = 115e-12 + warm * period
 let trials = 2 * steps * 2
 let finish = boundary + (trials + 1) * period
 echo bench_bisect span_v $&span steps $&steps
@@ -64,15 +68,16 @@ let next = 0
 let value = 0
 let held = 0
 let decision = 0
-let preset = 0
 foreach c $comparators
   let trial_$c = 0
 end
 
-* ramp up and settle for 10 clock cycles
+* ramp up over the first 5 clock cycles and settle for 2 more
+* Keep the maximum step at 5 ps: it moves no threshold by more than one bisection step from 2 ps and,
+* with the clock's breakpoints gone, reads the largest Vce about 4 mV low; at 10 ps a latch lost its preset.
 delete all
 stop when time > $&boundary
-tran 1p $&finish 0 2p
+tran 1p $&finish 0 5p
 
 * Bisect after a low and after a high decision, step by step in turn, so that both searches see the
 * same self-heating history (the thermal time constant of an instance is about 5 ns).
@@ -90,6 +95,10 @@ while step lt steps
     * preset cycle, with the trial value already in place
     let value = level_$side
     alter vpreset dc = $&value
+    set word = low
+    if value gt 0
+      set word = high
+    end
     foreach c $comparators
       let trial_$c = (low_{$side}_{$c} + high_{$side}_{$c}) / 2
       let value = trial_$c
@@ -103,7 +112,7 @@ while step lt steps
     foreach c $comparators
       let held = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
       let value = level_$side
-      echo bench_preset $c $&value $&held
+      echo bench_preset $c $&cycle $&value $&held
     end
 
     * trial cycle
@@ -116,8 +125,7 @@ while step lt steps
     foreach c $comparators
       let decision = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
       let value = trial_$c * 1000
-      let preset = level_$side
-      echo bench_trial $c $&preset $&step $&value $&decision
+      echo bench_trial $c $&cycle $word $&step $&value $&decision
       if decision gt 0
         let high_{$side}_{$c} = trial_$c
       else
@@ -156,12 +164,13 @@ foreach c $comparators
   echo bench_vce $c qcsa $&vce
   let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
   echo bench_vce $c qcsb $&vce
-  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
+  let vce = vecmax(v(x{$c}.mn) - v(vdd))
   echo bench_vce $c qbm $&vce
   let vce = vecmax(v(cop_$c) - v(x{$c}.mp))
   echo bench_vce $c qnsa $&vce
   let vce = vecmax(v(con_$c) - v(x{$c}.mn))
   echo bench_vce $c qnsb $&vce
 end
+echo bench_end cycles $&cycle
 .endc
 .end

@@ -28,13 +28,13 @@ Findings of the design review
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
-     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances (3 against 24 after the threshold work below), a regenerative pair of four separate instances a side, and 40 samples at typ and slow. The bench bisects the clocked threshold.
-     - tests/test_sizing.py holds the per-instance sensitivity and the sense-pair sigma against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``.
+     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. The regenerative pair's term is no longer divided by the track gain (finding L6). The rows are not met: see the attempts below and doc/offset_budget.rst.
+     - tests/test_sizing.py holds the per-instance sensitivity and the sense-pair sigma against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``; ``python3 -m kumcml.benches.contributors`` splits the sigma by device group.
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner and centres the four corners. The clocked threshold of the built latch lies 5 to 6 % above the static equation, so the sizing scales it by a factor taken from the schematic-level bench and picks 3 against 24 (N = 8). The table prints both thresholds and the error at each corner before layout. The row is not met yet: see the latch findings below.
-     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring within the row); the comparator bench at all four corners after extraction gives threshold_error, and ``make check`` prints the sizing prediction beside each figure.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner, scales the static threshold by a clocked factor measured on the extracted cells (0.964), and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least: 4 against 38 (N = 9.5). With the balancing devices on VDD (finding L5) and a 2 mA master (finding L7) the row is met after extraction with 0.3 mV to spare.
+     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.69 mV at slow, 10.52 at fast, 7.94 at cold_low, 3.72 at typ in ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` of 2026-12-20), and ``make check`` prints the sizing prediction beside each figure.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
-     - .ci/run prints each step's wall time. The two-core repetition belongs to the first slice-level run.
-     - Not built yet: the two-core run comes with the slice layout.
+     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints.
+     - TWO_CORE_RUN
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -93,8 +93,28 @@ These came from the comparator bench on the first built latches and are not in t
    * - L4
      - After extraction the wiring on the master outputs raises the hysteresis of cmp_thr at slow to 5.7 mV, and the threshold spread over the corners (VT ln N rises 31 % from 0 to 85 C) leaves no room for it: threshold_error is 11.7 mV at fast and cold_low against the 11 mV row.
      - high
-     - Not fixed yet. The row stays in signoff/pending with its best figure. Shorter master-output wiring (the balancing devices inside the sense array) or a temperature-independent part of the threshold (an rppd emitter resistor on the small side) are the next steps.
-     - The comparator bench after extraction in ``signoff run`` (threshold_error).
+     - The master's track settling decides the hysteresis, so the master tail is now twice the slave's (2 mA, 60 ohm for the same 120 mV), the balancing devices no longer load the common emitter (L5), and the sense pair is 4 against 38. The extracted hysteresis of cmp_thr at slow fell to 2.7 mV and threshold_error is met at every corner (10.69 mV worst, at slow). The extracted wiring still triples the schematic hysteresis at slow.
+     - The comparator bench after extraction in ``signoff run`` (threshold_error and hyst_hi_mv).
+   * - L5
+     - The balancing devices of cmp_thr had base and emitter on the sense pair's common emitter, so their Cbc coupled its step at every track entry into one master output only. It added 4 to 6 mV to the clocked threshold, most at slow, and widened the corner spread: schematic 3 against 24 at slow and fast read 76.8 and 56.4 mV, against 70.7 and 52.3 mV with base and emitter on VDD (spread 20.5 against 18.3 mV).
+     - high
+     - Base and emitter of every balancing device on VDD. The clocked factor of the sizing fell from 1.058 to about 1.
+     - The comparator bench at slow and fast on the schematic (both variants) and after extraction in ``signoff run``; tests/test_sizing.py holds the balancing devices' pins.
+   * - L6
+     - The regenerative pair's offset reaches the input almost undivided, where the equations divided it by the track gain (about 1.9). With mismatch on the regenerative pair alone, 12 fixed seeds at slow on the schematic cells of cdf513a gave 3.17, 3.01 and 3.84 mV (cmp_hi, cmp_mid, cmp_lo) against 1.38 mV predicted, that is 1.0 to 1.3 times the pair's own Vbe sigma (3.02 mV). The master's held difference decays while the clock pair hands the tail over, and the regenerative pair's offset current acts in that window. This was the term missing from cmp_zero's prediction.
+     - high
+     - The sizing refers the regenerative pair's sigma to the input with a factor of 1.1 in place of 1 / track gain. It now predicts 3.76 and 3.45 mV at slow for the cdf513a cells (80 extracted samples: 3.46 and 3.95 mV).
+     - ``python3 -m kumcml.benches.contributors`` (doc/offset_budget.rst); ``make check`` prints the offset predictions beside the sign-off figures.
+   * - L7
+     - More regenerative instances lower that term but raise the master's hysteresis at slow steeply. Schematic, 1 mA master, slow: 4 a side 1.05 mV, 6 a side 3.9 mV, 8 a side 8 to 10 mV, 12 a side 23 mV, 16 a side 40 mV. A 25 uA bleed on the regenerative pair's common emitter did not help (10.1 against 9.7 mV at 8 a side). A faster master does: 1.5 mA with 6 a side gave 0.94 mV and 2 mA with 8 a side 0.23 mV on the schematic, but 8 a side at 2 mA still gave 8.7 mV after extraction.
+     - high
+     - The master tail is twice the slave's. cmp_thr keeps 4 regenerative instances a side, where the threshold row is met; cmp_zero, whose hysteresis counts only half against its 0 mV target, has 8 a side and 12 against 12.
+     - The comparator bench (hyst_hi_mv, hyst_mid_mv) at every corner after extraction in ``signoff run``.
+   * - L8
+     - The layout of cmp_zero runs the regenerative pair's common emitter ERM beside MP only (12.5 fF) and the slave's ERS beside OUTP only (11.2 fF), so the emitter's step at every clock edge couples into one side. cmp_zero shows a systematic offset of +2.0 to +2.7 mV at every corner after extraction, none on the schematic.
+     - medium
+     - Not fixed: the planner orders the tracks of a channel by their left ends, not by symmetry. The offset counts in threshold_error (cmp_mid after a low decision at slow) and will take part of the trim range. signoff's lock takes no pending row that is not on the locked list, so this weakness is listed here and in the closing note of the change, not in signoff/pending.
+     - The comparator bench after extraction (thr_mid_mv at every corner).
 
 Cases of the second review
 --------------------------
@@ -128,3 +148,88 @@ Cases of the second review
      - medium
      - The comparator bench bisects each threshold after a low and after a high decision. The midpoint is printed as thr_hi_mv, thr_mid_mv and thr_lo_mv and feeds the sigma rows, and threshold_error_mv is the worst of the six values.
      - The comparator bench in ``signoff run``. Its use of the threshold that belongs to the previous decision for margin_ratio comes with the pattern bench (not built yet).
+
+Review of a change to the threshold scheme
+------------------------------------------
+
+Before building it, a temperature-flatter threshold was given, with the requirements of the comparator rows, to a reviewer that had no part in it: an rppd resistor R_E in the emitters of the small sense side, so that (I_tail / 2) R_E carries part of the threshold and the area ratio the rest. A hand optimisation had given 6 against 20 with about 55 ohm and a worst error of 8.3 mV, against 10.2 mV for the best pure ratio. The reviewer simulated the proposal on the schematic with the project's clocked bench and the kit's models. The change was not built; ``size latch --degeneration`` keeps it as an option, with the clocked weight the review measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Run
+   * - R1
+     - The clocked factor of 1.058 does not apply to the I R_E part: it counts 0.67 to 0.73 of its static value, because the threshold is set while the tail current leaves the sense pair. With 55 ohm the clocked threshold was 48.8 mV at fast, an error of 17.9 mV.
+     - high
+     - The sizing weighs the I R_E part by 0.7 (DEGENERATION_CLOCKED) and the ratio part by the clocked factor.
+     - Clocked bench on the schematic at the four corners; tests/test_sizing.py holds the two weights.
+   * - R2
+     - Re-centred (about 84 ohm), the clocked spread is 20.5 mV against 21.1 mV for the pure ratio on the same bench, and the worst points lie between the corners (bcs at 2.375 V and 0 C, -10.5 mV). The rppd's wcs corner comes with 85 C in the slow corner and bcs with 0 C in the fast one, so I R_E spreads in the same sense as VT.
+     - high
+     - The scheme was dropped. The spread was narrowed instead by taking the balancing devices off the common emitter (L5).
+     - Clocked bench at the four corners and at four points between them.
+   * - R3
+     - At 55 ohm the area ratio is no longer the main term at cold_low (28.7 mV of ratio against 29.9 mV of I R_E), against the requirement.
+     - high
+     - Dropped with R2.
+     - Hand calculation from the kit's model cards.
+   * - R4
+     - The degeneration lowers the track gain by about a third (simulated 2.02 to 1.42 at typ), which raises the regenerative pair's input-referred share; the model then gives 2.54 to 2.80 mV at slow.
+     - medium
+     - Dropped with R2; finding L6 later showed that the regenerative pair's share does not follow the track gain at all.
+     - DC sweeps in track mode at typ and slow.
+   * - R5
+     - Raising the master swing to 180 mV to win back the gain raised the schematic hysteresis at slow from 1.05 to 5.6 mV.
+     - medium
+     - Not done; the master was made faster instead (L7).
+     - Clocked bench at slow, cold_low and typ.
+   * - R6
+     - Extraction gives no wire resistance, and each ohm in the R_E path moves the threshold by about 0.35 mV clocked.
+     - medium
+     - Dropped with R2.
+     - Sensitivity by hand.
+   * - R7
+     - With part of the threshold in I R_E, each 1 % of tail current moves it by 0.2 to 0.3 mV, and the reference's tolerance is not specified.
+     - low
+     - Dropped with R2. The area ratio alone depends on the tail current only through the r_e term.
+     - 100-sample Monte Carlo of the bench's tail mirror at typ.
+   * - R8
+     - The best pure ratio quoted, 4 against 34, had more instances than the sizing's limit of 32, and the rppd head resistance of the hand model was 35 ohm um / w at each end, 70 in all.
+     - low
+     - The instance limit is now 42 (cmp_thr uses 4 against 38); the sizing's rppd model has both heads with their own temperature coefficient.
+     - tests/test_sizing.py (rppd by hand at typ, slow and fast).
+
+Attempts on the offset rows
+---------------------------
+
+The offset rows are not met. Each attempt below kept the threshold row in view; every figure is the sample sigma in mV of the clocked threshold, cmp_hi / cmp_mid / cmp_lo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Figures
+     - Run
+   * - cdf513a: 3 against 24 and 6 against 6, 4 regenerative instances a side, 1 mA, balancing devices on the common emitter
+     - typ 2.42 / 2.68 / 2.43; slow 3.06 / 3.49 / 2.95 (40 samples); slow over 80 samples 3.46 / 3.95 / 3.42
+     - ``signoff run`` and ``signoff sim ... comparator --corner slow --samples 80`` on the extracted cells
+   * - 8 regenerative instances a side, 4 against 38 and 10 against 10, 1 mA, balancing devices on VDD
+     - not sampled: the schematic hysteresis of cmp_thr at slow was 9.7 mV, against 1.05 mV before
+     - clocked bench, schematic, slow and fast
+   * - 1.5 mA master, 6 regenerative instances a side, 4 against 38 and 10 against 10
+     - slow 4.50 / 3.90 / 3.16 (16 samples)
+     - scratch Monte Carlo of the schematic with the kit's mismatch sections, seeds 1 to 16
+   * - 2 mA master, 8 regenerative instances a side, 4 against 38 and 10 against 10
+     - slow 3.75 / 3.63 / 1.99 (16 samples); with mismatch on one group at a time, sense 2.00 / 1.46 / 2.12 and regenerative pair 1.43 / 2.67 / 2.31 (12 samples)
+     - as above; after extraction cmp_thr's hysteresis at slow was 8.7 mV (threshold_error 14.6 mV), so it was not kept
+   * - As built: 2 mA master; cmp_thr 4 against 38 with 4 regenerative instances a side; cmp_zero 12 against 12 with 8 a side
+     - FINAL_OFFSETS
+     - ``signoff run signoff/dfe_slice.toml`` on the extracted cells
+
+The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and TRIM_NEED for the cells as built. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.

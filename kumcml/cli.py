@@ -11,15 +11,18 @@ from kumcml import pdk, units
 CORNER_ORDER = ("typ", "slow", "fast", "cold_low")
 
 TABLE = [
-    ("tail current (mA)", "tail_ma", "{:.3f}"),
+    ("tail current, slave (mA)", "tail_ma", "{:.3f}"),
+    ("tail current, master (mA)", "master_tail_ma", "{:.3f}"),
     ("R_L, slave (ohm)", "load_ohm", "{:.1f}"),
     ("R_L, master (ohm)", "master_load_ohm", "{:.1f}"),
     ("sense instances, small side", "n_small", "{:.0f}"),
     ("sense instances, large side", "n_large", "{:.0f}"),
     ("N", "ratio", "{:.3f}"),
+    ("R_E, small side (ohm)", "degeneration_ohm", "{:.1f}"),
     ("static threshold (mV)", "static_threshold_mv", "{:+.2f}"),
     ("  nF VT ln N (mV)", "ideal_mv", "{:.2f}"),
     ("  r_e term (mV)", "re_term_mv", "{:+.2f}"),
+    ("  R_E term (mV)", "degeneration_mv", "{:+.2f}"),
     ("  heating and injection (mV)", "heating_mv", "{:+.2f}"),
     ("clocked threshold (mV)", "threshold_mv", "{:+.2f}"),
     ("clocked threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
@@ -27,6 +30,7 @@ TABLE = [
     ("  sense pair (mV)", "sigma_sense_mv", "{:.2f}"),
     ("  regenerative pair (mV)", "sigma_regen_mv", "{:.2f}"),
     ("  loads (mV)", "sigma_load_mv", "{:.2f}"),
+    ("  R_E (mV)", "sigma_degeneration_mv", "{:.2f}"),
     ("track gain", "track_gain", "{:.2f}"),
     ("C_in at balance, small side (fF)", "cin_small_ff", "{:.1f}"),
     ("C_in at balance, large side (fF)", "cin_large_ff", "{:.1f}"),
@@ -111,7 +115,10 @@ def size_latch_command(args):
     spec = LatchSpec(swing=_value(args.swing, "--swing"), rate=_value(args.rate, "--rate"),
                      threshold=_value(args.threshold, "--threshold"), tail=_value(args.tail, "--tail"), name=args.name,
                      master_swing=_value(args.master_swing, "--master-swing") if args.master_swing else 0.0,
-                     sense=_counts(args.sense))
+                     sense=_counts(args.sense),
+                     degeneration=_value(args.degeneration, "--degeneration") if args.degeneration else 0.0,
+                     regen=int(_value(args.regen, "--regen")) if args.regen else 0,
+                     master_tail=_value(args.master_tail, "--master-tail") if args.master_tail else 0.0)
     _writable(Path(args.output))
     generator = "kumcml size latch " + " ".join(shlex.quote(word) for word in args.words)
     try:
@@ -162,6 +169,10 @@ def parser():
     latch.add_argument("--name", default="", help="cell name (default cmp_thr, or cmp_zero for 0)")
     latch.add_argument("--master-swing", default="", help="master latch swing (default 0.4 of the swing)")
     latch.add_argument("--sense", default="", help="sense pair instances, small:large (default chosen by sizing)")
+    latch.add_argument("--degeneration", default="",
+                       help="emitter resistance of the small sense side in ohm (default 0, none)")
+    latch.add_argument("--regen", default="", help="regenerative pair instances a side (default 4)")
+    latch.add_argument("--master-tail", default="", help="master tail current (default twice --tail)")
     latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
     latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
     latch.set_defaults(run=size_latch_command)

@@ -144,12 +144,13 @@ def npn_params(nx: int, hbt: str, temp_c: float = 27.0) -> dict:
 
 
 def rppd_resistance(w: float, l: float, res: str, temp_c: float) -> float:
-    """rppd resistance from the sheet resistance, the head resistance and tc1, tc2 of the kit model."""
+    """rppd resistance: the body from the corner's sheet resistance with tc1 and tc2, the heads with tc1rc."""
     sheet = rppd_sheet(res)
     weff = w + 0.006e-6
-    heads = 2 * 35e-6 / w
     delta = temp_c - 27.0
-    return (sheet * l / weff + heads) * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    body = sheet * l / weff * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    heads = 2 * 35e-6 / w * (1 - 950e-6 * delta)
+    return body + heads
 
 
 def rppd_length(target: float, w: float, res: str = "typ", temp_c: float = 27.0) -> float:

@@ -6,7 +6,6 @@ import pytest
 
 from kumcml import cells
 from kumcml.checks import predictions
-from kumcml.sizing.latch import LatchSpec, size_latch
 
 from conftest import CASES
 
@@ -15,11 +14,12 @@ CASE = CASES / "predictions"
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
+    # fixed sized cells, so that a change to the sizing does not move the figures the check is tried on
     folders = []
-    for value in (0.067, 0.0):
-        cell, _ = size_latch(LatchSpec(0.3, 5e9, value), "test")
-        folder = tmp_path_factory.mktemp(cell.name)
-        cells.write(cell, folder)
+    for name in ("cmp_thr", "cmp_zero"):
+        folder = tmp_path_factory.mktemp(name)
+        shutil.copy(CASES / f"{name}.cell.json", folder / "cell.json")
+        assert cells.read(folder).name == name
         folders.append(folder)
     return folders
 

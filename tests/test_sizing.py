@@ -63,8 +63,11 @@ def test_sense_pair_sigma_matches_formula(name):
     cell, _ = size_latch(spec, "test")
     re_factor = pdk.hbt_factors(corner.hbt)["vbic_re"]
     count_small, count_large = (int(cell.predictions[name][key]) for key in ("n_small", "n_large"))
-    small = hand_sensitivity(0.5e-3 / count_small, corner.temp, re_factor)
-    large = hand_sensitivity(0.5e-3 / count_large, corner.temp, re_factor)
+    # each side carries half the master's tail, twice the slave's 1 mA
+    half = cell.predictions[name]["master_tail_ma"] * 1e-3 / 2
+    assert half == pytest.approx(1e-3)
+    small = hand_sensitivity(half / count_small, corner.temp, re_factor)
+    large = hand_sensitivity(half / count_large, corner.temp, re_factor)
     by_hand = math.sqrt(small ** 2 / count_small + large ** 2 / count_large)
     print(f"sense pair sigma at {name}, {count_small} against {count_large}: {by_hand * 1e3:.3f} mV by hand")
     assert cell.predictions[name]["sigma_sense_mv"] == pytest.approx(by_hand * 1e3, rel=0.002)
@@ -123,8 +126,18 @@ def test_operating_point_vce_under_rule():
 
 def test_master_swing_sets_master_load():
     from kumcml.sizing.latch import master_resistance
-    assert master_resistance(LatchSpec(0.3, 5e9, 0.0)) == pytest.approx(120.0)
-    assert master_resistance(LatchSpec(0.3, 5e9, 0.0, master_swing=0.15)) == pytest.approx(150.0)
+    print("120 mV over the master's 2 mA, 150 mV over 2 mA, 120 mV over 1 mA")
+    assert master_resistance(LatchSpec(0.3, 5e9, 0.0)) == pytest.approx(60.0)
+    assert master_resistance(LatchSpec(0.3, 5e9, 0.0, master_swing=0.15)) == pytest.approx(75.0)
+    assert master_resistance(LatchSpec(0.3, 5e9, 0.0, master_tail=1e-3)) == pytest.approx(120.0)
+
+
+def test_master_tail_is_drawn_at_its_own_current():
+    cell, _ = size_latch(LatchSpec(0.3, 5e9, 0.067), "test")
+    master, slave = cell.device("MTM"), cell.device("MTS")
+    print(f"master tail {master.params['ng']:.0f} fingers, slave tail {slave.params['ng']:.0f}")
+    assert master.params["ng"] == 2 * slave.params["ng"]
+    assert master.params["w"] == pytest.approx(2 * slave.params["w"])
 
 
 def test_unequal_pair_is_balanced_and_neutralised():
@@ -133,7 +146,110 @@ def test_unequal_pair_is_balanced_and_neutralised():
     large = sum(device.name.startswith("QSMB") for device in cell.devices)
     balance = [device for device in cell.devices if device.name.startswith("QBM")]
     assert len(balance) == large - small
-    assert all(device.pins["c"] == "MN" and device.pins["b"] == device.pins["e"] == "ESM" for device in balance)
+    assert all(device.pins["c"] == "MN" and device.pins["b"] == device.pins["e"] == "VDD" for device in balance)
     neutral = {device.name: device.pins for device in cell.devices if device.name.startswith("QNS")}
     assert neutral["QNSA1"]["c"] == "OUTP" and neutral["QNSA1"]["b"] == "MP"
     assert neutral["QNSB1"]["c"] == "OUTN" and neutral["QNSB1"]["b"] == "MN"
+
+
+# the small side's emitter resistance
+
+def hand_rppd(w_um, l_um, sheet, temp_c):
+    """Body with tc1 = 170 ppm/K and tc2 = 0.4 ppm/K^2, two heads of 35 ohm um / w with tc1rc = -950 ppm/K."""
+    delta = temp_c - 27.0
+    body = sheet * l_um / (w_um + 0.006) * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    heads = 2 * 35 / w_um * (1 - 950e-6 * delta)
+    return body + heads
+
+
+@pytest.mark.parametrize("name, sheet", [("typ", 260.0), ("slow", 286.0), ("fast", 234.0)])
+def test_degeneration_resistance_by_hand(name, sheet):
+    from kumcml.sizing.latch import degeneration_at
+    cell, _ = size_latch(LatchSpec(0.3, 5e9, 0.0667, sense=(6, 24), degeneration=46.0), "test")
+    resistors = [device for device in cell.devices if device.name.startswith("REM")]
+    assert len(resistors) >= 2 and all(device.pins["2"] == "ESM" for device in resistors)
+    w_um, l_um = resistors[0].params["w"] * 1e6, resistors[0].params["l"] * 1e6
+    corner = pdk.CORNERS[name]
+    by_hand = hand_rppd(w_um, l_um, sheet, corner.temp) / len(resistors)
+    print(f"R_E at {name}: {by_hand:.2f} ohm by hand")
+    assert cell.predictions[name]["degeneration_ohm"] == pytest.approx(by_hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_degeneration_adds_half_tail_times_resistance(temp_c):
+    print(f"R_E term at {temp_c} C: 0.5 mA x 50 ohm = 25 mV")
+    corner = pdk.Corner("t", "tt", "typ", "typ", 2.5, temp_c)
+    spec = LatchSpec(0.3, 5e9, 0.067, master_tail=1e-3)
+    plain = threshold(spec, corner, (6, 24))
+    degenerated = threshold(spec, corner, (6, 24), degeneration=50.0)
+    assert degenerated["degeneration"] * 1e3 == pytest.approx(25.0, abs=1e-9)
+    assert (degenerated["static"] - plain["static"]) * 1e3 == pytest.approx(25.0, abs=0.01)
+    assert degenerated["ideal"] == plain["ideal"]
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_degeneration_lowers_track_gain_by_hand(temp_c):
+    from kumcml.sizing.latch import track_gain
+    corner = pdk.Corner("t", "tt", "typ", "typ", 2.5, temp_c)
+    spec = LatchSpec(0.3, 5e9, 0.067, master_tail=1e-3)
+    nvt = NF * (1 + TNF * (temp_c - 27)) * hand_vt(temp_c)
+    re = RE1 * ((temp_c + 273.15) / 300.15) ** XRE
+    load = 120.0 * (1 + 170e-6 * (temp_c - 27))
+    # 2 R / (r_a + r_b), each side's r = nVT / (I/2) + r_e / n, side A with R_E
+    by_hand = 2 * load / (2 * nvt / 0.5e-3 + re / 6 + re / 24 + 40.0)
+    print(f"track gain at {temp_c} C with 40 ohm: {by_hand:.3f} by hand")
+    assert track_gain(spec, corner, (6, 24), degeneration=40.0) == pytest.approx(by_hand, rel=2e-3)
+    assert track_gain(spec, corner, (6, 24)) > by_hand
+
+
+def test_degeneration_sits_on_the_small_side_of_either_sign():
+    for value, small in ((0.067, "QSMA"), (-0.067, "QSMB")):
+        cell, _ = size_latch(LatchSpec(0.3, 5e9, value, sense=(6, 24), degeneration=46.0), "test")
+        emitters = {device.pins["e"] for device in cell.devices if device.name.startswith(small)}
+        others = {device.pins["e"] for device in cell.devices
+                  if device.name.startswith(("QSMA", "QSMB")) and not device.name.startswith(small)}
+        print(f"threshold {value}: small side {small} on {emitters}, large side on {others}")
+        assert emitters == {"ESM" + small[-1]} and others == {"ESM"}
+
+
+def test_degenerated_part_counts_less_when_clocked():
+    from kumcml.sizing.latch import CLOCKED_FACTOR, DEGENERATION_CLOCKED
+    corner = pdk.CORNERS["typ"]
+    found = threshold(LatchSpec(0.3, 5e9, 0.067, master_tail=1e-3), corner, (6, 24), degeneration=50.0)
+    by_hand = (found["static"] - 0.025) * CLOCKED_FACTOR + 0.025 * DEGENERATION_CLOCKED
+    print(f"clocked threshold with 50 ohm: {by_hand * 1e3:.2f} mV by hand")
+    assert found["threshold"] == pytest.approx(by_hand, rel=1e-9)
+    assert found["threshold"] < found["static"] - 0.025 * (1 - DEGENERATION_CLOCKED) + 1e-4
+
+
+def test_refuses_degenerated_zero_comparator():
+    with pytest.raises(SizingError):
+        LatchSpec(0.3, 5e9, 0.0, degeneration=40.0)
+    with pytest.raises(SizingError):
+        LatchSpec(0.3, 5e9, 0.067, degeneration=-5.0)
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_regenerative_term_by_hand(temp_c):
+    from kumcml.sizing.latch import first_cut_devices
+    corner = pdk.Corner("t", "tt", "typ", "typ", 2.5, temp_c)
+    spec = LatchSpec(0.3, 5e9, 0.0, regen=4)
+    sizes = first_cut_devices(spec, (12, 12))
+    # 4 instances a side share the master's 2 mA, so each carries 0.25 mA at balance; the pair's sigma reaches
+    # the input undivided, times 1.1
+    by_hand = math.sqrt(2 / 4) * hand_sensitivity(0.25e-3, temp_c) * 1.1
+    found = offset_sigma(spec, corner, (12, 12), sizes)["regen"]
+    print(f"regenerative term at {temp_c} C: {by_hand * 1e3:.3f} mV by hand, {found * 1e3:.3f} mV sized")
+    assert found == pytest.approx(by_hand, rel=2e-3)
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_clocked_threshold_by_hand(temp_c):
+    from kumcml.sizing.latch import CLOCKED_FACTOR
+    corner = pdk.Corner("t", "tt", "typ", "typ", 2.5, temp_c)
+    found = threshold(LatchSpec(0.3, 5e9, 0.067), corner, (4, 38))
+    by_hand = NF * (1 + TNF * (temp_c - 27)) * hand_vt(temp_c) * math.log(38 / 4)
+    print(f"nF VT ln 9.5 at {temp_c} C: {by_hand * 1e3:.2f} mV by hand; clocked {found['threshold'] * 1e3:.2f} mV")
+    assert found["ideal"] == pytest.approx(by_hand, rel=2e-3)
+    assert found["threshold"] == pytest.approx(found["static"] * CLOCKED_FACTOR, rel=1e-9)
+    assert 0.9 < CLOCKED_FACTOR < 1.0

@@ -2,13 +2,13 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 TARGETS_MV = {"hi": 66.7, "mid": 0.0, "lo": -66.7}
 PRESETS = (-0.25, 0.25)
+AFTER = ("low", "high")
 DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
            "qbm", "qnsa", "qnsb")
 RESOLVED_V = 1e-6
@@ -21,9 +21,18 @@ class BenchError(ValueError):
 
 
 @dataclass(frozen=True)
+class Preset:
+    comparator: str
+    cycle: int
+    level: float
+    held_v: float
+
+
+@dataclass(frozen=True)
 class Trial:
     comparator: str
-    preset: float
+    cycle: int
+    after: str
     step: int
     value_mv: float
     decision_v: float
@@ -39,34 +48,76 @@ def _number(word, line):
     return value
 
 
+def _count(word, line):
+    value = _number(word, line)
+    if value != int(value) or value < 0:
+        raise BenchError(f"{word} is not a count in: {line.strip()}")
+    return int(value)
+
+
 def parse(text: str) -> dict:
-    """The bisection set-up, presets, trials and Vce lines of a comparator bench log."""
-    found = {"span_v": None, "steps": None, "presets": [], "trials": [], "vce": {}}
+    """The bisection set-up, presets, trials, Vce lines and end line of a comparator bench log."""
+    found = {"span_v": None, "steps": None, "cycles": [], "vce": {}, "end": None}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("bench_bisect", "bench_preset", "bench_trial", "bench_vce"):
+        if not words or not words[0].startswith("bench_"):
             continue
+        if found["end"] is not None:
+            raise BenchError(f"a bench line after the end line: {line.strip()}")
         kind = words[0].removeprefix("bench_")
         if kind == "bisect":
             if len(words) != 5 or words[1] != "span_v" or words[3] != "steps":
                 raise BenchError(f"garbled bisection line: {line.strip()}")
-            found["span_v"], found["steps"] = _number(words[2], line), int(_number(words[4], line))
+            found["span_v"], found["steps"] = _number(words[2], line), _count(words[4], line)
         elif kind == "preset":
-            if len(words) != 4 or words[1] not in TARGETS_MV:
+            if len(words) != 5 or words[1] not in TARGETS_MV or _number(words[3], line) not in PRESETS:
                 raise BenchError(f"garbled preset line: {line.strip()}")
-            found["presets"].append((words[1], _number(words[2], line), _number(words[3], line)))
+            found["cycles"].append(Preset(words[1], _count(words[2], line), _number(words[3], line),
+                                          _number(words[4], line)))
         elif kind == "trial":
-            if len(words) != 6 or words[1] not in TARGETS_MV:
+            if len(words) != 7 or words[1] not in TARGETS_MV or words[3] not in AFTER:
                 raise BenchError(f"garbled trial line: {line.strip()}")
-            found["trials"].append(Trial(words[1], _number(words[2], line), int(_number(words[3], line)),
-                                         _number(words[4], line), _number(words[5], line)))
-        else:
+            found["cycles"].append(Trial(words[1], _count(words[2], line), words[3], _count(words[4], line),
+                                         _number(words[5], line), _number(words[6], line)))
+        elif kind == "vce":
             if len(words) != 4 or words[1] not in TARGETS_MV or words[2] not in DEVICES:
                 raise BenchError(f"garbled Vce line: {line.strip()}")
             found["vce"][(words[1], words[2])] = _number(words[3], line)
+        elif kind == "end":
+            if len(words) != 3 or words[1] != "cycles":
+                raise BenchError(f"garbled end line: {line.strip()}")
+            found["end"] = _count(words[2], line)
+        else:
+            raise BenchError(f"unknown bench line: {line.strip()}")
     if found["span_v"] is None:
         raise BenchError("the log has no bisection line; did the bench run?")
+    if found["end"] is None:
+        raise BenchError("the log has no end line; the bench stopped early or the log was cut")
     return found
+
+
+def follow(cycles, comparator):
+    """Check one comparator's cycles in order and return its trials, each after a held preset as stated."""
+    for index, cycle in enumerate(cycles):
+        if cycle.cycle != index + 1:
+            raise BenchError(f"cmp_{comparator} logged cycle {cycle.cycle} where cycle {index + 1} was due")
+
+        # check the preset held
+        if isinstance(cycle, Preset):
+            if cycle.held_v * cycle.level <= 0 or abs(cycle.held_v) < HELD_V:
+                raise BenchError(f"cmp_{comparator} did not hold the preset {cycle.level:+g} V at cycle {cycle.cycle} "
+                                 f"({cycle.held_v:+.4f} V)")
+            continue
+
+        # check the trial follows a preset of the stated decision
+        previous = cycles[index - 1] if index else None
+        if not isinstance(previous, Preset):
+            raise BenchError(f"cmp_{comparator} trial at cycle {cycle.cycle} follows no preset")
+        before = AFTER[previous.held_v > 0]
+        if cycle.after != before:
+            raise BenchError(f"cmp_{comparator} trial at cycle {cycle.cycle} states a {cycle.after} previous decision, "
+                             f"but cycle {previous.cycle} decided {before} ({previous.held_v:+.4f} V)")
+    return [cycle for cycle in cycles if isinstance(cycle, Trial)]
 
 
 def bisect(trials, target_mv, span_mv, steps):
@@ -93,23 +144,24 @@ def bisect(trials, target_mv, span_mv, steps):
 def figures(parsed) -> dict:
     span_mv, steps = parsed["span_v"] * 1e3, parsed["steps"]
 
-    # check every preset held
-    for comparator, preset, held in parsed["presets"]:
-        if held * preset <= 0 or abs(held) < HELD_V:
-            raise BenchError(f"cmp_{comparator} did not hold the preset {preset:+g} V ({held:+.4f} V)")
+    # check the log ran to its last cycle
+    last = max((cycle.cycle for cycle in parsed["cycles"]), default=0)
+    if parsed["end"] != last:
+        raise BenchError(f"the end line counts {parsed['end']} cycles but the log's last cycle is {last}")
 
-    # bisect after each preset
+    # bisect after each previous decision
     thresholds = {}
     for comparator, target in TARGETS_MV.items():
-        for preset in PRESETS:
-            trials = [trial for trial in parsed["trials"] if trial.comparator == comparator and trial.preset == preset]
-            if not trials:
-                raise BenchError(f"no trials of cmp_{comparator} after the preset {preset:+g} V")
-            thresholds[(comparator, preset)] = bisect(trials, target, span_mv, steps)
+        trials = follow([cycle for cycle in parsed["cycles"] if cycle.comparator == comparator], comparator)
+        for after in AFTER:
+            search = [trial for trial in trials if trial.after == after]
+            if not search:
+                raise BenchError(f"no trials of cmp_{comparator} after a {after} decision")
+            thresholds[(comparator, after)] = bisect(search, target, span_mv, steps)
 
     values = {}
     for comparator, target in TARGETS_MV.items():
-        after_low, after_high = thresholds[(comparator, PRESETS[0])], thresholds[(comparator, PRESETS[1])]
+        after_low, after_high = thresholds[(comparator, "low")], thresholds[(comparator, "high")]
         values[f"thr_{comparator}_mv"] = (after_low + after_high) / 2
         values[f"thr_{comparator}_after_low_mv"] = after_low
         values[f"thr_{comparator}_after_high_mv"] = after_high

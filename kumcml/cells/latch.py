@@ -31,6 +31,11 @@ class LatchDevices:
     tail_w: float
     tail_l: float
     tail_ng: int
+    degeneration_count: int = 0
+    degeneration_w: float = 0.0
+    degeneration_l: float = 0.0
+    master_tail_w: float = 0.0
+    master_tail_ng: int = 0
 
 
 def _npn(name, c, b, e, nx):
@@ -45,8 +50,10 @@ def _rppd(name, top, bottom, w, l):
     return Device(name, "rppd", {"w": w, "l": l}, {"1": top, "2": bottom, "bn": "VSS"})
 
 
-def _tail(name, drain, sizes):
-    return Device(name, "sg13_hv_nmos", {"w": sizes.tail_w, "l": sizes.tail_l, "ng": sizes.tail_ng, "m": 1},
+def _tail(name, drain, sizes, master=False):
+    width, fingers = (sizes.master_tail_w, sizes.master_tail_ng) if master and sizes.master_tail_ng else \
+        (sizes.tail_w, sizes.tail_ng)
+    return Device(name, "sg13_hv_nmos", {"w": width, "l": sizes.tail_l, "ng": fingers, "m": 1},
                   {"d": drain, "g": "VBN", "s": "VSS", "b": "VSS"})
 
 
@@ -59,7 +66,7 @@ def _pair_group(name, side_a, side_b, dummy_prefix, make_dummy):
     return group, dummies
 
 
-def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l):
+def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l, degeneration=0):
     """One CML latch: sense pair, regenerative pair, clock pair, tail and loads."""
     plus_in, minus_in = inputs
     plus_out, minus_out = outputs
@@ -68,18 +75,35 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     count_a, count_b = sense_counts
     devices, groups = [], []
 
-    # sense pair: side A pulls the minus output down
-    side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, sense_node, sense_nx) for index in range(count_a)]
-    side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, sense_node, sense_nx) for index in range(count_b)]
+    # sense pair: side A pulls the minus output down; a degenerated small side has an emitter node of its own
+    small_side = "A" if count_a < count_b else "B"
+    emitters = {side: f"ES{prefix}{side}" if degeneration and side == small_side else sense_node for side in "AB"}
+    side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, emitters["A"], sense_nx) for index in range(count_a)]
+    side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, emitters["B"], sense_nx) for index in range(count_b)]
     group, dummies = _pair_group(f"{_role(prefix)}_sense", side_a, side_b, f"QDS{prefix}",
                                  lambda name: _dummy_npn(name, sense_nx))
     devices += side_a + side_b + dummies
     groups.append(group)
 
-    # Balance the collector capacitance of an unequal sense pair with devices held off (base on emitter).
-    # Unbalanced, the output with more collectors settles more slowly and moves the clocked threshold.
+    # Degenerate side A with parallel rppd, drawn as a common-centroid array of two halves with
+    # end dummies: the resistor sets part of the threshold, so its array is kept as even as a load pair.
+    if degeneration:
+        if count_a == count_b:
+            raise ValueError("an equal sense pair has no small side to degenerate")
+        resistors = [_rppd(f"RE{prefix}{index + 1}", emitters[small_side], sense_node, sizes.degeneration_w, sizes.degeneration_l)
+                     for index in range(degeneration)]
+        half = degeneration // 2
+        group, dummies = _pair_group(f"{_role(prefix)}_degeneration", resistors[:half], resistors[half:], f"RDE{prefix}",
+                                     lambda name: _rppd(name, "VSS", "VSS", sizes.degeneration_w, sizes.degeneration_l))
+        devices += resistors + dummies
+        groups.append(group)
+
+    # Balance the collector capacitance of an unequal sense pair with devices held off, base and emitter on
+    # VDD. Unbalanced, the output with more collectors settles more slowly and moves the clocked threshold.
+    # With base and emitter on the common emitter instead, their Cbc coupled its step at every track entry
+    # into one output only, which added 4 to 6 mV to the threshold, most at slow.
     small, large, node = (count_a, count_b, minus_out) if count_a < count_b else (count_b, count_a, plus_out)
-    devices += [_npn(f"QB{prefix}{index + 1}", node, sense_node, sense_node, sense_nx) for index in range(large - small)]
+    devices += [_npn(f"QB{prefix}{index + 1}", node, "VDD", "VDD", sense_nx) for index in range(large - small)]
 
     # regenerative pair
     regen_a = [_npn(f"QR{prefix}A{index + 1}", minus_out, plus_out, regen_node, sizes.regen_nx)
@@ -94,7 +118,7 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     # clock pair and tail
     devices += [_npn(f"QC{prefix}A", sense_node, track_clock, tail_node, sizes.clock_nx),
                 _npn(f"QC{prefix}B", regen_node, hold_clock, tail_node, sizes.clock_nx),
-                _tail(f"MT{prefix}", tail_node, sizes)]
+                _tail(f"MT{prefix}", tail_node, sizes, master=prefix == "M")]
 
     # load pair, each side parallel resistors
     load_p = [_rppd(f"RL{prefix}P{index + 1}", "VDD", plus_out, sizes.load_w, load_l) for index in range(sizes.load_count)]
@@ -113,7 +137,8 @@ def _role(prefix):
 def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spec: dict, bias: dict) -> Cell:
     """The master-slave latch: the master tracks while CKN is high, so the decision is taken at the CKP rising edge."""
     master, master_groups = _stage("M", sizes, ("INP", "INN"), ("MP", "MN"), ("CKN", "CKP"),
-                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx, sizes.master_load_l)
+                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx, sizes.master_load_l,
+                                   sizes.degeneration_count)
     slave, slave_groups = _stage("S", sizes, ("MP", "MN"), ("OUTP", "OUTN"), ("CKP", "CKN"),
                                  (sizes.slave_count, sizes.slave_count), sizes.slave_nx, sizes.load_l)
 

@@ -14,17 +14,36 @@ INPUT_SWING = 0.15        # largest differential input at the summing node
 FANOUT_CAP = 10e-15       # next stage and wiring on each slave output
 VCE_RULE = 1.3
 SIGMA_TARGET = 2.5e-3     # design target at the slow corner
+THRESHOLD_TARGET = 10e-3  # worst error over the corners, 1 mV under the row for hysteresis
 AREA_SIGMA = 0.1          # the kit's per-instance area draw
 REFERENCE_CURRENT = 100e-6
 TAIL_FINGER = 8e-6
 TAIL_OVERDRIVE = 0.4
-SENSE_LIMIT = 32          # instances on the summing node per comparator
+SENSE_LIMIT = 42          # instances on the summing node per comparator
+SMALL_LIMIT = 8
+ZERO_LIMIT = 12           # instances a side of an equal pair
+MASTER_TAIL_FACTOR = 2.0  # master tail over the slave's: a faster master keeps less of the last decision
+REGEN_COUNT = 4           # regenerative pair instances a side
+DEGENERATION_COUNT = 4
+DEGENERATION_WIDTH = 2e-6
 MASTER_FRACTION = 0.4     # master swing as a share of the output swing
 
-# Clocked threshold over the static one, from the comparator bench on schematic netlists at the four corners
-# with 3 against 24 and balanced master outputs: 1.04 to 1.06 at a 150 mV master swing, 1.05 to 1.08 at the
-# 120 mV default. The static equations leave out what causes it, so the factor stands in for a model.
-CLOCKED_FACTOR = 1.058
+# Clocked threshold over the static one, from the comparator bench on the extracted cells of 4 against 36 with
+# the balancing devices on VDD and a 2 mA master: 0.969 at fast and 0.959 at slow (the schematic of 3 against
+# 24 at 1 mA gave 0.992 and 0.993). The 1.04 to 1.08 of the earlier cells came from the balancing devices'
+# coupling of the common emitter into one output.
+CLOCKED_FACTOR = 0.964
+
+# The regenerative pair's offset reaches the input almost undivided, not divided by the track gain: the
+# master's held difference decays while the clock pair hands the tail over, and the regenerative pair's
+# offset current acts in that window. Mismatch on the regenerative pair alone (schematic cmp_thr and
+# cmp_zero at slow, 12 fixed seeds, 4 instances a side) gave 1.00 to 1.27 times the pair's own sigma.
+REGEN_REFERRAL = 1.1
+
+# The I R_E part of a degenerated small side counts only about 0.7 of its static value in clocked operation,
+# because the threshold is set while the tail current leaves the sense pair. Clocked bench runs of a 6 against
+# 20 pair with 55 ohm at the four corners (schematic) gave 0.67 to 0.73; it did not narrow the corner spread.
+DEGENERATION_CLOCKED = 0.7
 
 
 class SizingError(ValueError):
@@ -40,6 +59,9 @@ class LatchSpec:
     name: str = ""
     master_swing: float = 0.0
     sense: tuple = ()
+    degeneration: float = 0.0
+    regen: int = 0
+    master_tail: float = 0.0
 
     def __post_init__(self):
         if not self.swing > 0:
@@ -53,9 +75,22 @@ class LatchSpec:
                               f"of the swing) and the swing")
         if self.sense and (len(self.sense) != 2 or min(self.sense) < 1 or (self.sense[0] % 2 and self.sense[1] % 2)):
             raise SizingError(f"sense pair {self.sense} must be two counts of at least 1, not both odd")
+        if self.master_tail < 0:
+            raise SizingError(f"master tail current must be positive, not {self.master_tail:g} A")
+        if self.regen < 0 or self.regen == 1:
+            raise SizingError(f"the regenerative pair takes at least 2 instances a side, not {self.regen}")
+        if self.degeneration < 0:
+            raise SizingError(f"degeneration must be 0 (none) or a positive resistance, not {self.degeneration:g} ohm")
+        if self.threshold == 0 and self.degeneration > 0:
+            raise SizingError("a 0 mV comparator has an equal sense pair, with no small side to degenerate")
         if abs(self.threshold) >= self.swing:
             raise SizingError(f"threshold {self.threshold * 1e3:+.1f} mV must be smaller in magnitude than the "
                               f"swing {self.swing * 1e3:.0f} mV")
+
+
+def master_current(spec: LatchSpec) -> float:
+    """The master's tail current, twice the slave's unless given."""
+    return spec.master_tail or spec.tail * MASTER_TAIL_FACTOR
 
 
 def load_resistance(spec: LatchSpec) -> float:
@@ -68,18 +103,25 @@ def master_swing(spec: LatchSpec) -> float:
 
 
 def master_resistance(spec: LatchSpec) -> float:
-    return master_swing(spec) / spec.tail
+    return master_swing(spec) / master_current(spec)
 
 
-def track_gain(spec, corner, counts, nx=1):
+def track_gain(spec, corner, counts, nx=1, degeneration=0.0):
     """Differential small-signal gain of the master in track at balance, with the emitter resistances."""
     model = hbt.params(nx, corner)
     count_a, count_b = counts
-    half = spec.tail / 2
+    half = master_current(spec) / 2
     resistance = load_resistance_at(spec, corner, master=True)
     nvt = hbt.emission(model, corner.temp) * corner.vt
     re = hbt.emitter_resistance(model, corner.temp)
-    return resistance * half / (nvt + half * (re / count_a + re / count_b) / 2)
+    return resistance * half / (nvt + half * (re / count_a + re / count_b + degeneration) / 2)
+
+
+def degeneration_at(sizes, corner) -> float:
+    """The small side's emitter resistance at a corner: parallel rppd with their body and head coefficients."""
+    if not sizes.degeneration_count:
+        return 0.0
+    return pdk.rppd_resistance(sizes.degeneration_w, sizes.degeneration_l, corner.res, corner.temp) / sizes.degeneration_count
 
 
 def load_resistance_at(spec, corner, master=False):
@@ -89,11 +131,12 @@ def load_resistance_at(spec, corner, master=False):
     return nominal * scale
 
 
-def threshold(spec, corner, counts, nx=1):
-    """Input threshold of a sense pair of count_a against count_b instances at equal collector currents."""
+def threshold(spec, corner, counts, nx=1, degeneration=0.0):
+    """Input threshold of a sense pair of count_a (the small side, degenerated) against count_b instances at
+    equal collector currents."""
     count_a, count_b = counts
     model = hbt.params(nx, corner)
-    half = spec.tail / 2
+    half = master_current(spec) / 2
     vdd = corner.vdd
     emitter = vdd - SUMMING_CM - hbt.vbe(half / count_a, model, corner.temp)
     vce = vdd - load_resistance_at(spec, corner, master=True) * half - emitter
@@ -103,37 +146,45 @@ def threshold(spec, corner, counts, nx=1):
         rise = hbt.self_heating(current, vce, model)
         parts[side] = hbt.vbe(current, model, corner.temp + rise)
         parts[f"rise_{side}"] = rise
-    value = parts["a"] - parts["b"]
+    resistive = half * degeneration
+    value = parts["a"] - parts["b"] + resistive
     ideal = hbt.emission(model, corner.temp) * corner.vt * math.log(count_b / count_a)
     re = hbt.emitter_resistance(model, corner.temp)
-    return {"static": value, "threshold": value * CLOCKED_FACTOR, "ideal": ideal,
-            "re_term": half / count_a * re - half / count_b * re,
-            "heating": value - ideal - (half / count_a * re - half / count_b * re)}
+    re_term = half / count_a * re - half / count_b * re
+    clocked = (value - resistive) * CLOCKED_FACTOR + resistive * DEGENERATION_CLOCKED
+    return {"static": value, "threshold": clocked, "ideal": ideal, "re_term": re_term,
+            "degeneration": resistive, "heating": value - ideal - re_term - resistive}
 
 
 def offset_sigma(spec, corner, counts, sizes, nx=1):
-    """Input-referred offset sigma from the per-instance area draw, the regenerative pair and the loads."""
+    """Input-referred offset sigma from the per-instance area draw, the regenerative pair, the loads and the
+    small side's emitter resistance."""
     count_a, count_b = counts
-    half = spec.tail / 2
+    half = master_current(spec) / 2
     model = hbt.params(nx, corner)
     sense = math.sqrt(sum((AREA_SIGMA * hbt.area_sensitivity(half / count, model, corner.temp)["total"]) ** 2 / count
                           for count in (count_a, count_b)))
-    gain = track_gain(spec, corner, counts, nx)
+    resistance = degeneration_at(sizes, corner)
+    degeneration = 0.0
+    if resistance:
+        each = pdk.rppd_mismatch(sizes.degeneration_w, sizes.degeneration_l) / math.sqrt(sizes.degeneration_count)
+        degeneration = half * resistance * each
+    gain = track_gain(spec, corner, counts, nx, resistance)
     regen_model = hbt.params(sizes.regen_nx, corner)
     regen_each = AREA_SIGMA * hbt.area_sensitivity(half / sizes.regen_count, regen_model, corner.temp)["total"]
-    regen = math.sqrt(2 / sizes.regen_count) * regen_each / gain
+    regen = math.sqrt(2 / sizes.regen_count) * regen_each * REGEN_REFERRAL
     nvt = hbt.emission(model, corner.temp) * corner.vt
     each = pdk.rppd_mismatch(sizes.load_w, sizes.load_l) / math.sqrt(sizes.load_count)
     load = math.sqrt(2) * each * load_resistance_at(spec, corner, master=True) * half / gain
-    total = math.sqrt(sense ** 2 + regen ** 2 + load ** 2)
-    return {"sigma": total, "sense": sense, "regen": regen, "load": load, "nvt": nvt}
+    total = math.sqrt(sense ** 2 + regen ** 2 + load ** 2 + degeneration ** 2)
+    return {"sigma": total, "sense": sense, "regen": regen, "load": load, "degeneration": degeneration, "nvt": nvt}
 
 
-def input_capacitance(spec, corner, counts, nx=1):
+def input_capacitance(spec, corner, counts, nx=1, degeneration=0.0):
     """Capacitance on each input at balance: Cbc times (1 + track gain) and half the Cbe of each instance."""
     model = hbt.params(nx, corner)
-    gain = track_gain(spec, corner, counts, nx)
-    half = spec.tail / 2
+    gain = track_gain(spec, corner, counts, nx, degeneration)
+    half = master_current(spec) / 2
     found = {}
     for side, count in zip("ab", counts):
         cbe = hbt.be_capacitance(half / count, model, corner.temp)
@@ -156,36 +207,41 @@ def operating_points(spec, corner, sizes, counts):
     """Node voltages of the latch in each clock phase, output state and input extreme."""
     vdd = corner.vdd
     swing = load_resistance_at(spec, corner) * spec.tail
-    inner = load_resistance_at(spec, corner, master=True) * spec.tail
+    inner = load_resistance_at(spec, corner, master=True) * master_current(spec)
     temp = corner.temp
     models = {nx: hbt.params(nx, corner) for nx in {sizes.sense_nx, sizes.regen_nx, sizes.clock_nx, sizes.slave_nx}}
     vt = hbt.emission(models[sizes.clock_nx], temp) * corner.vt
     leak = spec.tail * math.exp(-2 * CLOCK_SWING / vt)
     clock_high, clock_low = vdd - CLOCK_CM + CLOCK_SWING, vdd - CLOCK_CM - CLOCK_SWING
     tail = clock_high - hbt.vbe(spec.tail, models[sizes.clock_nx], temp)
+    master_tail = clock_high - hbt.vbe(master_current(spec), models[sizes.clock_nx], temp)
     input_cm = vdd - SUMMING_CM
     count_a = counts[0]
     states = []
     for phase in ("master_track", "master_hold"):
         for master in (+1, -1):
             for drive in (+1, -1):
-                nets = {"VDD": vdd, "VSS": 0.0, "TM": tail, "TS": tail, "VBN": 0.0}
+                nets = {"VDD": vdd, "VSS": 0.0, "TM": master_tail, "TS": tail, "VBN": 0.0}
                 nets["INP"] = input_cm + drive * INPUT_SWING / 2
                 nets["INN"] = input_cm - drive * INPUT_SWING / 2
                 nets["MP"], nets["MN"] = (vdd, vdd - inner) if master > 0 else (vdd - inner, vdd)
                 nets["OUTP"], nets["OUTN"] = (vdd, vdd - swing) if master > 0 else (vdd - swing, vdd)
                 if phase == "master_track":
                     nets["CKN"], nets["CKP"] = clock_high, clock_low
-                    nets["ESM"] = max(nets["INP"], nets["INN"]) - hbt.vbe(spec.tail / count_a, models[sizes.sense_nx], temp)
+                    nets["ESM"] = max(nets["INP"], nets["INN"]) - hbt.vbe(master_current(spec) / count_a, models[sizes.sense_nx], temp)
                     nets["ERM"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
                     nets["ESS"] = vdd - hbt.vbe(leak, models[sizes.slave_nx], temp)
                     nets["ERS"] = vdd - hbt.vbe(spec.tail / sizes.regen_count, models[sizes.regen_nx], temp)
                 else:
                     nets["CKP"], nets["CKN"] = clock_high, clock_low
                     nets["ESM"] = max(nets["INP"], nets["INN"]) - hbt.vbe(leak / count_a, models[sizes.sense_nx], temp)
-                    nets["ERM"] = vdd - hbt.vbe(spec.tail / sizes.regen_count, models[sizes.regen_nx], temp)
+                    nets["ERM"] = vdd - hbt.vbe(master_current(spec) / sizes.regen_count, models[sizes.regen_nx], temp)
                     nets["ESS"] = vdd - hbt.vbe(spec.tail / sizes.slave_count, models[sizes.slave_nx], temp)
                     nets["ERS"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
+                # the degenerated side's emitter sits above ESM by its share of the current times R_E
+                small_input = nets["INP"] if counts[0] < counts[1] else nets["INN"]
+                share = master_current(spec) if phase == "master_track" and small_input >= input_cm else 0.0
+                nets["ESMA"] = nets["ESMB"] = nets["ESM"] + share * degeneration_at(sizes, corner)
                 states.append((f"{phase} master{'+' if master > 0 else '-'} input{'+' if drive > 0 else '-'}", nets))
     return states
 
@@ -201,59 +257,91 @@ def vce_listing(cell, states):
     return listing
 
 
-def choose_counts(spec, corners, nx=1):
-    """Instance counts of the sense pair: the threshold centred over the corners, the offset under target."""
+def _centred(spec, corners, counts, nx, degeneration_ohm):
+    """Worst clocked threshold error over the corners, with a degeneration drawn for the value."""
+    sizes = degeneration_devices(degeneration_ohm)
+    target = abs(spec.threshold)
+    found = [threshold(spec, corner, counts, nx, degeneration_at(sizes, corner)) for corner in corners]
+    return max(abs(each["threshold"] - target) for each in found)
+
+
+def choose_plan(spec, corners, nx=1):
+    """Instance counts of the sense pair, with the small side's emitter resistance as given: the threshold
+    error and the offset at slow each against its design target, the worse of the two as small as can be."""
+    if spec.threshold == 0 and spec.sense:
+        return tuple(sorted(spec.sense)), 0.0
     if spec.threshold == 0:
-        for count in range(2, SENSE_LIMIT // 2 + 1, 2):
+        # the smallest pair that meets the target, or else the largest that the summing node allows
+        for count in range(2, ZERO_LIMIT + 1, 2):
             sizes = first_cut_devices(spec, (count, count))
             if offset_sigma(spec, pdk.CORNERS["slow"], (count, count), sizes, nx)["sigma"] <= SIGMA_TARGET:
-                return (count, count)
-        raise SizingError("no equal sense pair within the instance limit meets the offset target")
+                return (count, count), 0.0
+        return (ZERO_LIMIT, ZERO_LIMIT), 0.0
 
     # the small side sits on the input that must rise for the decision
     best = None
-    target = abs(spec.threshold)
-    for small in range(1, 7):
-        for large in range(small + 1, SENSE_LIMIT - small + 1):
-            if small % 2 and large % 2:
-                continue
-            counts = (small, large)
-            errors = [threshold(spec, corner, counts, nx)["threshold"] - target for corner in corners]
-            worst = max(abs(error) for error in errors)
-            sizes = first_cut_devices(spec, counts)
-            sigma = offset_sigma(spec, pdk.CORNERS["slow"], counts, sizes, nx)["sigma"]
-            key = (round(worst * 2e3) / 2e3, sigma > SIGMA_TARGET, round(sigma * 1e4), small + large)
-            if best is None or key < best[0]:
-                best = (key, counts)
+    plans = [tuple(sorted(spec.sense))] if spec.sense else [
+        (small, large) for small in range(1, SMALL_LIMIT + 1) for large in range(small + 1, SENSE_LIMIT - small + 1)
+        if not (small % 2 and large % 2)]
+    for counts in plans:
+        worst = _centred(spec, corners, counts, nx, spec.degeneration)
+        sizes = first_cut_devices(spec, counts, spec.degeneration)
+        sigma = offset_sigma(spec, pdk.CORNERS["slow"], counts, sizes, nx)["sigma"]
+        key = (round(max(worst / THRESHOLD_TARGET, sigma / SIGMA_TARGET), 2), round(worst * 2e3) / 2e3, sum(counts))
+        if best is None or key < best[0]:
+            best = (key, counts)
     if best is None:
         raise SizingError(f"no sense pair reaches {spec.threshold * 1e3:+.1f} mV within {SENSE_LIMIT} instances")
-    return best[1]
+    return best[1], spec.degeneration
 
 
-def first_cut_devices(spec, counts):
+def degeneration_devices(resistance):
+    """Parallel rppd for the small side's emitter resistance at typ: count, width and length."""
+    if resistance <= 0:
+        return latch_cell.LatchDevices(0, 0, 1, 1, 1, 1, 0, 0, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0)
+    length = pdk.rppd_length(resistance * DEGENERATION_COUNT, DEGENERATION_WIDTH)
+    return latch_cell.LatchDevices(0, 0, 1, 1, 1, 1, 0, 0, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0,
+                                   degeneration_count=DEGENERATION_COUNT, degeneration_w=DEGENERATION_WIDTH,
+                                   degeneration_l=length)
+
+
+def tail_fingers(current):
+    """Whole 8 um fingers of the tail mirror for a current, a multiple of the reference's."""
+    ratio = round(current / REFERENCE_CURRENT)
+    if ratio < 1 or abs(ratio * REFERENCE_CURRENT - current) > 1e-9:
+        raise SizingError(f"tail current {current * 1e3:g} mA is not a whole multiple of the "
+                          f"{REFERENCE_CURRENT * 1e6:g} uA reference")
+    width = pdk.hv_nmos_width(current, TAIL_OVERDRIVE, 1e-6, "ss")
+    return math.ceil(math.ceil(width / TAIL_FINGER) / ratio) * ratio
+
+
+def first_cut_devices(spec, counts, degeneration=0.0):
     resistance = load_resistance(spec)
+    emitter = degeneration_devices(degeneration)
     load_w = 2e-6
     load_count = 2
-    tail_w = pdk.hv_nmos_width(spec.tail, TAIL_OVERDRIVE, 1e-6, "ss")
-    # mirror the reference with whole fingers
-    ratio = round(spec.tail / REFERENCE_CURRENT)
-    if ratio < 1 or abs(ratio * REFERENCE_CURRENT - spec.tail) > 1e-9:
-        raise SizingError(f"tail current {spec.tail * 1e3:g} mA is not a whole multiple of the "
-                          f"{REFERENCE_CURRENT * 1e6:g} uA reference")
-    fingers = math.ceil(math.ceil(tail_w / TAIL_FINGER) / ratio) * ratio
+
+    # mirror the reference with whole fingers, the master's at its own current
+    fingers = tail_fingers(spec.tail)
+    master_fingers = round(fingers * master_current(spec) / spec.tail)
+    if master_fingers * spec.tail != fingers * master_current(spec) and master_current(spec) != spec.tail:
+        master_fingers = tail_fingers(master_current(spec))
     return latch_cell.LatchDevices(
         sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=1, slave_nx=1,
-        regen_count=4, slave_count=2, load_count=load_count, load_w=load_w,
+        regen_count=spec.regen or REGEN_COUNT, slave_count=2, load_count=load_count, load_w=load_w,
         load_l=pdk.rppd_length(resistance * load_count, load_w),
         master_load_l=pdk.rppd_length(master_resistance(spec) * load_count, load_w),
-        tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6, tail_ng=fingers)
+        tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6, tail_ng=fingers,
+        degeneration_count=emitter.degeneration_count, degeneration_w=emitter.degeneration_w,
+        degeneration_l=emitter.degeneration_l,
+        master_tail_w=round(master_fingers * TAIL_FINGER, 12), master_tail_ng=master_fingers)
 
 
 def size_latch(spec: LatchSpec, generator: str):
     """Size the latch and return the typed cell with its predictions at every corner."""
     corners = list(pdk.CORNERS.values())
-    counts = tuple(sorted(spec.sense)) if spec.sense else choose_counts(spec, corners)
-    sizes = first_cut_devices(spec, counts)
+    counts, degeneration = choose_plan(spec, corners)
+    sizes = first_cut_devices(spec, counts, degeneration)
     wired = counts if spec.threshold >= 0 else counts[::-1]
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "sense_a": wired[0], "sense_b": wired[1]})
     name = spec.name or ("cmp_zero" if spec.threshold == 0 else "cmp_thr")
@@ -262,18 +350,20 @@ def size_latch(spec: LatchSpec, generator: str):
             "reference_l": sizes.tail_l, "reference_ng": reference_fingers}
     cell = latch_cell.build(name, generator, sizes, {}, {
         "swing": spec.swing, "rate": spec.rate, "threshold": spec.threshold, "tail": spec.tail,
-        "load": load_resistance(spec), "master_swing": master_swing(spec)}, bias)
+        "master_tail": master_current(spec),
+        "load": load_resistance(spec), "master_swing": master_swing(spec), "degeneration": degeneration}, bias)
 
     # predict every corner
     predictions = {}
     for corner in corners:
-        found = threshold(spec, corner, counts)
+        emitter = degeneration_at(sizes, corner)
+        found = threshold(spec, corner, counts, degeneration=emitter)
         sigma = offset_sigma(spec, corner, counts, sizes)
-        capacitance = input_capacitance(spec, corner, counts)
+        capacitance = input_capacitance(spec, corner, counts, degeneration=emitter)
         listing = vce_listing(cell, operating_points(spec, corner, sizes, wired))
         predicted = math.copysign(found["threshold"], spec.threshold) if spec.threshold else 0.0
         predictions[corner.name] = {
-            "tail_ma": spec.tail * 1e3,
+            "tail_ma": spec.tail * 1e3, "master_tail_ma": master_current(spec) * 1e3,
             "load_ohm": load_resistance_at(spec, corner),
             "master_load_ohm": load_resistance_at(spec, corner, master=True),
             "n_small": counts[0], "n_large": counts[1], "ratio": counts[1] / counts[0],
@@ -282,9 +372,11 @@ def size_latch(spec: LatchSpec, generator: str):
             "threshold_error_mv": (predicted - spec.threshold) * 1e3,
             "ideal_mv": found["ideal"] * 1e3, "re_term_mv": found["re_term"] * 1e3,
             "heating_mv": found["heating"] * 1e3,
+            "degeneration_ohm": emitter, "degeneration_mv": found["degeneration"] * 1e3,
+            "sigma_degeneration_mv": sigma["degeneration"] * 1e3,
             "sigma_mv": sigma["sigma"] * 1e3, "sigma_sense_mv": sigma["sense"] * 1e3,
             "sigma_regen_mv": sigma["regen"] * 1e3, "sigma_load_mv": sigma["load"] * 1e3,
-            "track_gain": track_gain(spec, corner, counts),
+            "track_gain": track_gain(spec, corner, counts, degeneration=emitter),
             "cin_small_ff": capacitance["a"] * 1e15, "cin_large_ff": capacitance["b"] * 1e15,
             "clock_to_output_ps": clock_to_output(spec, corner, sizes) * 1e12,
             "vce_max_v": max(vce for _, vce, _ in listing),

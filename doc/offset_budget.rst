@@ -1,0 +1,131 @@
+Offset budget of the comparators
+================================
+
+The offset sigma of each comparator is split by device group with the kit's own mismatch switch: every npn13G2, rppd and sg13_hv_nmos subcircuit of the kit takes ``mm_ok``, and the study sets ``mm_ok=0`` on every device outside the group under test, so that one group at a time draws its mismatch. The comparator bench then bisects the clocked threshold of cmp_hi, cmp_mid and cmp_lo exactly as in sign-off, with the kit's mismatch sections and fixed seeds 1 to N. The study is product code::
+
+    python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples N \
+        --groups all,sense,regen,slave,load+clock+balance+neutral+tail -o build/contributors
+
+It classifies each device of the netlist by the nets on its pins (the sense pair by its emitter and input base, the regenerative pair by ERM, and so on), so it reads the extracted netlist as well as the schematic, and it stops on a device it cannot place in a group. The groups are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Term of the sizing equations
+   * - sense
+     - the master's sense pair
+     - sense pair: 0.1 x (nF VT + I_c r_e + high injection) per instance, averaged over each side's instances
+   * - regen
+     - the master's regenerative pair
+     - regenerative pair: the same per instance, sqrt(2 / n) for n a side, times 1.1 (formerly divided by the track gain)
+   * - load
+     - the master's rppd loads
+     - loads: the rppd sigma times the master swing, over the track gain
+   * - clock, tail
+     - the master's clock pair, every sg13_hv_nmos
+     - none
+   * - balance, neutral
+     - the balancing devices, the neutralising junctions
+     - none
+   * - slave
+     - every device of the slave
+     - none
+   * - all
+     - every device, as in sign-off
+     - the root sum of the terms above
+
+A group's variance over the variance with every group drawing is its share. With 12 to 16 samples a sigma is known to about 20 %, so the shares below separate a large term from a small one and no finer.
+
+Cells of cdf513a, schematic, slow
+---------------------------------
+
+3 against 24 (cmp_thr) and 6 against 6 (cmp_zero), 4 regenerative instances a side, 1 mA, balancing devices on the common emitter. 12 seeds a group; the last column is the sign-off figure of the extracted cells over 80 samples and, in brackets, the sizing of cdf513a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - cmp_hi
+     - cmp_mid
+     - cmp_lo
+     - Sizing at cdf513a (hi, mid)
+     - Sizing now (hi, mid)
+   * - sense
+     - 2.15
+     - 1.83
+     - 2.63
+     - 2.36, 1.85
+     - 2.36, 1.85
+   * - regen
+     - 3.17
+     - 3.01
+     - 3.84
+     - 1.38, 1.37
+     - 2.91, 2.91
+   * - slave
+     - 0.31
+     - 0.90
+     - 0.29
+     - none
+     - none
+   * - balance, neutral, load, clock, tail
+     - 1.06
+     - 0.79
+     - 0.50
+     - 0.26 (loads)
+     - 0.26 (loads)
+   * - root sum of the groups
+     - 3.99
+     - 3.72
+     - 4.69
+     - 2.75, 2.48
+     - 3.76, 3.45
+   * - all, extracted, 80 samples
+     - 3.46
+     - 3.95
+     - 3.42
+     -
+     -
+
+The regenerative pair, not the sense pair, carries most of the offset: its share is 55 to 70 % of the variance. The sizing had divided its term by the track gain, so it predicted 1.38 mV where the pair gave 3.0 to 3.8 mV; the pair's own Vbe sigma is 3.02 mV at 0.25 mA an instance. That factor of 1.0 to 1.3, now 1.1 in the sizing, was the term that the equations left out, and with it the prediction for cmp_zero at slow rose from 2.48 to 3.45 mV against 3.95 mV measured. The slave, the loads and the other devices add about 1 mV together.
+
+Run: ``scratch exp.py`` driver of ``kumcml.benches.contributors`` on the schematic netlists of cdf513a with the bench of cdf513a, 12 seeds, 2026-12-20.
+
+Cells as built, extracted, slow
+-------------------------------
+
+EXTRACTED_TABLE
+
+Capacitance and current
+-----------------------
+
+Every change to the sense pair moves the summing node's capacitance and, through R_S, the summer's and the taps' current. The node is taken as the large side of one threshold comparator, the small side of the other, one side of cmp_zero, and 100 fF for the summer, the tap units and the wiring (an estimate until they are built); R_S is chosen for 6 GHz at cold_low, and the summer's and taps' 6.9 mA scale with 1 / R_S from the plan's 60 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - C_in large / small side of cmp_thr, cold_low (fF)
+     - C_in of cmp_zero, cold_low (fF)
+     - Node (fF)
+     - R_S for 6 GHz (ohm)
+     - Summer and taps (mA)
+     - Comparators (mA)
+   * - cdf513a: 3 against 24, 6 against 6, 1 mA
+     - 231.3 / 30.9
+     - 59.9
+     - 422
+     - 62.9
+     - 6.6
+     - 6.0
+   * - as built: 4 against 38, 12 against 12, 2 mA master
+     - 356.5 / 41.6
+     - 119.9
+     - 618
+     - 42.9
+     - 9.7
+     - 9.0
+
+The cells as built add about 6 mA to the slice, 15 mW at 2.5 V: the plan's 57 mW becomes about 72 mW and 76 mW at 2.625 V, against the 80 mW row.

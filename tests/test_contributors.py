@@ -1,0 +1,127 @@
+# Offset contributor study
+
+import math
+
+import pytest
+
+from kumcml.benches import contributors, runner
+
+NETLIST = """* two cells
+.subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN VDD VSS
+X1 mn INP esm VSS npn13g2 nx=1
+X2 mp INN esm VSS npn13g2 nx=1
+X3 mn VDD VDD VSS npn13g2 nx=1
+X4 mn mp erm VSS npn13g2 nx=1
+X5 esm CKN tm VSS npn13g2 nx=1
+X6 OUTP mp mp VSS npn13g2 nx=1
+X7 OUTN mp ess VSS npn13g2 nx=1
+X8 VSS VSS VSS VSS npn13g2 nx=1
+X9 VDD mp VSS rppd l=1.58u w=2u b=0
+X10 VDD OUTN VSS rppd l=4.36u w=2u b=0
+X11 VSS VBN tm VSS sg13_hv_nmos w=8u l=1u
+X12 esma esm VSS rppd l=2u w=2u
+C1 mp 0 1f
+Rfloat0 net_0 0 1e15
+.ends cmp_thr
+"""
+
+ROLES = {"X1": "sense", "X2": "sense", "X3": "balance", "X4": "regen", "X5": "clock", "X6": "neutral", "X7": "slave",
+         "X8": "dummy", "X9": "load", "X10": "slave", "X11": "tail", "X12": "degeneration"}
+
+
+def test_every_device_gets_its_group():
+    print("classifying a netlist with one device of every group")
+    found = {name: role for _, _, name, role in contributors.classify(NETLIST)}
+    assert found == ROLES
+
+
+@pytest.mark.parametrize("line", ["X13 mn foo bar VSS npn13g2 nx=1", "X13 a b VSS rppd w=1u l=1u",
+                                  "Q13 mn INP esm VSS qmodel", "X13 mn INP esm npn13g2", "+ nx=2"])
+def test_unknown_or_garbled_device_fails(line):
+    print(f"classifying a netlist with {line!r}")
+    text = NETLIST.replace(".ends cmp_thr", f"{line}\n.ends cmp_thr")
+    with pytest.raises(contributors.StudyError):
+        contributors.classify(text)
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(contributors.StudyError):
+        contributors.classify("* nothing\n.end\n")
+
+
+def test_mask_switches_off_every_other_group():
+    print("masking every group but the regenerative pair")
+    masked = contributors.mask(NETLIST.replace("X2 mp INN esm VSS npn13g2 nx=1", "X2 mp INN esm VSS npn13g2 nx=1 mm_ok=1"),
+                               {"regen"})
+    lines = {line.split()[0]: line for line in masked.splitlines() if line.startswith("X")}
+    assert "mm_ok" not in lines["X4"]
+    for name in ROLES:
+        if name != "X4":
+            assert lines[name].endswith(" mm_ok=0") and lines[name].count("mm_ok") == 1, lines[name]
+    assert "C1 mp 0 1f" in masked and "Rfloat0 net_0 0 1e15" in masked
+
+
+def test_bench_body_drops_title_and_includes():
+    deck = "Title\n.include build/a.spice\n.param vdd=2.5\n.control\necho hi\n.endc\n.end\n"
+    body = runner.bench_body(deck)
+    assert "Title" not in body and ".include" not in body and ".endc" in body and not body.rstrip().endswith(".end")
+    with pytest.raises(runner.RunError):
+        runner.bench_body("Title\nV1 a 0 1\n.end\n")
+
+
+def _samples(values):
+    return [{"thr_hi_mv": value, "thr_mid_mv": 2 * value, "thr_lo_mv": -value} for value in values]
+
+
+def test_sigma_is_the_sample_deviation():
+    print("sigma of 1, 2, 3 mV is 1 mV")
+    table = contributors.sigma_table({"all": _samples([1.0, 2.0, 3.0])})
+    assert table["all"]["hi"] == pytest.approx(1.0)
+    assert table["all"]["mid"] == pytest.approx(2.0)
+
+
+def test_sigma_needs_two_finite_samples():
+    with pytest.raises(contributors.StudyError):
+        contributors.sigma_table({"all": _samples([1.0])})
+    with pytest.raises(contributors.StudyError):
+        contributors.sigma_table({"all": _samples([1.0, math.nan])})
+
+
+@pytest.mark.parametrize("order", [("sense", "regen"), ("regen", "sense")])
+def test_largest_share_in_either_order(order):
+    print(f"groups given as {order}")
+    values = {"sense": 2.0, "regen": 1.0}
+    table = {"all": {name: 3.0 for name in contributors.COMPARATORS}}
+    for group in order:
+        table[group] = {name: values[group] for name in contributors.COMPARATORS}
+    found = contributors.shares(table)
+    assert found["hi"]["largest"] == "sense"
+    assert found["hi"]["parts"]["sense"] == pytest.approx(4 / 9)
+    assert found["hi"]["sum"] == pytest.approx(5 / 9)
+
+
+def test_shares_need_the_whole_run():
+    with pytest.raises(contributors.StudyError):
+        contributors.shares({"sense": {name: 1.0 for name in contributors.COMPARATORS}})
+    with pytest.raises(contributors.StudyError):
+        contributors.shares({"all": {name: 0.0 for name in contributors.COMPARATORS}})
+
+
+def test_bad_arguments_fail_before_running(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST)
+    assert contributors.main(["--cells", str(cells), "--groups", "nokit", "-o", str(tmp_path / "out")]) == 1
+    assert contributors.main(["--cells", str(tmp_path / "missing.spice"), "-o", str(tmp_path / "out")]) == 1
+    assert contributors.main(["--cells", str(cells), "--samples", "1", "-o", str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_joined_groups_keep_each_part(tmp_path):
+    print("masking all but load+clock")
+    masked = contributors.mask(NETLIST, {"load", "clock"})
+    lines = {line.split()[0]: line for line in masked.splitlines() if line.startswith("X")}
+    assert "mm_ok" not in lines["X5"] and "mm_ok" not in lines["X9"]
+    assert lines["X1"].endswith("mm_ok=0")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST)
+    assert contributors.main(["--cells", str(cells), "--groups", "load+nokit", "-o", str(tmp_path / "out")]) == 1

@@ -6,13 +6,16 @@ kumcml sizes current-mode-logic (CML) blocks on the IHP SG13G2 process and write
 
 ```
 kumcml size latch --swing 300m --rate 5G --threshold +67m -o build/cmp_thr
+kumcml size latch --swing 300m --rate 5G --threshold 0 --regen 8 -o build/cmp_zero
 kumcml emit spice build/cmp_thr
 kumcml emit gds build/cmp_thr
 ```
 
-`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): tail current, R_L of the slave and of the master, the sense pair's instance plan, the static threshold with its r_e and self-heating terms, the clocked threshold, the offset sigma, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `--sense 3:24` sets the sense pair's instance counts and `--master-swing` the master's swing (0.4 of the output swing by default).
+`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): the tail currents of master and slave, R_L of the slave and of the master, the sense pair's instance plan, the static threshold with its r_e and self-heating terms, the clocked threshold, the offset sigma with the share of the sense pair, the regenerative pair and the loads, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `--sense 4:38` sets the sense pair's instance counts, `--regen 8` the regenerative pair's instances a side (4 by default), `--master-swing` the master's swing (0.4 of the output swing by default) and `--master-tail` the master's tail current (twice `--tail` by default). `--degeneration 50` puts an rppd of that many ohms in the small sense side's emitters; it is off by default, because it did not narrow the threshold's spread over the corners (doc/design_review.rst).
 
-The latch is a static CML master-slave pair. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off balance the collector capacitance of its two outputs, and neutralising junctions cancel the slave's kickback into the master. doc/design_review.rst lists the findings behind these choices. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+The latch is a static CML master-slave pair. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off with base and emitter on VDD balance the collector capacitance of its two outputs, neutralising junctions cancel the slave's kickback into the master, and the master runs at twice the slave's current so that it keeps little of the last decision. doc/design_review.rst lists the findings behind these choices, doc/offset_budget.rst splits the offset by device group, and doc/bench_cost.rst records what the comparator bench costs. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+
+`python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples 16 -o build/contributors` runs the comparator bench with the kit's mismatch on one device group at a time and prints each group's offset sigma.
 
 ## Build and check on a fresh machine
 
