@@ -229,7 +229,41 @@ The offset rows are not met. Each attempt below kept the threshold row in view; 
      - slow 3.75 / 3.63 / 1.99 (16 samples); with mismatch on one group at a time, sense 2.00 / 1.46 / 2.12 and regenerative pair 1.43 / 2.67 / 2.31 (12 samples)
      - as above; after extraction cmp_thr's hysteresis at slow was 8.7 mV (threshold_error 14.6 mV), so it was not kept
    * - As built: 2 mA master; cmp_thr 4 against 38 with 4 regenerative instances a side; cmp_zero 12 against 12 with 8 a side
-     - FINAL_OFFSETS
+     - typ 3.63 / 2.21 / 3.80; slow 4.76 / 2.99 / 4.93 (40 samples each); offset_sigma_mid is met, by 0.006 mV at slow
      - ``signoff run signoff/dfe_slice.toml`` on the extracted cells
 
-The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and TRIM_NEED for the cells as built. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.
+The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and 25.5 mV for the cells as built (10.69 + 3 x 4.93), so by that measure the cells as built are worse for cmp_thr. For cmp_zero the two are about equal (4.6 + 3 x 2.99 = 13.6 mV against 1.9 + 3 x 3.95 = 13.8 mV), because its lower sigma comes with the systematic offset of L8. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.
+
+Between the corners
+-------------------
+
+The cells as built were also run at four points between the specification's corners, on the extracted netlists, with ``signoff sim signoff/dfe_slice.toml comparator --corner C --at X --samples 0`` (2026-12-20). Each holds threshold_error and the Vce row; the slow process at the high supply and the fast process at the low supply come within 0.2 to 0.25 mV of the row, as the slow and fast corners do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - cmp_hi after low / after high (mV)
+     - thr_mid_mv
+     - threshold_error_mv
+     - vce_max_v
+   * - ss, wcs, 2.625 V, 85 C
+     - 77.51 / 74.93
+     - 2.64
+     - 10.81
+     - 1.111
+   * - ss, wcs, 2.375 V, 50 C
+     - 69.89 / 68.14
+     - 2.43
+     - 3.25
+     - 1.096
+   * - ff, bcs, 2.375 V, 0 C
+     - 56.42 / 55.95
+     - 2.90
+     - 10.75
+     - 1.094
+   * - tt, typ, 2.5 V, 85 C
+     - 75.28 / 74.23
+     - 3.19
+     - 8.58
+     - 1.105

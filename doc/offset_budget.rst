@@ -96,7 +96,50 @@ Run: ``scratch exp.py`` driver of ``kumcml.benches.contributors`` on the schemat
 Cells as built, extracted, slow
 -------------------------------
 
-EXTRACTED_TABLE
+cmp_thr 4 against 38 with 4 regenerative instances a side and cmp_zero 12 against 12 with 8 a side, both with a 2 mA master and the balancing devices on VDD, extracted by signoff. 16 seeds a group; the sizing column is ``size latch`` at slow for these cells (hi, mid). The last row is the sign-off figure over 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - cmp_hi
+     - cmp_mid
+     - cmp_lo
+     - Sizing (hi, mid)
+   * - sense
+     - 1.72
+     - 1.52
+     - 1.73
+     - 2.20, 1.45
+   * - regen
+     - 4.62
+     - 2.26
+     - 3.38
+     - 3.33, 2.06
+   * - slave
+     - 0.36
+     - 0.09
+     - 0.32
+     - none
+   * - load, clock, balance, neutral, tail
+     - 1.24
+     - 1.27
+     - 1.32
+     - 0.27, 0.26 (loads)
+   * - root sum of the groups
+     - 5.10
+     - 3.01
+     - 4.03
+     - 4.00, 2.53
+   * - all, 40 samples in ``signoff run``
+     - 4.76
+     - 2.99
+     - 4.93
+     -
+
+The regenerative pair still carries most of cmp_thr's offset, 60 to 90 % of its variance, and with the faster master it reaches the input at 1.1 (cmp_lo) to 1.5 (cmp_hi) times the pair's own sigma of 3.02 mV, against 1.0 to 1.3 on the cells of cdf513a: the held difference decays faster while the tail is handed over. 16 samples fix each figure to about 20 %, so the sizing's single factor of 1.1 stands for both. cmp_zero's 8 instances a side halve that share. The sense pair's four small-side instances give 1.7 mV, less than the equations' 2.2 mV. The other groups together give 1.2 to 1.3 mV, against 0.27 mV of loads in the equations; the study does not split them further.
+
+Run: ``python3 -m kumcml.benches.contributors --cells <extracted cells> --corner slow --samples 16 --groups all,sense,regen,slave,load+clock+balance+neutral+tail --jobs 6`` on the netlist that ``signoff run`` extracted, 2026-12-20. In that run the group "all" still switched the dummies' mismatch off and gave 4.36 / 2.89 / 5.23 mV, another draw of the same statistics. With every device drawing, the study's runs reproduce sign-off's own samples: seeds 1 to 3 at slow gave 82.022 / 7.529 / -82.198, 69.659 / 3.545 / -81.261 and 73.175 / 1.846 / -81.495 mV, equal to the thresholds of slow_sample_1 to 3 of ``signoff run`` to the printed digit. That is the second simulation that the study's figures are held to.
 
 Capacitance and current
 -----------------------

@@ -85,7 +85,7 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     devices += side_a + side_b + dummies
     groups.append(group)
 
-    # Degenerate side A with parallel rppd, drawn as a common-centroid array of two halves with
+    # Degenerate the small side with parallel rppd, drawn as a common-centroid array of two halves with
     # end dummies: the resistor sets part of the threshold, so its array is kept as even as a load pair.
     if degeneration:
         if count_a == count_b:

@@ -119,9 +119,10 @@ def track_gain(spec, corner, counts, nx=1, degeneration=0.0):
 
 def degeneration_at(sizes, corner) -> float:
     """The small side's emitter resistance at a corner: parallel rppd with their body and head coefficients."""
-    if not sizes.degeneration_count:
+    count, width, length = sizes.degeneration_count, sizes.degeneration_w, sizes.degeneration_l
+    if not count:
         return 0.0
-    return pdk.rppd_resistance(sizes.degeneration_w, sizes.degeneration_l, corner.res, corner.temp) / sizes.degeneration_count
+    return pdk.rppd_resistance(width, length, corner.res, corner.temp) / count
 
 
 def load_resistance_at(spec, corner, master=False):
@@ -228,7 +229,8 @@ def operating_points(spec, corner, sizes, counts):
                 nets["OUTP"], nets["OUTN"] = (vdd, vdd - swing) if master > 0 else (vdd - swing, vdd)
                 if phase == "master_track":
                     nets["CKN"], nets["CKP"] = clock_high, clock_low
-                    nets["ESM"] = max(nets["INP"], nets["INN"]) - hbt.vbe(master_current(spec) / count_a, models[sizes.sense_nx], temp)
+                    sense = hbt.vbe(master_current(spec) / count_a, models[sizes.sense_nx], temp)
+                    nets["ESM"] = max(nets["INP"], nets["INN"]) - sense
                     nets["ERM"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
                     nets["ESS"] = vdd - hbt.vbe(leak, models[sizes.slave_nx], temp)
                     nets["ERS"] = vdd - hbt.vbe(spec.tail / sizes.regen_count, models[sizes.regen_nx], temp)
@@ -259,7 +261,7 @@ def vce_listing(cell, states):
 
 def _centred(spec, corners, counts, nx, degeneration_ohm):
     """Worst clocked threshold error over the corners, with a degeneration drawn for the value."""
-    sizes = degeneration_devices(degeneration_ohm)
+    sizes = first_cut_devices(spec, counts, degeneration_ohm)
     target = abs(spec.threshold)
     found = [threshold(spec, corner, counts, nx, degeneration_at(sizes, corner)) for corner in corners]
     return max(abs(each["threshold"] - target) for each in found)
@@ -298,11 +300,8 @@ def choose_plan(spec, corners, nx=1):
 def degeneration_devices(resistance):
     """Parallel rppd for the small side's emitter resistance at typ: count, width and length."""
     if resistance <= 0:
-        return latch_cell.LatchDevices(0, 0, 1, 1, 1, 1, 0, 0, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0)
-    length = pdk.rppd_length(resistance * DEGENERATION_COUNT, DEGENERATION_WIDTH)
-    return latch_cell.LatchDevices(0, 0, 1, 1, 1, 1, 0, 0, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0,
-                                   degeneration_count=DEGENERATION_COUNT, degeneration_w=DEGENERATION_WIDTH,
-                                   degeneration_l=length)
+        return 0, 0.0, 0.0
+    return DEGENERATION_COUNT, DEGENERATION_WIDTH, pdk.rppd_length(resistance * DEGENERATION_COUNT, DEGENERATION_WIDTH)
 
 
 def tail_fingers(current):
@@ -317,23 +316,20 @@ def tail_fingers(current):
 
 def first_cut_devices(spec, counts, degeneration=0.0):
     resistance = load_resistance(spec)
-    emitter = degeneration_devices(degeneration)
+    emitter_count, emitter_w, emitter_l = degeneration_devices(degeneration)
     load_w = 2e-6
     load_count = 2
 
     # mirror the reference with whole fingers, the master's at its own current
     fingers = tail_fingers(spec.tail)
-    master_fingers = round(fingers * master_current(spec) / spec.tail)
-    if master_fingers * spec.tail != fingers * master_current(spec) and master_current(spec) != spec.tail:
-        master_fingers = tail_fingers(master_current(spec))
+    master_fingers = tail_fingers(master_current(spec))
     return latch_cell.LatchDevices(
         sense_a=counts[0], sense_b=counts[1], sense_nx=1, regen_nx=1, clock_nx=1, slave_nx=1,
         regen_count=spec.regen or REGEN_COUNT, slave_count=2, load_count=load_count, load_w=load_w,
         load_l=pdk.rppd_length(resistance * load_count, load_w),
         master_load_l=pdk.rppd_length(master_resistance(spec) * load_count, load_w),
         tail_w=round(fingers * TAIL_FINGER, 12), tail_l=1e-6, tail_ng=fingers,
-        degeneration_count=emitter.degeneration_count, degeneration_w=emitter.degeneration_w,
-        degeneration_l=emitter.degeneration_l,
+        degeneration_count=emitter_count, degeneration_w=emitter_w, degeneration_l=emitter_l,
         master_tail_w=round(master_fingers * TAIL_FINGER, 12), master_tail_ng=master_fingers)
 
 
