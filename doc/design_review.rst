@@ -54,7 +54,7 @@ Findings of the design review
      - CI does not fit 60 minutes on two cores.
      - medium
      - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints.
-     - TWO_CORE_RUN
+     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -152,7 +152,7 @@ Cases of the second review
 Review of a change to the threshold scheme
 ------------------------------------------
 
-Before building it, a temperature-flatter threshold was given, with the requirements of the comparator rows, to a reviewer that had no part in it: an rppd resistor R_E in the emitters of the small sense side, so that (I_tail / 2) R_E carries part of the threshold and the area ratio the rest. A hand optimisation had given 6 against 20 with about 55 ohm and a worst error of 8.3 mV, against 10.2 mV for the best pure ratio. The reviewer simulated the proposal on the schematic with the project's clocked bench and the kit's models. The change was not built; ``size latch --degeneration`` keeps it as an option, with the clocked weight the review measured.
+Before it was built, a temperature-flatter threshold went, with the requirements of the comparator rows, to an independent review by a helper that had no part in the design: an rppd resistor R_E in the emitters of the small sense side, so that (I_tail / 2) R_E carries part of the threshold and the area ratio the rest. An optimisation over the corners from the sizing equations had given 6 against 20 with about 55 ohm and a worst error of 8.3 mV, against 10.2 mV for the best pure ratio. The review simulated the proposal on the schematic with the project's clocked bench logic and the kit's models, and found the cases below. The change was not built; ``size latch --degeneration`` keeps it as an option, with the clocked weight that the review measured.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,8 @@ The offset rows are not met. Each attempt below kept the threshold row in view; 
    * - As built: 2 mA master; cmp_thr 4 against 38 with 4 regenerative instances a side; cmp_zero 12 against 12 with 8 a side
      - typ 3.63 / 2.21 / 3.80; slow 4.76 / 2.99 / 4.93 (40 samples each); offset_sigma_mid is met, by 0.006 mV at slow
      - ``signoff run signoff/dfe_slice.toml`` on the extracted cells
+
+Every attempt after the first carries the 4 against 38 sense pair, with 356 to 371 fF on its large side at cold_low, and 10 or 12 instances a side in cmp_zero, so the summing node and R_S are about those of the cells as built in doc/offset_budget.rst (about 600 fF, R_S of 43 to 45 ohm for 6 GHz, some 3 mA more in the summer and taps). The degenerated pair of the review would have had less (113 fF against 168 fF at typ in its AC run).
 
 The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and 25.5 mV for the cells as built (10.69 + 3 x 4.93), so by that measure the cells as built are worse for cmp_thr. For cmp_zero the two are about equal (4.6 + 3 x 2.99 = 13.6 mV against 1.9 + 3 x 3.95 = 13.8 mV), because its lower sigma comes with the systematic offset of L8. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.
 

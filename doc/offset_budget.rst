@@ -91,7 +91,7 @@ Cells of cdf513a, schematic, slow
 
 The regenerative pair, not the sense pair, carries most of the offset: its share is 55 to 70 % of the variance. The sizing had divided its term by the track gain, so it predicted 1.38 mV where the pair gave 3.0 to 3.8 mV; the pair's own Vbe sigma is 3.02 mV at 0.25 mA an instance. That factor of 1.0 to 1.3, now 1.1 in the sizing, was the term that the equations left out, and with it the prediction for cmp_zero at slow rose from 2.48 to 3.45 mV against 3.95 mV measured. The slave, the loads and the other devices add about 1 mV together.
 
-Run: ``scratch exp.py`` driver of ``kumcml.benches.contributors`` on the schematic netlists of cdf513a with the bench of cdf513a, 12 seeds, 2026-12-20.
+Run: a scratch driver, not kept in the repository, that applied this study's masks (``contributors.mask``) to the schematic netlists of cdf513a and ran the comparator bench of cdf513a at slow with the kit's mismatch sections, seeds 1 to 12, 2026-12-20. Its masks also switched the dummies off, so its samples are not sign-off's draws.
 
 Cells as built, extracted, slow
 -------------------------------
