@@ -125,3 +125,24 @@ def test_joined_groups_keep_each_part(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(NETLIST)
     assert contributors.main(["--cells", str(cells), "--groups", "load+nokit", "-o", str(tmp_path / "out")]) == 1
+
+
+def test_main_prints_sigma_and_shares(tmp_path, monkeypatch, capsys):
+    print("a study of two groups with the runs replaced by fixed figures")
+    values = {"all": [1.0, 3.0], "regen": [1.0, 2.0], "sense": [2.0, 2.5]}
+
+    def fake_run(folder, text, init):
+        group, seed = folder.parent.name, int(folder.name.removeprefix("seed"))
+        value = values[group][seed - 1]
+        return {"thr_hi_mv": value, "thr_mid_mv": value, "thr_lo_mv": -value}
+
+    monkeypatch.setattr(runner, "run_one", fake_run)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST)
+    assert contributors.main(["--cells", str(cells), "--samples", "2", "--groups", "all,regen,sense", "--jobs", "1",
+                              "-o", str(tmp_path / "out")]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    # sigma 1.414 for all, 0.707 for regen and 0.354 for sense: shares 25 % and 6 %
+    assert "regen 25%" in text and "sense 6%" in text and "largest regen" in text
+    assert (tmp_path / "out" / "sigma.csv").read_text().startswith("# written by python3 -m kumcml.benches.contributors")

@@ -26,7 +26,7 @@ def _role(model, nets):
     if all(net == "vss" for net in nets[:-1]):
         return "dummy"
     if model == "npn13g2":
-        collector, base, emitter = nets[:3]
+        _, base, emitter = nets[:3]
         if base == emitter and emitter in ("esm", "esma", "esmb", "vdd"):
             return "balance"
         if base == emitter and emitter in ("mp", "mn"):
@@ -197,6 +197,17 @@ def main(argv=None) -> int:
         return 1
     for group, values in table.items():
         print(f"{group:14s}" + "".join(f"  cmp_{name} {value:6.3f}" for name, value in values.items()))
+
+    # give each group's share of the whole run's variance
+    if "all" in table and len(table) > 1:
+        try:
+            found = shares(table)
+        except StudyError as error:
+            print(f"contributors: error: {error}", file=sys.stderr)
+            return 1
+        for name, share in found.items():
+            parts = ", ".join(f"{group} {part:.0%}" for group, part in share["parts"].items())
+            print(f"cmp_{name}: {parts}; largest {share['largest']}, sum {share['sum']:.0%}")
     return 0
 
 

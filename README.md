@@ -15,7 +15,7 @@ kumcml emit gds build/cmp_thr
 
 The latch is a static CML master-slave pair. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off with base and emitter on VDD balance the collector capacitance of its two outputs, neutralising junctions cancel the slave's kickback into the master, and the master runs at twice the slave's current so that it keeps little of the last decision. doc/design_review.rst lists the findings behind these choices, doc/offset_budget.rst splits the offset by device group, and doc/bench_cost.rst records what the comparator bench costs. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
 
-`python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples 16 -o build/contributors` runs the comparator bench with the kit's mismatch on one device group at a time and prints each group's offset sigma.
+`python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples 16 -o build/contributors` runs the comparator bench with the kit's mismatch on one device group at a time and prints each group's offset sigma, and with the group `all` each group's share of the variance.
 
 ## Build and check on a fresh machine
 
