@@ -1,7 +1,7 @@
 Offset budget of the comparators
 ================================
 
-The offset sigma of each comparator is split by device group with the kit's own mismatch switch: every npn13G2, rppd and sg13_hv_nmos subcircuit of the kit takes ``mm_ok``, and the study sets ``mm_ok=0`` on every device outside the group under test, so that one group at a time draws its mismatch. The comparator bench then bisects the clocked threshold of cmp_hi, cmp_mid and cmp_lo exactly as in sign-off, with the kit's mismatch sections and fixed seeds 1 to N. The study is product code::
+The offset sigma of each comparator is split by device group with the kit's own mismatch switch: every npn13G2, rppd and sg13_hv_nmos subcircuit of the kit takes ``mm_ok``, and the study sets ``mm_ok=0`` on every device outside the group under test, so that one group at a time draws its mismatch. The comparator bench, the same deck that sign-off runs, then bisects the clocked threshold of cmp_hi, cmp_mid and cmp_lo with the kit's mismatch sections and fixed seeds 1 to N. With the group ``all`` every device draws, dummies too, and the samples are sign-off's own. Run it as::
 
     python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples N \
         --groups all,sense,regen,slave,load+clock+balance+neutral+tail -o build/contributors
