@@ -55,6 +55,13 @@ def _value(text, what):
         raise UsageError(f"{what}: {error}") from None
 
 
+def _whole(text, what):
+    value = _value(text, what)
+    if value != int(value):
+        raise UsageError(f"{what} takes a whole number of instances, not {text}")
+    return int(value)
+
+
 def _writable(folder: Path):
     """Refuse an output folder that can't be made or written, before anything is written."""
     folder = Path(folder)
@@ -117,7 +124,7 @@ def size_latch_command(args):
                      master_swing=_value(args.master_swing, "--master-swing") if args.master_swing else 0.0,
                      sense=_counts(args.sense),
                      degeneration=_value(args.degeneration, "--degeneration") if args.degeneration else 0.0,
-                     regen=int(_value(args.regen, "--regen")) if args.regen else 0,
+                     regen=_whole(args.regen, "--regen") if args.regen else 0,
                      master_tail=_value(args.master_tail, "--master-tail") if args.master_tail else 0.0)
     _writable(Path(args.output))
     generator = "kumcml size latch " + " ".join(shlex.quote(word) for word in args.words)

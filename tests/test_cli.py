@@ -41,6 +41,7 @@ def test_default_folder_is_build_latch(run_kumcml, tmp_path):
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--kit", "nokit"], "nokit"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--regen", "1"], "regenerative"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--regen", "4q"], "suffix"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--regen", "4.5"], "whole number"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--master-tail=-2m"], "master tail"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--master-tail", "1.55m"], "reference"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--degeneration=-5"], "degeneration"),
