@@ -34,7 +34,7 @@ build/$(1)/$(1).gds: build/$(1)/cell.json build/$(1)/$(1).spice $$(wildcard kumc
 endef
 $(foreach cell,cmp_thr cmp_zero,$(eval $(call views_of,$(cell))))
 
-check: test signoff predictions
+check: test check-layout signoff predictions
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -44,6 +44,10 @@ signoff: views
 
 predictions:
 	$(KUMCML) check predictions --report build/signoff/dfe_slice/report.json build/cmp_thr build/cmp_zero
+
+.PHONY: check-layout
+check-layout: views
+	$(KUMCML) check layout build/cmp_thr build/cmp_zero
 
 clean:
 	rm -rf build

@@ -35,17 +35,17 @@ ELOP inp_lo cm dlo 0 0.5
 ELON inn_lo cm dlo 0 -0.5
 
 * cmp_hi, cmp_mid, and cmp_lo as cmp_thr with inputs and outputs swapped
-* (cop and con are each cell's own OUTP and OUTN)
-XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn vdd 0 cmp_thr
-XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn vdd 0 cmp_zero
-XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn vdd 0 cmp_thr
+* (cop and con are each cell's own OUTP and OUTN), all at trim code +0
+XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn 0 0 0 0 0 0 vdd 0 cmp_thr
+XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn 0 0 0 0 0 0 vdd 0 cmp_zero
+XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn 0 0 0 0 0 0 vdd 0 cmp_thr
 
 
 .control
 set comparators = ( hi mid lo )
 save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
 foreach c $comparators
-  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts
+  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trs x{$c}.trk x{$c}.trv
 end
 
 * bisection set-up, each bracket centred on its target
@@ -55,8 +55,8 @@ let target_lo = -66.7e-3
 let sense_hi = 1
 let sense_mid = 1
 let sense_lo = -1
-let span = 30e-3
-let steps = 10
+let span = 120e-3
+let steps = 12
 let warm = 7
 let period = 200e-12
 let boundary = 115e-12 + warm * period
@@ -170,6 +170,16 @@ foreach c $comparators
   echo bench_vce $c qnsa $&vce
   let vce = vecmax(v(con_$c) - v(x{$c}.mn))
   echo bench_vce $c qnsb $&vce
+  let vce = vecmax(v(x{$c}.trs) - v(x{$c}.trk))
+  echo bench_vce $c qtc $&vce
+  let vce = vecmax(v(x{$c}.trv) - v(x{$c}.trk))
+  echo bench_vce $c qtd $&vce
+  let vce = vecmax(v(vdd) - v(x{$c}.trv))
+  echo bench_vce $c qtv $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.trs))
+  echo bench_vce $c qkp $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.trs))
+  echo bench_vce $c qkn $&vce
 end
 echo bench_end cycles $&cycle
 .endc

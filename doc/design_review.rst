@@ -38,8 +38,8 @@ Findings of the design review
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
-     - None yet; the trim DAC is not built.
-     - Not built yet (signoff/pending, trim_step, trim_range, soa_trim).
+     - The unit current is sized from the end-code step at slow under the full-scale limit of 45 % of the master tail (29.0 uA, 0.899 mA at code 31 of a 2 mA master), and the trim current flows only while the master tracks (clock pair QTC/QTD), so the regenerative pair never holds against it (finding L10). The DC walk meets both rows at every corner; the clocked method does not (finding L12).
+     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±15, ±16, ±30 and ±31, each search failing unless both decisions occur. Figures in doc/trim.rst.
    * - 6
      - Kickback at track entry leaves a residue of 3 to 7 mV on the summing node.
      - medium
@@ -113,8 +113,28 @@ These came from the comparator bench on the first built latches and are not in t
    * - L8
      - The layout of cmp_zero runs the regenerative pair's common emitter ERM beside MP only (12.5 fF) and the slave's ERS beside OUTP only (11.2 fF), so the emitter's step at every clock edge couples into one side. cmp_zero shows a systematic offset of +2.0 to +2.7 mV at every corner after extraction, none on the schematic.
      - medium
-     - Not fixed: the planner orders the tracks of a channel by their left ends, not by symmetry. The offset counts in threshold_error (cmp_mid after a low decision at slow) and will take part of the trim range. signoff's lock takes no pending row that is not on the locked list, so this weakness is listed here and in the closing note of the change, not in signoff/pending.
+     - Reduced: the planner now mirrors the vertical wires of each output pair (MP/MN, OUTP/OUTN) about the cell's middle, with a free track beside each. thr_mid_mv after extraction is +0.50 mV at typ, +0.67 at slow, +0.56 at fast and +0.38 at cold_low (``signoff sim signoff/dfe_slice.toml comparator --samples 0``, 2026-12-20, cells with the trim DAC). MN still carries about 4 fF more wiring than MP in both cells, from the balancing devices' rows.
      - The comparator bench after extraction (thr_mid_mv at every corner).
+   * - L9
+     - The first trim DAC put its sign switches, sg13_hv_nmos of 128 um, straight on MP and MN. Their drains added about 40 fF of wiring and junction to each master output, the master slowed, and after extraction the hysteresis of cmp_thr at slow rose from 2.7 to 5.0 mV and that of cmp_mid to 6.3 mV: threshold_error 13.74 mV at slow.
+     - high
+     - The sign is steered by an npn13G2 pair (QKP, QKN) whose collectors are the only DAC devices on MP and MN, with the sign switches moved to its bases. After extraction MP and MN carry 66 and 70 fF of wiring (109 and 110 fF with the nmos switches) and threshold_error is met: 10.11 mV at slow, 10.28 at fast, 7.24 at cold_low, 3.25 at typ.
+     - ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` on the extracted cells of each variant (2026-12-20); the comparator bench in ``signoff run``.
+   * - L10
+     - A trim current left on through the regenerative phase fights the state that opposes it. With the master's 120 mV swing, the state holds only while I_t R_M stays under the largest of I_M R_M tanh(v / 2 VT) - v, about 39 mV: some 0.65 mA at 27 C and 0.6 mA at 85 C, against the 0.9 mA full scale that the 20 mV range needs at 0 C.
+     - high
+     - The clock pair QTC (CKN) and QTD (CKP) passes the DAC current from the sign pair only while the master tracks; while it holds, QTD draws it from VDD through the diode QTV. A wide sg13_hv_pmos sign switch between cascodes and TRS was tried on the way and current-limited the DAC at the top codes (the DC steps fell to 0.2 mV at code 31).
+     - The clocked bisection of the trim bench fails unless both decisions occur at every searched code, ±31 included.
+   * - L11
+     - ngspice's DC analysis of the three cells did not converge at typ, slow and cold_low (singular matrices at the dummy devices' inner nodes, then a time step too small in the sense pair), with a plain sweep, a servo sweep, a ramped servo and larger gmin alike.
+     - medium
+     - The trim bench takes the DC thresholds in a transient with the clock held in track: a servo integrates the master's output difference into each input while the code steps through all 63 values, 2 ns each. Every value is checked settled (the outputs within 0.2 mV).
+     - The trim bench at every corner; tests/test_trim_bench.py holds the check of the settled servo.
+   * - L12
+     - The clocked trim differs from the DC trim. While the master holds, the sign pair's emitter node TRS is left without current, the active cascode charges it from its master output at the start of the regenerative phase, and QTC discharges it again at the next track entry. After extraction the first code of either sign moves the clocked threshold by 1.2 to 2.5 mV against 0.8 to 1.1 mV in DC, most for code -1, and code ±31 moves it by 0.6 to 0.7 of the DC shift: trim_step 2.37 mV at typ and 2.55 at slow, trim_range 18.04 at typ, 15.29 at fast and 18.42 at cold_low.
+     - high
+     - Not fixed. A cure keeps TRS at a steady voltage in both phases, for example by letting the idle side of the sign pair conduct half the current while the master holds, which needs base levels switched with the clock near VDD. See Attempts on the trim rows.
+     - The trim bench in ``signoff run`` (step_clocked_*, range_clocked_*); signoff/pending, trim_step and trim_range.
 
 Cases of the second review
 --------------------------
@@ -131,8 +151,8 @@ Cases of the second review
    * - 1
      - The clocked trim step is measured only between codes 0 and 1, while the largest step lies at the end codes (about 3 mV from 30 to 31 at slow).
      - high
-     - The trim bench will bisect at 0, ±1, ±15, ±16, ±30 and ±31 and take step_mv from the pairs 0/1, 15/16 and 30/31 of both signs as well as from the DC sweep.
-     - Not built yet (signoff/pending, trim_step).
+     - The trim bench bisects at 0, ±1, ±15, ±16, ±30 and ±31 and takes step_mv from the pairs 0/±1, ±15/±16 and ±30/±31 as well as from the DC walk over every code.
+     - The trim bench in ``signoff run``; tests/test_trim_bench.py holds the largest step at code 31 and at -31, either direction of the curve.
    * - 2
      - No bench uses the second tap sign or the top tap bit, so a fault in either passes every row.
      - high
@@ -235,6 +255,28 @@ The offset rows are not met. Each attempt below kept the threshold row in view; 
 Every attempt after the first carries the 4 against 38 sense pair, with 356 to 371 fF on its large side at cold_low, and 10 or 12 instances a side in cmp_zero, so the summing node and R_S are about those of the cells as built in doc/offset_budget.rst (about 600 fF, R_S of 43 to 45 ohm for 6 GHz, some 3 mA more in the summer and taps). The degenerated pair of the review would have had less (113 fF against 168 fF at typ in its AC run).
 
 The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and 25.5 mV for the cells as built (10.69 + 3 x 4.93), so by that measure the cells as built are worse for cmp_thr. For cmp_zero the two are about equal (4.6 + 3 x 2.99 = 13.6 mV against 1.9 + 3 x 3.95 = 13.8 mV), because its lower sigma comes with the systematic offset of L8. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.
+
+Attempts on the trim rows
+-------------------------
+
+Each attempt below is the trim DAC of the cells as built, changed as stated; the figures are from the trim bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Figures
+     - Run
+   * - Sign switches of sg13_hv_nmos, 128 um, from MP and MN to TRS, and the clock pair below them
+     - not run through the trim bench: the switches' load on MP and MN broke threshold_error (13.74 mV at slow, finding L9)
+     - ``signoff sim ... comparator --samples 0`` on the extracted cells
+   * - Cascodes QKP and QKN (bases on VDD) with sign switches of sg13_hv_pmos, 64 um, between their emitters and TRS
+     - DC walk at typ: steps of 0.2 mV at the top codes of either sign, where the pmos no longer carries the full scale
+     - ``signoff sim ... trim --schematic --corner typ``
+   * - As built: the npn13G2 sign pair QKP/QKN with its bases set by RSP, RSN and a unit's current
+     - DC walk: step 0.99 to 1.34 mV, range 25.6 to 35.8 mV (met at every corner). Clocked: step 2.37 (typ), 2.55 (slow), 1.97 (fast), 1.99 (cold_low), always between codes 0 and -1; range 18.04, 22.59, 15.29, 18.42. soa_trim 1.28 V at most.
+     - ``signoff sim signoff/dfe_slice.toml trim`` on the extracted cells (2026-12-20)
 
 Between the corners
 -------------------

@@ -36,6 +36,16 @@ TABLE = [
     ("C_in at balance, large side (fF)", "cin_large_ff", "{:.1f}"),
     ("clock to output (ps)", "clock_to_output_ps", "{:.1f}"),
     ("largest Vce (V)", "vce_max_v", "{:.3f}"),
+    ("trim LSB (uA)", "trim_lsb_ua", "{:.2f}"),
+    ("trim full scale (mA)", "trim_full_scale_ma", "{:.3f}"),
+    ("trim step, 0 to +1 (mV)", "trim_step_centre_up_mv", "{:.3f}"),
+    ("trim step, +30 to +31 (mV)", "trim_step_end_up_mv", "{:.3f}"),
+    ("trim step, 0 to -1 (mV)", "trim_step_centre_down_mv", "{:.3f}"),
+    ("trim step, -30 to -31 (mV)", "trim_step_end_down_mv", "{:.3f}"),
+    ("trim range, positive codes (mV)", "trim_range_up_mv", "{:.2f}"),
+    ("trim range, negative codes (mV)", "trim_range_down_mv", "{:.2f}"),
+    ("supply current at code 0 (mA)", "supply_ma", "{:.3f}"),
+    ("power at code 0 (mW)", "power_mw", "{:.2f}"),
 ]
 
 
@@ -162,6 +172,12 @@ def predictions_command(args):
     return predictions.main(args.report, [Path(folder) for folder in args.cells])
 
 
+def layout_check_command(args):
+    from kumcml.checks import matching
+
+    return matching.main(args.cells)
+
+
 def parser():
     top = Parser(prog="kumcml", description="Size current-mode-logic blocks on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -195,6 +211,9 @@ def parser():
     compare.add_argument("--report", required=True, help="signoff's report.json")
     compare.add_argument("cells", nargs="+", help="folders of the sized cells")
     compare.set_defaults(run=predictions_command)
+    layout = checks.add_parser("layout", help="matching of each match group in the drawn layout")
+    layout.add_argument("cells", nargs="+", help="folders of the sized cells, each with cell.json and NAME.gds")
+    layout.set_defaults(run=layout_check_command)
     return top
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 from kumcml.cells import Cell
 from kumcml.units import format_si
 
-ORDER = {"npn13G2": ("Nx",), "rppd": ("w", "l"), "sg13_hv_nmos": ("w", "l", "ng", "m")}
+ORDER = {"npn13G2": ("Nx",), "rppd": ("w", "l"), "sg13_hv_nmos": ("w", "l", "ng", "m"),
+         "sg13_hv_pmos": ("w", "l", "ng", "m")}
 
 
 def _value(name, value):

@@ -16,6 +16,7 @@ DEVICES = {
     "npn13G2": ("c", "b", "e", "bn"),
     "rppd": ("1", "2", "bn"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
 }
 
 # square-law fit of sg13_hv_nmos at l = 1 um, from ngspice DC sweeps of the kit model

@@ -97,7 +97,7 @@ def test_emit_spice_writes_every_device(run_kumcml, tmp_path):
     assert done.returncode == 0, done.stderr
     text = (out / "cmp_thr.spice").read_text()
     assert text.splitlines()[0].startswith("* cmp_thr, written by kumcml emit spice")
-    assert ".subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN VDD VSS" in text
+    assert ".subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN TR0 TR1 TR2 TR3 TR4 TR5 VDD VSS" in text
     cell = cells.read(out)
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == len(cell.devices)

@@ -9,13 +9,24 @@ import klayout.db as db
 import pytest
 
 from kumcml.layout import LayoutError, PlanError, arrange, dummies_needed, emit_gds
-from kumcml.layout.plan import box, centroid_offset, check_spacing
+from kumcml.layout.plan import (RES_CLEAR, Item, Row, _pieces, around_middle, box, centroid_offset, check_spacing,
+                                mos_parts, output_pairs, pack_rows, res_parts, room_beside, stand_up, well_tie)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAME_KEY = 1
 METALS = (8, 10, 30, 50, 67)
 TEXT_TYPES = (0, 2, 25)
-PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV"}
+PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+# shapes of the kit's PCells, in um: a 4.64/1 nmosHV unit, a 2/0.5 nmosHV switch, a 2/0.5 pmosHV
+# and a 0.5/33.28 rppd
+UNIT = {"extent": (-0.27, -0.52, 1.95, 5.16), "active": (0.0, 0.0, 1.68, 4.64),
+        "M1": [(0.07, 0.0, 0.23, 4.64), (1.45, 0.0, 1.61, 4.64)], "poly": [(0.34, -0.18, 1.34, 4.82)]}
+SWITCH = {"extent": (-0.27, -0.52, 1.45, 2.52), "active": (0.0, 0.0, 1.18, 2.0),
+          "M1": [(0.07, 0.0, 0.23, 2.0), (0.95, 0.0, 1.11, 2.0)], "poly": [(0.34, -0.18, 0.84, 2.18)]}
+PMOS = {"extent": (-0.62, -0.62, 1.8, 2.62), "active": (0.0, 0.0, 1.18, 2.0), "well": (-0.62, -0.62, 1.8, 2.62),
+        "M1": [(0.07, 0.0, 0.23, 2.0), (0.95, 0.0, 1.11, 2.0)], "poly": [(0.34, -0.18, 0.84, 2.18)]}
+SIGN_RESISTOR = {"extent": (-0.2, -0.61, 0.7, 33.89), "M1pin": [(0.02, -0.43, 0.48, -0.13), (0.02, 33.41, 0.48, 33.71)]}
 
 
 def _case_folder(tmp_path_factory, name):
@@ -121,6 +132,65 @@ def test_match_groups_share_their_centroid(built):
         assert distance < 0.1
 
 
+def test_trim_units_are_drawn_in_the_array_pattern(built):
+    sized, layout = built
+    instances = _named_instances(_top(sized, layout))
+    group = next(group for group in sized["match_groups"] if group["name"] == "master_trim")
+    kinds = {name: kind for kind, names in zip("ABD", (*group["sides"], group["dummies"])) for name in names}
+    drawn = [[kinds[name] for name in row] for row in _rows(list(kinds), instances)]
+    print(f"checking master_trim: {len(drawn)} rows of {len(drawn[0])}")
+    assert drawn == arrange(len(group["sides"][0]), len(group["sides"][1]), len(group["dummies"]))
+    assert all(layout.cell(instances[name][0].cell_index).name.startswith("nmosHV") for name in kinds)
+
+
+def test_every_pmos_well_holds_an_ntap1_strapped_to_the_device_or_its_body_net(built):
+    sized, layout = built
+    top = _top(sized, layout)
+    instances = _named_instances(top)
+    ties = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name.startswith("ntap1")]
+    wells = db.Region(top.begin_shapes_rec(layout.layer(31, 0))).merged()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    vias = db.Region(top.shapes(layout.layer(19, 0)))
+    devices = [device for device in sized["devices"] if device["model"] == "sg13_hv_pmos"]
+    print(f"checking the wells of {len(devices)} pmosHV against {len(ties)} ntap1")
+    assert len(ties) == len(devices)
+    for device in devices:
+        outline = db.Region(instances[device["name"]][0].bbox())
+        well = wells.interacting(outline)
+        assert well.count() == 1, f"{device['name']} lies in {well.count()} NWells"
+        inside = [tie for tie in ties if not (well & db.Region(tie.bbox())).is_empty()]
+        assert len(inside) == 1, f"the NWell of {device['name']} holds {len(inside)} ntap1"
+        strap = metal.interacting(db.Region(inside[0].bbox()))
+        if device["pins"]["b"] == device["pins"]["s"]:
+            assert not (strap & outline).is_empty(), f"the ntap1 of {device['name']} reaches none of its Metal1"
+        else:
+            assert (strap & outline).is_empty(), f"the ntap1 of {device['name']} touches the device's Metal1"
+            assert not vias.interacting(strap).is_empty(), f"the ntap1 of {device['name']} has no via up to its body net"
+
+
+def test_sign_resistors_stand_alike_beside_the_trim_array_clear_of_every_tie(built):
+    sized, layout = built
+    top = _top(sized, layout)
+    instances = _named_instances(top)
+    group = next(group for group in sized["match_groups"] if group["name"] == "master_trim")
+    array = db.DBox()
+    for name in (*group["sides"][0], *group["sides"][1], *group["dummies"]):
+        array += instances[name][0].dbbox()
+    resistors = {name: instances[name][0].dbbox() for name in ("RSP", "RSN")}
+    print(f"checking RSP at {resistors['RSP']} and RSN at {resistors['RSN']} beside the trim array at {array}")
+    assert resistors["RSP"].center().x == pytest.approx(-resistors["RSN"].center().x, abs=0.01)
+    assert resistors["RSP"].bottom == pytest.approx(resistors["RSN"].bottom, abs=0.01)
+    for name, outline in resistors.items():
+        assert outline.right < array.left or outline.left > array.right, f"{name} overlaps the trim array"
+        assert outline.bottom < array.top and outline.top > array.bottom, f"{name} does not stand beside the trim array"
+
+    # no substrate tie or other active comes within the clearance of either resistor
+    active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    for name, outline in resistors.items():
+        near = db.Region(outline.enlarged(RES_CLEAR - 0.01, RES_CLEAR - 0.01).to_itype(layout.dbu))
+        assert (active & near).is_empty(), f"active comes within {RES_CLEAR} um of {name}"
+
+
 def test_substrate_is_tied(built):
     sized, layout = built
     top = _top(sized, layout)
@@ -179,6 +249,111 @@ def test_two_odd_sides_have_no_array():
         dummies_needed(3, 27)
     with pytest.raises(PlanError, match="dummies"):
         arrange(3, 28, 2)
+
+
+# MOS parts
+
+def test_a_shorted_mos_dummy_needs_no_wiring():
+    pins = {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"}
+    stubs, pads, shapes = mos_parts(Item("MTX1", "sg13_hv_nmos", UNIT, pins))
+    assert not stubs and not pads
+    assert {shape.net for shape in shapes if shape.layer == "M1"} == {"VSS"}
+    gate_bar = next(shape for shape in shapes if shape.layer == "M1" and shape.y1 > UNIT["active"][3])
+    assert gate_bar.x1 <= UNIT["M1"][0][0], "the dummy's gate bar does not reach its source"
+
+
+def test_a_single_finger_keeps_its_gate_stub_clear_of_its_drain():
+    pins = {"d": "TRD0", "g": "VBN", "s": "VSS", "b": "VSS"}
+    stubs, _, _ = mos_parts(Item("MTU0_1", "sg13_hv_nmos", UNIT, pins))
+    gate, drain = (next(stub for stub in stubs if stub.net == net) for net in ("VBN", "TRD0"))
+    middle = (UNIT["M1"][1][0] + UNIT["M1"][1][2]) / 2
+    assert drain.low == drain.high == pytest.approx(middle)
+    assert drain.low - gate.low >= 0.52
+
+
+def test_a_pmos_well_tie_sits_outside_its_thick_oxide():
+    footprint = dict(PMOS)
+    footprint["tie"], footprint["nwell"] = well_tie(footprint)
+    tie, nwell = footprint["tie"], footprint["nwell"]
+    assert tie[2] <= PMOS["well"][0] - 0.27
+    assert nwell[0] <= tie[0] - 0.24 and nwell[1] <= tie[1] - 0.24 and nwell[3] >= tie[3] + 0.24
+    pins = {"d": "TRB", "g": "TR5", "s": "VDD", "b": "VDD"}
+    _, _, shapes = mos_parts(Item("MTIP", "sg13_hv_pmos", footprint, pins))
+    strap = [shape for shape in shapes if shape.layer == "M1" and shape.x1 < tie[2] and shape.x2 >= PMOS["M1"][0][0]]
+    assert strap and all(shape.net == "VDD" for shape in strap)
+
+
+def test_a_pmos_body_off_its_source_gets_a_stub_from_its_well_tie():
+    footprint = dict(PMOS)
+    footprint["tie"], footprint["nwell"] = well_tie(footprint)
+    tie = footprint["tie"]
+    pins = {"d": "OUT", "g": "EN", "s": "SRC", "b": "VDD"}
+    stubs, _, shapes = mos_parts(Item("MPX", "sg13_hv_pmos", footprint, pins))
+    print(f"checking the body stub of a pmosHV over its tie at {tie}")
+    body = [stub for stub in stubs if stub.net == "VDD"]
+    assert len(body) == 1 and body[0].up and body[0].via
+    assert tie[0] < body[0].low <= body[0].high < tie[2] and tie[1] < body[0].y < tie[3]
+    on_tie = [shape for shape in shapes if shape.layer == "M1" and shape.x1 < tie[2]]
+    assert on_tie and all(shape.net == "VDD" and shape.x2 <= tie[2] for shape in on_tie), "the tie is strapped to the device"
+    source = [stub for stub in stubs if stub.net == "SRC"]
+    assert len(source) == 1 and not source[0].up
+
+
+def test_a_sign_switch_joins_its_source_on_metal2_below_its_drain():
+    pins = {"d": "SGP", "g": "TR5", "s": "TRG", "b": "VSS"}
+    stubs, _, shapes = mos_parts(Item("MTSP", "sg13_hv_nmos", SWITCH, pins))
+    print(f"checking the stubs of MTSP: {[(stub.net, stub.up) for stub in stubs]}")
+    gate, drain, source = (next(stub for stub in stubs if stub.net == net) for net in ("TR5", "SGP", "TRG"))
+    assert gate.up and drain.up and not source.up
+    assert source.y < drain.y and drain.low - gate.low >= 0.52
+    bars = {shape.net: shape for shape in shapes if shape.layer == "M2"}
+    assert set(bars) == {"SGP", "TRG"} and bars["TRG"].y2 + 0.21 <= bars["SGP"].y1
+
+
+def test_rows_are_packed_tallest_first():
+    sizes = {"MTM": (56.04, 9.04), "MTS": (28.44, 9.04), "MTV": (2.22, 5.68), "MTG": (2.22, 5.68), "MTIP": (3.96, 3.24),
+             "MTB0": (1.72, 3.04), "MTB3": (7.88, 3.04), "MTB4": (14.92, 3.04), "MTSP": (1.72, 3.04),
+             "MTSN": (1.72, 3.04), "MTIN": (1.72, 2.04)}
+    rows = pack_rows(sizes, 56.04, 1.0)
+    print(f"packed rows {rows}")
+    assert rows == [["MTM"], ["MTS", "MTV", "MTG", "MTIP", "MTB4"], ["MTB3", "MTB0", "MTSP", "MTSN", "MTIN"]]
+
+
+# resistors beside the rows
+
+def test_a_sign_resistor_stands_with_its_supply_end_down():
+    item = stand_up(Item("RSP", "rppd", SIGN_RESISTOR, {"1": "VDD", "2": "SGP", "bn": "VSS"}))
+    stubs, _, _ = res_parts(item)
+    print(f"checking the ends of RSP: {[(stub.net, stub.up) for stub in stubs]}")
+    assert {stub.net: stub.up for stub in stubs} == {"SGP": True, "VDD": False}
+
+
+def test_resistors_stand_beside_a_row_only_with_room_on_both_sides():
+    resistors = [Item(name, "rppd", SIGN_RESISTOR, {"1": "VDD", "2": name, "bn": "VSS"}) for name in ("RSP", "RSN")]
+    array = Row("mos", [Item(f"MTU{k}", "sg13_hv_nmos", UNIT, {}) for k in range(9)])
+    print(f"checking room beside a row {array.width:.2f} um wide")
+    assert room_beside(array, 56.04, resistors)
+    assert not room_beside(array, array.width + 2 * 2.0, resistors)
+
+
+def test_rails_are_cut_around_holes():
+    assert _pieces(0.0, 10.0, [(2.0, 3.0), (6.0, 7.0)], 0.5) == [(0.0, 2.0), (3.0, 6.0), (7.0, 10.0)]
+    assert _pieces(0.0, 10.0, [(0.2, 3.0)], 0.5) == [(3.0, 10.0)]
+    assert _pieces(0.0, 10.0, [], 0.5) == [(0.0, 10.0)]
+
+
+def test_cascodes_take_the_middle_of_their_row_mirrored():
+    row = around_middle(["QBM1", "QBM2", "QBM3"], [("QKN", "QKP")])
+    print(f"cascode row {row}")
+    assert row == ["QBM1", "QKN", "QBM2", "QKP", "QBM3"]
+    assert around_middle(["QBM1", "QBM2"], [("QKN", "QKP")]) == ["QBM1", "QKN", "QKP", "QBM2"]
+
+
+def test_output_pairs_come_from_the_collectors_of_npn_groups():
+    sized = json.loads((CASES / "cmp_thr.cell.json").read_text())
+    pairs = output_pairs(sized)
+    print(f"output pairs {pairs}")
+    assert pairs == [("MN", "MP"), ("OUTN", "OUTP")]
 
 
 def test_spacing_check_catches_nets_too_close():

@@ -18,7 +18,7 @@ def sized(tmp_path_factory):
     folders = []
     for name in ("cmp_thr", "cmp_zero"):
         folder = tmp_path_factory.mktemp(name)
-        shutil.copy(CASES / f"{name}.cell.json", folder / "cell.json")
+        shutil.copy(CASE / f"{name}.cell.json", folder / "cell.json")
         assert cells.read(folder).name == name
         folders.append(folder)
     return folders
@@ -31,6 +31,17 @@ def test_lists_each_miss(sized, capsys):
     assert "threshold thr_hi_mv" in text and "offset sigma offset_sigma_lo" in text
     assert "miss: offset sigma offset_sigma_lo at slow" in text
     assert "miss: threshold thr_hi_mv at typ" not in text
+    assert "miss: trim range_dc_mid_up_mv at fast" in text
+    assert "miss: trim step_dc_hi_mv at fast" not in text
+    assert "trim supply_lo_ma" in text
+
+
+def test_missing_trim_figure_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    log = run / "spec/trim/cold_low/post.log"
+    log.write_text(log.read_text().replace("range_dc_lo_down_mv", "range_lo"))
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "range_dc_lo_down_mv" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("predicted, measured, miss", [(1.21, 1.0, True), (1.19, 1.0, False), (0.79, 1.0, True),

@@ -253,3 +253,70 @@ def test_clocked_threshold_by_hand(temp_c):
     assert found["ideal"] == pytest.approx(by_hand, rel=2e-3)
     assert found["threshold"] == pytest.approx(found["static"] * CLOCKED_FACTOR, rel=1e-9)
     assert 0.9 < CLOCKED_FACTOR < 1.0
+
+
+# trim DAC
+
+@pytest.mark.parametrize("temp_c", [0.0, 27.0, 85.0])
+def test_trim_shift_of_an_equal_pair_by_hand(temp_c):
+    print(f"trim shift of an equal pair at {temp_c} C against 2 nF VT atanh(I_t / I_M) and its r_e share")
+    from kumcml.sizing.latch import trim_shift
+    corner = pdk.Corner("t", "tt", "typ", "typ", 2.5, temp_c)
+    spec = LatchSpec(0.3, 5e9, 0.0)
+    nvt = NF * (1 + TNF * (temp_c - 27)) * hand_vt(temp_c)
+    re = RE1 * ((temp_c + 273.15) / 300.15) ** XRE
+    for current in (29e-6, 0.45e-3, -0.87e-3):
+        found = trim_shift(spec, corner, (12, 12), current)
+        # each side of 12 instances moves by I_t / 2 / 12 through r_e; high injection, left out by hand, adds
+        # about I_c / ikf (4 %) at 83 uA an instance
+        by_hand = 2 * nvt * math.atanh(current / 2e-3) + current / 12 * re
+        assert found == pytest.approx(by_hand, rel=0.05)
+
+
+def test_trim_unit_meets_its_limits():
+    print("trim unit: full scale under 45 % of the master tail, end step at slow under target")
+    from kumcml.sizing.latch import TRIM_CODES, TRIM_FULL_SCALE, TRIM_STEP_TARGET
+    for threshold_v, regen in ((0.067, 0), (0.0, 8)):
+        cell, _ = size_latch(LatchSpec(0.3, 5e9, threshold_v, regen=regen), "test")
+        slow = cell.predictions["slow"]
+        assert slow["trim_full_scale_ma"] < TRIM_FULL_SCALE * slow["master_tail_ma"]
+        assert slow["trim_full_scale_ma"] == pytest.approx(slow["trim_lsb_ua"] * TRIM_CODES / 1e3)
+        assert max(slow["trim_step_end_up_mv"], slow["trim_step_end_down_mv"]) <= TRIM_STEP_TARGET * 1e3
+        for corner in cell.predictions.values():
+            assert min(corner["trim_range_up_mv"], corner["trim_range_down_mv"]) >= 20.0
+            assert corner["trim_step_end_up_mv"] > corner["trim_step_centre_up_mv"]
+
+
+def test_trim_unit_mirrors_the_tail_density():
+    print("trim unit width at the master tail's width per ampere")
+    cell, _ = size_latch(LatchSpec(0.3, 5e9, 0.067), "test")
+    unit = cell.device("MTU0_1").params["w"]
+    tail = cell.device("MTM").params["w"]
+    assert unit / tail * 2e-3 == pytest.approx(cell.spec["trim_unit"], rel=1e-9)
+    assert cell.spec["trim_unit"] == pytest.approx(29e-6, abs=0.5e-6)
+
+
+def test_trim_range_under_the_row_is_refused(monkeypatch):
+    print("a full scale too small for a 20 mV trim range is refused")
+    # at 30 % of the master tail, 2 nF VT atanh(0.3) is about 14 mV at 0 C
+    from kumcml.sizing import latch
+    monkeypatch.setattr(latch, "TRIM_FULL_SCALE", 0.30)
+    with pytest.raises(SizingError, match="trim reaches only"):
+        size_latch(LatchSpec(0.3, 5e9, 0.0), "test")
+
+
+def test_trim_dac_devices_and_sign():
+    print("trim DAC: binary units, bit switches, sign pair on the master outputs")
+    cell, _ = size_latch(LatchSpec(0.3, 5e9, 0.067), "test")
+    for bit in range(5):
+        units = [device for device in cell.devices if device.name.startswith(f"MTU{bit}_")]
+        assert len(units) == 2 ** bit and all(device.pins["d"] == f"TRD{bit}" for device in units)
+        assert cell.device(f"MTB{bit}").pins["g"] == f"TR{bit}"
+    assert cell.device("QKP").pins == {"c": "MP", "b": "SGP", "e": "TRS", "bn": "VSS"}
+    assert cell.device("QKN").pins == {"c": "MN", "b": "SGN", "e": "TRS", "bn": "VSS"}
+    # TR5 low pulls SGN down through the inverter's output TRB, so the current comes from MP
+    assert cell.device("MTSN").pins["g"] == "TRB" and cell.device("MTSP").pins["g"] == "TR5"
+    assert cell.device("MTIN").pins["g"] == "TR5" and cell.device("MTIN").pins["d"] == "TRB"
+    assert [port.name for port in cell.ports][7:13] == [f"TR{bit}" for bit in range(6)]
+    group = next(group for group in cell.match_groups if group.name == "master_trim")
+    assert len(group.sides[0]) == 16 and len(group.sides[1]) == 15

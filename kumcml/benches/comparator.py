@@ -10,7 +10,7 @@ TARGETS_MV = {"hi": 66.7, "mid": 0.0, "lo": -66.7}
 PRESETS = (-0.25, 0.25)
 AFTER = ("low", "high")
 DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
-           "qbm", "qnsa", "qnsb")
+           "qbm", "qnsa", "qnsb", "qtc", "qtd", "qtv", "qkp", "qkn")
 RESOLVED_V = 1e-6
 HELD_V = 0.1
 AGREE_MV = 2e-3
@@ -168,30 +168,40 @@ def figures(parsed) -> dict:
         values[f"hyst_{comparator}_mv"] = after_low - after_high
     values["threshold_error_mv"] = max(abs(value - TARGETS_MV[comparator]) for (comparator, _), value in thresholds.items())
 
-    # take the largest Vce, with every device group present
-    missing = [f"{comparator} {device}" for comparator in TARGETS_MV for device in DEVICES
-               if (comparator, device) not in parsed["vce"]]
-    if missing:
-        raise BenchError(f"no Vce for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
-    values["vce_max_v"] = max(parsed["vce"].values())
+    values["vce_max_v"] = largest_vce(parsed["vce"], DEVICES)
     return values
 
 
-def main(argv=None) -> int:
+def largest_vce(found: dict, devices) -> float:
+    """The largest Vce of the log, with every comparator's device groups present."""
+    missing = [f"{comparator} {device}" for comparator in TARGETS_MV for device in devices
+               if (comparator, device) not in found]
+    if missing:
+        raise BenchError(f"no Vce for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    return max(found.values())
+
+
+def run_post(title, compute, argv=None) -> int:
+    """Read a bench's log (the argument, or run.log in $SIGNOFF_DIR), print its figures, and exit 1 on any
+    fault of the log."""
     folder = os.environ.get("SIGNOFF_DIR")
     args = sys.argv[1:] if argv is None else argv
     path = Path(args[0]) if args else Path(folder or ".") / "run.log"
-    print(f"comparator bench: reading {path}", file=sys.stderr)
+    print(f"{title}: reading {path}", file=sys.stderr)
     try:
         if not path.is_file():
             raise BenchError(f"no bench log {path}")
-        values = figures(parse(path.read_text(errors="replace")))
+        values = compute(path.read_text(errors="replace"))
     except BenchError as error:
-        print(f"comparator bench: error: {error}", file=sys.stderr)
+        print(f"{title}: error: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None) -> int:
+    return run_post("comparator bench", lambda text: figures(parse(text)), argv)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,8 @@ class Device:
         wanted = pdk.DEVICES[self.model]
         if tuple(self.pins) != wanted:
             raise ValueError(f"{self.name}: {self.model} has pins {' '.join(wanted)}, not {' '.join(self.pins)}")
-        needed = {"npn13G2": {"Nx"}, "rppd": {"w", "l"}, "sg13_hv_nmos": {"w", "l", "ng", "m"}}[self.model]
+        needed = {"npn13G2": {"Nx"}, "rppd": {"w", "l"}, "sg13_hv_nmos": {"w", "l", "ng", "m"},
+                  "sg13_hv_pmos": {"w", "l", "ng", "m"}}[self.model]
         if set(self.params) != needed:
             raise ValueError(f"{self.name}: {self.model} takes {', '.join(sorted(needed))}, not {', '.join(sorted(self.params))}")
         if any(value <= 0 for value in self.params.values()):

@@ -9,8 +9,11 @@ PORTS = [
     Port("INP", "diff_in", "INN"), Port("INN", "diff_in", "INP"),
     Port("CKP", "clock", "CKN"), Port("CKN", "clock", "CKP"),
     Port("OUTP", "diff_out", "OUTN"), Port("OUTN", "diff_out", "OUTP"),
-    Port("VBN", "bias"), Port("VDD", "supply"), Port("VSS", "ground"),
+    Port("VBN", "bias"),
+    *[Port(f"TR{bit}", "digital") for bit in range(6)],
+    Port("VDD", "supply"), Port("VSS", "ground"),
 ]
+TRIM_BITS = 5
 
 
 @dataclass(frozen=True)
@@ -36,6 +39,14 @@ class LatchDevices:
     degeneration_l: float = 0.0
     master_tail_w: float = 0.0
     master_tail_ng: int = 0
+    trim_unit_w: float = 0.0
+    trim_unit_l: float = 1e-6
+    trim_switch_w: float = 2e-6
+    trim_switch_l: float = 0.5e-6
+    trim_sign_w: float = 0.5e-6
+    trim_sign_l: float = 0.0
+    trim_clock_nx: int = 1
+    trim_inverter_w: float = 1e-6
 
 
 def _npn(name, c, b, e, nx):
@@ -48,6 +59,10 @@ def _dummy_npn(name, nx):
 
 def _rppd(name, top, bottom, w, l):
     return Device(name, "rppd", {"w": w, "l": l}, {"1": top, "2": bottom, "bn": "VSS"})
+
+
+def _mos(name, model, d, g, s, w, l, ng=1, b="VSS"):
+    return Device(name, model, {"w": w, "l": l, "ng": ng, "m": 1}, {"d": d, "g": g, "s": s, "b": b})
 
 
 def _tail(name, drain, sizes, master=False):
@@ -130,6 +145,53 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     return devices, groups
 
 
+def _trim_dac(sizes):
+    """The offset-trim DAC of the master: sign and 5-bit magnitude, on only while the master tracks.
+
+    Binary-weighted unit sources on VBN, each bit switched by TR0 to TR4, sum at TRK. While the master
+    tracks (CKN high) the clock device QTC draws that current from TRS; while it holds, QTD takes it from
+    VDD through the diode QTV, so the regenerative pair never holds against the trim. MTV keeps a unit's
+    current in QTV, so that QTD's collector stays a diode drop below VDD while it is off.
+    The sign steers TRS to MP through QKP or to MN through QKN, a pair whose bases sit at VDD or a unit's
+    current times RSP (or RSN) below it: TR5 low (a positive code) pulls SGN down, so MP is pulled down
+    and the threshold rises. The pair keeps the sign switching off the master outputs, which see one
+    collector each, and sets TRS a diode drop below VDD, where QTC stays out of saturation.
+    """
+    devices = []
+    units = {bit: [_mos(f"MTU{bit}_{index + 1}", "sg13_hv_nmos", f"TRD{bit}", "VBN", "VSS", sizes.trim_unit_w,
+                        sizes.trim_unit_l) for index in range(2 ** bit)] for bit in range(TRIM_BITS)}
+    # the top bit against all lower bits, so the major step at codes 15 to 16 sees no gradient
+    top = units[TRIM_BITS - 1]
+    rest = [device for bit in range(TRIM_BITS - 1) for device in units[bit]]
+    group, dummies = _pair_group("master_trim", top, rest, "MTX",
+                                 lambda name: _mos(name, "sg13_hv_nmos", "VSS", "VSS", "VSS", sizes.trim_unit_w,
+                                                   sizes.trim_unit_l))
+    devices += [device for bit in range(TRIM_BITS) for device in units[bit]] + dummies
+    for bit in range(TRIM_BITS):
+        weight = 2 ** bit
+        devices.append(_mos(f"MTB{bit}", "sg13_hv_nmos", "TRK", f"TR{bit}", f"TRD{bit}", sizes.trim_switch_w * weight,
+                            sizes.trim_switch_l, weight))
+    devices += [
+        _npn("QTC", "TRS", "CKN", "TRK", sizes.trim_clock_nx),
+        # the hold side of the clock pair returns through a diode, so that neither device sees the whole supply
+        _npn("QTD", "TRV", "CKP", "TRK", sizes.trim_clock_nx),
+        _npn("QTV", "VDD", "VDD", "TRV", sizes.trim_clock_nx),
+        _mos("MTV", "sg13_hv_nmos", "TRV", "VBN", "VSS", sizes.trim_unit_w, sizes.trim_unit_l),
+
+        # sign pair and its base levels
+        _npn("QKP", "MP", "SGP", "TRS", sizes.trim_clock_nx),
+        _npn("QKN", "MN", "SGN", "TRS", sizes.trim_clock_nx),
+        _rppd("RSP", "VDD", "SGP", sizes.trim_sign_w, sizes.trim_sign_l),
+        _rppd("RSN", "VDD", "SGN", sizes.trim_sign_w, sizes.trim_sign_l),
+        _mos("MTSP", "sg13_hv_nmos", "SGP", "TR5", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
+        _mos("MTSN", "sg13_hv_nmos", "SGN", "TRB", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
+        _mos("MTG", "sg13_hv_nmos", "TRG", "VBN", "VSS", sizes.trim_unit_w, sizes.trim_unit_l),
+        _mos("MTIN", "sg13_hv_nmos", "TRB", "TR5", "VSS", sizes.trim_inverter_w, sizes.trim_switch_l),
+        _mos("MTIP", "sg13_hv_pmos", "TRB", "TR5", "VDD", 2 * sizes.trim_inverter_w, sizes.trim_switch_l, b="VDD"),
+    ]
+    return devices, [group]
+
+
 def _role(prefix):
     return {"M": "master", "S": "slave"}[prefix]
 
@@ -151,6 +213,11 @@ def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spe
                                  lambda name: _dummy_npn(name, sizes.slave_nx))
     slave += neutral_a + neutral_b + dummies
     slave_groups.append(group)
+    if sizes.trim_unit_w <= 0 or sizes.trim_sign_l <= 0:
+        raise ValueError("the latch needs the sizes of its trim DAC's unit source and sign resistors")
+    trim, trim_groups = _trim_dac(sizes)
+    master += trim
+    master_groups += trim_groups
     return Cell(generator=generator, kind="MasterSlaveLatch", name=name, ports=list(PORTS),
                 devices=master + slave, match_groups=master_groups + slave_groups,
                 predictions=predictions, spec=spec, bias=bias)

@@ -70,7 +70,8 @@ def compare(rows, tolerance=TOLERANCE):
 
 
 def gather(spec_folder: Path, thr_cell, zero_cell):
-    """The rows to compare: thresholds at every corner, offset sigma where mismatch was sampled."""
+    """The rows to compare: thresholds, trim step and range and supply current at every corner, offset sigma
+    where mismatch was sampled."""
     rows = []
     for corner in CORNERS:
         figures = log_figures(spec_folder / "comparator" / corner / "post.log")
@@ -79,6 +80,19 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
             if name not in figures:
                 raise PredictionError(f"the comparator bench at {corner} printed no {name}")
             rows.append((f"threshold {name}", corner, sign * predicted, figures[name]))
+    # trim step and range by the DC sweep, and each cell's supply current at code 0
+    for corner in CORNERS:
+        figures = log_figures(spec_folder / "trim" / corner / "post.log")
+        for comparator, cell in (("hi", thr_cell), ("mid", zero_cell), ("lo", thr_cell)):
+            predicted = cell.predictions[corner]
+            wanted = {f"step_dc_{comparator}_mv": max(predicted["trim_step_end_up_mv"], predicted["trim_step_end_down_mv"]),
+                      f"range_dc_{comparator}_up_mv": predicted["trim_range_up_mv"],
+                      f"range_dc_{comparator}_down_mv": predicted["trim_range_down_mv"],
+                      f"supply_{comparator}_ma": predicted["supply_ma"]}
+            for name, value in wanted.items():
+                if name not in figures:
+                    raise PredictionError(f"the trim bench at {corner} printed no {name}")
+                rows.append((f"trim {name}", corner, value, figures[name]))
     sigmas = sigma_rows(spec_folder / "values.csv")
     for row, cell in (("offset_sigma_hi", thr_cell), ("offset_sigma_mid", zero_cell), ("offset_sigma_lo", thr_cell)):
         measured = {corner: value for (name, corner), value in sigmas.items() if name == row}
@@ -91,9 +105,9 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
 
 def report(marked) -> str:
     lines = ["sizing predictions against the sign-off figures (extracted netlists)", "",
-             "figure".ljust(34) + "corner".ljust(10) + "predicted".rjust(11) + "measured".rjust(11) + "off".rjust(8)]
+             "figure".ljust(40) + "corner".ljust(10) + "predicted".rjust(11) + "measured".rjust(11) + "off".rjust(8)]
     for label, corner, predicted, measured, off, miss in marked:
-        lines.append(label.ljust(34) + corner.ljust(10) + f"{predicted:11.3f}{measured:11.3f}{off * 100:7.1f}%"
+        lines.append(label.ljust(40) + corner.ljust(10) + f"{predicted:11.3f}{measured:11.3f}{off * 100:7.1f}%"
                      + ("  miss" if miss else ""))
     misses = [row for row in marked if row[5]]
     lines += ["", f"miss list: {len(misses)} of {len(marked)} predictions differ by more than {TOLERANCE * 100:.0f} %"]

@@ -12,9 +12,9 @@ import plan  # noqa: E402
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
-PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV"}
-LAYERS = {"ACTIV": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "M1": (8, 0), "PSD": (14, 0), "V1": (19, 0),
-          "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "EXTBLOCK": (111, 0)}
+PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+LAYERS = {"ACTIV": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "M1": (8, 0), "PSD": (14, 0), "NWELL": (31, 0),
+          "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "EXTBLOCK": (111, 0)}
 TEXTS = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
 PINS = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2)}
 BOUNDARY = (189, 0)
@@ -66,11 +66,17 @@ def measure(layout, cell, model) -> dict:
         found["M1pin"] = strips
         found["M2"] = _boxes(layout, cell, (10, 0))
         found["M1emitter"] = [each for each in _boxes(layout, cell, (8, 0)) if each not in strips]
-    elif model == "sg13_hv_nmos":
+    elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
         found["extent"] = _boxes(layout, cell, (44, 0))[0]
         found["active"] = max(_boxes(layout, cell, (1, 0)), key=lambda each: (each[2] - each[0]) * (each[3] - each[1]))
         found["M1"] = _boxes(layout, cell, (8, 0))
         found["poly"] = _boxes(layout, cell, (5, 0))
+        if model == "sg13_hv_pmos":
+            # widen the footprint by the well tie beside the device
+            found["well"] = _boxes(layout, cell, (31, 0))[0]
+            found["tie"], found["nwell"] = plan.well_tie(found)
+            outline = db.DBox(*found["extent"]) + db.DBox(*found["nwell"])
+            found["extent"] = tuple(round(value, 3) for value in _coords(outline))
     else:
         outline = db.DBox()
         for layer in ((111, 0), (14, 0), (28, 0)):
@@ -78,7 +84,7 @@ def measure(layout, cell, model) -> dict:
                 outline += db.DBox(*each)
         found["extent"] = tuple(round(value, 3) for value in _coords(outline))
         found["M1pin"] = _boxes(layout, cell, (8, 2))
-    if model != "sg13_hv_nmos" and len(found["M1pin"]) != 2:
+    if model in ("npn13G2", "rppd") and len(found["M1pin"]) != 2:
         raise LayoutError(f"the {model} PCell has {len(found['M1pin'])} Metal1 pins, not 2")
     return found
 
@@ -108,7 +114,7 @@ def latch_cell(layout: db.Layout, sized: dict) -> db.Cell:
     # plan rows and wiring
     rows = plan.latch_rows(sized, footprints)
     ports = [port["name"] for port in sized["ports"]]
-    drawing = plan.floorplan(rows, ports=ports)
+    drawing = plan.floorplan(rows, ports=ports, pairs=plan.output_pairs(sized))
 
     top = layout.create_cell(sized["name"])
 
@@ -118,13 +124,13 @@ def latch_cell(layout: db.Layout, sized: dict) -> db.Cell:
         instance = top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(placement.x, placement.y)))
         instance.set_property(NAME_KEY, placement.device)
 
-    # substrate ties
+    # substrate and well ties
     ties = {}
     for tie in drawing.ties:
         params = {"w": f"{tie.x2 - tie.x1:.3f}u", "l": f"{tie.y2 - tie.y1:.3f}u"}
-        key = tuple(params.values())
+        key = (tie.pcell, *params.values())
         if key not in ties:
-            ties[key] = layout.create_cell("ptap1", LIBRARY, params)
+            ties[key] = layout.create_cell(tie.pcell, LIBRARY, params)
         top.insert(db.DCellInstArray(ties[key].cell_index(), db.DTrans(tie.x1, tie.y1)))
 
     # wiring

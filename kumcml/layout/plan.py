@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 GRID = 0.005
 SUBSTRATE = "VSS"
+SUPPLIES = ("VDD", SUBSTRATE)
 
 # wiring sizes in um
 STUB_WIDTH = 0.3
@@ -21,11 +22,16 @@ STUB_SPACE = 0.22
 RING = 0.5
 RAIL = 0.5
 TIE_IMPLANT = 0.2
-MOS_GAP = 1.5
+WELL_TIE = 1.0
+WELL_MARGIN = 0.24
+THICK_OXIDE_SPACE = 0.3
+GATE_BAR = 1.2
+MOS_GAP = 1.0
 RES_GAP = 0.0
 FRAME_GAP = 0.8
 ROW_LIMIT = 9
 WIDEST_ARRAY = 13
+PAIR_SLOTS = 2
 
 # substrate clearance of the tail and load rows
 MOS_CLEAR = 0.44
@@ -79,11 +85,12 @@ class Placement:
 
 @dataclass(frozen=True)
 class Tie:
-    """A contacted substrate strip, drawn as a ptap1."""
+    """A contacted strip: a ptap1 to the substrate, or an ntap1 in an NWell."""
     x1: float
     y1: float
     x2: float
     y2: float
+    pcell: str = "ptap1"
 
 
 @dataclass
@@ -216,6 +223,7 @@ class Stub:
     x: float = 0.0
     row: int = 0
     track_y: float = 0.0
+    lift: float = 0.0
 
 
 @dataclass
@@ -237,6 +245,7 @@ class Item:
     pins: dict
     x: float = 0.0
     parts: tuple = ()
+    y: float = 0.0
 
 
 def _pin_boxes(footprint, layer):
@@ -269,16 +278,36 @@ def npn_parts(item):
     return stubs, pads, shapes
 
 
+def well_tie(footprint):
+    """The ntap1 active left of a pmosHV and the NWell over both, local to the pmosHV.
+
+    The tie stays outside the thick oxide, where its NWell needs 0.24 um around it rather than 0.62 um.
+    """
+    active, well = footprint["active"], footprint["well"]
+    right = snap(well[0] - THICK_OXIDE_SPACE)
+    height = max(active[3] - active[1], WELL_TIE)
+    middle = (active[1] + active[3]) / 2
+    tie = (snap(right - WELL_TIE), snap(middle - height / 2), right, snap(middle + height / 2))
+    nwell = (snap(tie[0] - WELL_MARGIN), min(well[1], tie[1] - WELL_MARGIN),
+             well[2], max(well[3], tie[3] + WELL_MARGIN))
+    return tie, nwell
+
+
 def mos_parts(item):
-    """Gate strap, drain bar and source straps or bar of a multi-finger sg13_hv_nmos."""
+    """Gate strap, drain bar and source straps or bar of a multi-finger sg13_hv_nmos or sg13_hv_pmos."""
     fp, pins = item.footprint, item.pins
-    if pins["b"] != SUBSTRATE:
+    pmos = item.model == "sg13_hv_pmos"
+    if not pmos and pins["b"] != SUBSTRATE:
         raise PlanError(f"{item.device}: its body is on {pins['b']}; an sg13_hv_nmos here sits in the substrate, {SUBSTRATE}")
     active = fp["active"]
     top = active[3]
     stripes = sorted(fp["M1"], key=lambda found: found[0])
     fingers = sorted(fp["poly"], key=lambda found: found[0])
+    dummy = not pmos and {pins["d"], pins["g"], pins["s"]} == {SUBSTRATE}
     shapes = []
+
+    def to_rail(stripe):
+        return box("M1", stripe[0], fp["extent"][1] - MOS_CLEAR - RAIL / 2, stripe[2], stripe[1] + 0.3, SUBSTRATE)
 
     # strap the gates above the channel
     strap_low = max(finger[3] for finger in fingers)
@@ -287,26 +316,60 @@ def mos_parts(item):
     for finger in fingers:
         middle = (finger[0] + finger[2]) / 2
         shapes.append(square("CONT", middle, contact_y, 0.16, pins["g"]))
-    gate_bar = box("M1", fingers[0][0], contact_y - 0.13, fingers[-1][2], contact_y + 0.13, pins["g"])
+
+    # A short gate bar runs on over the first source, so that the gate stub can keep clear of the drain stub.
+    drain = (stripes[1][0] + stripes[1][2]) / 2
+    bar_left = min(fingers[0][0], fingers[-1][2] - GATE_BAR, drain - STUB_WIDTH - STUB_SPACE - 0.25)
+    if dummy:
+        bar_left = min(bar_left, stripes[0][0])
+    gate_bar = box("M1", bar_left, contact_y - 0.13, fingers[-1][2], contact_y + 0.13, pins["g"])
     shapes.append(gate_bar)
+
+    # tie a dummy's gate to its first source and every stripe to the rail below
+    if dummy:
+        first = stripes[0]
+        shapes.append(box("M1", first[0], first[3] - 0.3, first[2], contact_y, SUBSTRATE))
+        shapes += [to_rail(stripe) for stripe in stripes]
+        return [], [], shapes
 
     middle = (active[0] + active[2]) / 2
     stubs = [Stub(pins["g"], gate_bar.x1 + 0.2, gate_bar.x2 - 0.2, contact_y, True, True, middle - 1.0)]
 
     # join the drains on Metal2
     drain_bar = _stripe_bar(shapes, stripes[1::2], top - 0.35, pins["d"])
-    stubs.append(Stub(pins["d"], drain_bar.x1 + 0.2, drain_bar.x2 - 0.2, top - 0.35, True, False, middle + 1.0))
+    low, high = _bar_span(drain_bar)
+    stubs.append(Stub(pins["d"], low, high, top - 0.35, True, False, min(max(middle + 1.0, low), high)))
+
+    # strap the well tie of a pmosHV to its first source, or give a body off the source a stub of its own
+    if pmos:
+        tie, nwell = fp["tie"], fp["nwell"]
+        shapes.append(box("NWELL", *nwell))
+        shapes.append(box("M1", tie[0] + 0.08, tie[1] + 0.05, tie[2] - 0.08, tie[3] - 0.05, pins["b"]))
+        if pins["b"] == pins["s"]:
+            level = (active[1] + top) / 2
+            shapes.append(box("M1", tie[0] + 0.08, level - 0.2, stripes[0][2], level + 0.2, pins["b"]))
+        else:
+            centre = snap((tie[0] + tie[2]) / 2)
+            stubs.append(Stub(pins["b"], centre, centre, tie[3] - 0.3, True, True, centre))
 
     # run grounded sources down to the rail, or join them on Metal2
     if pins["s"] == SUBSTRATE:
-        for stripe in stripes[0::2]:
-            shapes.append(box("M1", stripe[0], fp["extent"][1] - MOS_CLEAR - RAIL / 2, stripe[2], stripe[1] + 0.3, SUBSTRATE))
+        shapes += [to_rail(stripe) for stripe in stripes[0::2]]
         return stubs, [], shapes
     if top - active[1] < 1.2:
         raise PlanError(f"{item.device}: fingers under 1.2 um leave no room for a source bar beside the drain bar")
     source_bar = _stripe_bar(shapes, stripes[0::2], active[1] + 0.35, pins["s"])
-    stubs.append(Stub(pins["s"], source_bar.x1 + 0.2, source_bar.x2 - 0.2, active[1] + 0.35, False, False, middle))
+    low, high = _bar_span(source_bar)
+    stubs.append(Stub(pins["s"], low, high, active[1] + 0.35, False, False, min(max(middle, low), high)))
     return stubs, [], shapes
+
+
+def _bar_span(bar):
+    """Where a stub may leave a Metal2 bar: anywhere but its ends, or the middle of a bar over one stripe."""
+    low, high = bar.x1 + 0.2, bar.x2 - 0.2
+    if low > high:
+        low = high = snap((bar.x1 + bar.x2) / 2)
+    return low, high
 
 
 def _stripe_bar(shapes, stripes, y, net):
@@ -339,7 +402,8 @@ def res_parts(item):
             Stub(pins["2"], bottom[0] + inset, bottom[2] - inset, (bottom[1] + bottom[3]) / 2, False, True, middle)], [], []
 
 
-PARTS = {"npn13G2": npn_parts, "sg13_hv_nmos": mos_parts, "rppd": res_parts}
+PARTS = {"npn13G2": npn_parts, "sg13_hv_nmos": mos_parts, "sg13_hv_pmos": mos_parts, "rppd": res_parts}
+KINDS = {"npn13G2": "npn", "sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos", "rppd": "res"}
 
 
 # rows
@@ -351,6 +415,7 @@ class Row:
     y: float = 0.0
     groups: list = field(default_factory=list)
     block: str = ""
+    beside: list = field(default_factory=list)
 
     @property
     def top_band(self):
@@ -411,6 +476,89 @@ def place_row(row: Row):
     shift = snap(-(row.items[0].x + row.items[0].footprint["extent"][0] + row.width / 2))
     for item in row.items:
         item.x = snap(item.x + shift)
+
+
+# resistors beside the rows
+
+@dataclass
+class Flank:
+    """Resistors on one side of rows low to high, with a tie column between them and the rows.
+
+    The keep-out is the resistors' extent grown by the clearance that substrate ties keep from it.
+    """
+    items: list
+    side: int
+    low: int
+    high: int
+    column: tuple
+    keep_out: list
+
+
+def room_beside(row: Row, widest: float, items: list) -> bool:
+    """Whether the wider half of the items fits on each side of the row, within the widest row."""
+    widths = sorted((item.footprint["extent"][2] - item.footprint["extent"][0] for item in items), reverse=True)
+    count = math.ceil(len(widths) / 2)
+    need = RAIL + 2 * RES_CLEAR + sum(widths[:count]) + RES_GAP * (count - 1)
+    return (widest - row.width) / 2 >= need - 1e-6
+
+
+def _lean(item, rows):
+    """The mean x of the other pins on an item's signal nets, in placed rows."""
+    nets = set(item.pins.values()) - set(SUPPLIES)
+    found = [other.x for row in rows for other in row.items if nets & set(other.pins.values())]
+    return statistics.mean(found) if found else 0.0
+
+
+def stand_beside(rows) -> list:
+    """Flanks for the resistors that placed rows hold beside them, half on each side by where their nets lie.
+
+    A flank spans as few rows upwards as its resistors need, taking each step at its least, so it still fits
+    once the rows are stacked. Its x is set here; its height once the rows are stacked.
+    """
+    flanks = []
+    for r, row in enumerate(rows):
+        if not row.beside:
+            continue
+        # split them in the order of where their nets lie; a lone resistor goes to the side of its net
+        ordered = sorted(row.beside, key=lambda item: _lean(item, rows))
+        split = len(ordered) // 2 if len(ordered) > 1 else int(_lean(ordered[0], rows) < 0)
+        for side, items in ((-1, ordered[:split]), (1, ordered[split:])):
+            if not items:
+                continue
+            height = max(item.footprint["extent"][3] - item.footprint["extent"][1] for item in items) + 2 * RES_CLEAR
+            high, rise, half = r, 0.0, row.width / 2
+            while rise + rows[high].top_band[0] - row.bottom_band[1] < height - 1e-6:
+                high += 1
+                if high == len(rows):
+                    names = ", ".join(item.device for item in items)
+                    raise PlanError(f"the rows above row {r} are too low for {names} beside them")
+                rise += rows[high - 1].top_band[0] - rows[high].bottom_band[0]
+                half = max(half, rows[high].width / 2)
+
+            # place the resistors outward from the tie column, in the order of their nets
+            inner = side * (half + FRAME_GAP)
+            edge = inner + side * (RAIL + RES_CLEAR)
+            for item in items if side > 0 else reversed(items):
+                extent = item.footprint["extent"]
+                item.x = snap(edge - (extent[0] if side > 0 else extent[2]))
+                edge = item.x + (extent[2] + RES_GAP if side > 0 else extent[0] - RES_GAP)
+            lows = [item.x + item.footprint["extent"][0] for item in items]
+            highs = [item.x + item.footprint["extent"][2] for item in items]
+            keep_out = [snap(min(lows) - RES_CLEAR), 0.0, snap(max(highs) + RES_CLEAR), 0.0]
+            flanks.append(Flank(items, side, r, high, tuple(sorted((snap(inner), snap(inner + side * RAIL)))), keep_out))
+    return flanks
+
+
+def _pieces(low, high, holes, least):
+    """The spans of low..high left between holes (x1, x2), dropping any narrower than least."""
+    found, start = [], low
+    for x1, x2 in sorted(holes):
+        if x1 - start >= least:
+            found.append((start, x1))
+        start = max(start, x2)
+    if high - start >= least:
+        found.append((start, high))
+    return found
 
 
 # routing
@@ -484,11 +632,19 @@ def _overlap(first, second):
     return a[0] - 0.4 < b[1] and b[0] - 0.4 < a[1]
 
 
-def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
-    """Wire placed rows: stubs to M3 tracks, M4 trunks between levels, substrate rails, labels."""
+def floorplan(rows: list, supplies=SUPPLIES, ports=(), pairs=()) -> Drawing:
+    """Wire placed rows and the resistors beside them: stubs to M3 tracks, M4 trunks between levels, substrate
+    rails, labels.
+
+    Each pair of nets in pairs gets trunks mirrored about the middle of the cell, so that both load alike.
+    """
     for row in rows:
         place_row(row)
         for item in row.items:
+            item.parts = PARTS[item.model](item)
+    flanks = stand_beside(rows)
+    for flank in flanks:
+        for item in flank.items:
             item.parts = PARTS[item.model](item)
 
     # levels from the bottom: channel, band, channel, band, ..., channel
@@ -523,6 +679,14 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
                 pad.row = r
                 band_of[r].pads.append(pad)
 
+    # a flank's pins reach the channels below its lowest row and above its highest
+    for flank in flanks:
+        for item in flank.items:
+            for stub in item.parts[0]:
+                stub.low, stub.high, stub.prefer = stub.low + item.x, stub.high + item.x, stub.prefer + item.x
+                stub.row = flank.low
+                (channel_above[flank.high] if stub.up else channel_below[flank.low]).stubs.append(stub)
+
     # choose a trunk for each net with two or more wires
     spans = {}
     xs = {}
@@ -532,17 +696,43 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
             xs.setdefault(pin.net, []).append(pin.prefer if isinstance(pin, Stub) else (pin.x1 + pin.x2) / 2)
     trunks = {}
     taken = []
+
+    def reach(net):
+        return min(index for index, _ in spans[net]), max(index for index, _ in spans[net])
+
+    def free(slot, net):
+        low, high = reach(net)
+        return not any(s == slot and lo <= high and low <= hi for s, lo, hi in taken)
+
+    def claim(slot, net):
+        taken.append((slot, *reach(net)))
+        trunks[net] = (snap(slot * TRUNK_PITCH), *reach(net))
+
+    partner = {}
+    for first, second in pairs:
+        partner[first], partner[second] = second, first
     for net in sorted(spans, key=lambda name: (-len(spans[name]), name)):
-        if len(spans[net]) < 2 and net not in ports:
+        if net in trunks or (len(spans[net]) < 2 and net not in ports):
             continue
-        low, high = min(index for index, _ in spans[net]), max(index for index, _ in spans[net])
+
+        # mirror a differential pair about the middle of the cell, with a free slot each side of both trunks
+        other = partner.get(net)
+        if other in spans and len(spans[other]) >= 2:
+            left, right = sorted((net, other), key=lambda name: statistics.median(xs[name]))
+            slot = next((k for k in range(PAIR_SLOTS, 61)
+                         if all(free(g - k, left) and free(g + k, right) for g in (-1, 0, 1))), None)
+            if slot is not None:
+                claim(-slot, left)
+                claim(slot, right)
+                for g in (-1, 1):
+                    taken += [(g - slot, *reach(left)), (g + slot, *reach(right))]
+                continue
+
         want = statistics.median(xs[net])
         slots = sorted((round(want / TRUNK_PITCH) + k for k in range(-60, 61)), key=lambda slot: abs(slot * TRUNK_PITCH - want))
-        for slot in slots:
-            if not any(s == slot and lo <= high and low <= hi for s, lo, hi in taken):
-                taken.append((slot, low, high))
-                trunks[net] = (snap(slot * TRUNK_PITCH), low, high)
-                break
+        slot = next((slot for slot in slots if free(slot, net)), None)
+        if slot is not None:
+            claim(slot, net)
 
     # pack the tracks of each level; a net reached from both sides of a channel gets a track for each side,
     # joined by its trunk, so that no stub from below crosses a stub from above
@@ -584,6 +774,18 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
             y += steps[r - 1]
         row.y = snap(y)
 
+    # hang each flank from the rail above its highest row, its signal ends next to the channel there
+    for flank in flanks:
+        top = rows[flank.high].y + rows[flank.high].top_band[0] - RES_CLEAR
+        for item in flank.items:
+            item.y = snap(top - item.footprint["extent"][3])
+            for stub in item.parts[0]:
+                stub.lift = item.y - rows[flank.low].y
+        bottom = min(item.y + item.footprint["extent"][1] for item in flank.items) - RES_CLEAR
+        if bottom < rows[flank.low].y + rows[flank.low].bottom_band[1] - 1e-6:
+            raise PlanError(f"{', '.join(item.device for item in flank.items)} reach below the rail under row {flank.low}")
+        flank.keep_out[1], flank.keep_out[3] = snap(bottom), snap(top + RES_CLEAR)
+
     # set track heights
     for level in levels:
         if level.kind == "band":
@@ -614,7 +816,7 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
         placed = []
         for stub in sorted(level.stubs, key=lambda pin: pin.high - pin.low):
             row = rows[stub.row]
-            stub.y = snap(stub.y + row.y)
+            stub.y = snap(stub.y + row.y + stub.lift)
             stub.track_y = level.y[level.tracks[_wire(stub)]]
             x = _choose_stub_x(stub, placed)
             if x is None:
@@ -660,17 +862,30 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
         ends[net] = (x, bottom, top)
         drawing.boxes.append(box("M4", x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, top, net))
 
-    # device shapes and placements
+    # device shapes, placements and well ties
     for row in rows:
         for item in row.items:
             drawing.placements.append(Placement(item.device, item.model, item.x, row.y))
             for shape in item.parts[2]:
                 drawing.boxes.append(shape.moved(item.x, row.y))
+            if "tie" in item.footprint:
+                x1, y1, x2, y2 = item.footprint["tie"]
+                x1, x2, y1, y2 = snap(x1 + item.x), snap(x2 + item.x), snap(y1 + row.y), snap(y2 + row.y)
+                drawing.ties.append(Tie(x1, y1, x2, y2, "ntap1"))
+    for flank in flanks:
+        for item in flank.items:
+            drawing.placements.append(Placement(item.device, item.model, item.x, item.y))
+            for shape in item.parts[2]:
+                drawing.boxes.append(shape.moved(item.x, item.y))
 
     # substrate rails between rows and a frame at both sides
     left = min(row.items[0].x + row.items[0].footprint["extent"][0] for row in rows) - FRAME_GAP
     right = max(row.items[-1].x + row.items[-1].footprint["extent"][2] for row in rows) + FRAME_GAP
-    rails = []
+    for flank in flanks:
+        if flank.keep_out[0] < left - 1e-6 or flank.keep_out[2] > right + 1e-6:
+            raise PlanError(f"no room beside rows {flank.low} to {flank.high} for "
+                            f"{', '.join(item.device for item in flank.items)}")
+    rails, fills, spans = [], [], []
     for r in range(len(rows) + 1):
         lower = rows[r - 1] if r else None
         upper = rows[r] if r < len(rows) else None
@@ -684,20 +899,49 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
         if len(bands) == 2 and bands[1][0] < bands[0][1] + 1.0:
             bands = [(min(bands[0][0], bands[1][0]), max(bands[0][1], bands[1][1]))]
         rails += bands
+        spans.append((bands[0][0], bands[-1][1]))
         if len(bands) == 2:
-            drawing.boxes.append(box("ACTIV", left, bands[0][1] - 0.01, right, bands[1][0] + 0.01))
-            drawing.boxes.append(box("PSD", left - TIE_IMPLANT, bands[0][0], right + TIE_IMPLANT, bands[1][1]))
+            fills.append((bands[0][1] - 0.01, bands[1][0] + 0.01, bands[0][0], bands[1][1]))
+
+    # A tie column beside each flank joins the rail pieces between it and the rows, from the rail below the
+    # flank to the rail above, both bands of a filled pair; the rails stop short of the keep-out and abut the column.
+    active_holes, metal_holes, columns = [], [], []
+    for flank in flanks:
+        low, high = flank.keep_out[1], flank.keep_out[3]
+        under = [span for span in spans if span[1] <= low + 1e-6]
+        over = [span for span in spans if span[0] >= high - 1e-6]
+        if not over:
+            raise PlanError(f"no rail above {', '.join(item.device for item in flank.items)}")
+        column = (*flank.column, max(under)[0] if under else low, min(over)[1])
+        columns.append(column)
+        active_holes += [flank.keep_out, (column[0], column[2], column[1], column[3])]
+        metal_holes.append(flank.keep_out)
+
+    def pieces(x1, x2, y1, y2, holes, least=RAIL):
+        crossed = [(hole[0], hole[2]) for hole in holes if hole[1] < y2 - 1e-6 and y1 < hole[3] - 1e-6]
+        return _pieces(x1, x2, crossed, least)
+
+    for low, high, implant_low, implant_high in fills:
+        for x1, x2 in pieces(left, right, low, high, active_holes):
+            drawing.boxes.append(box("ACTIV", x1, low, x2, high))
+            drawing.boxes.append(box("PSD", x1 - TIE_IMPLANT, implant_low, x2 + TIE_IMPLANT, implant_high))
     for band in rails:
-        drawing.ties.append(Tie(snap(left), snap(band[0]), snap(right), snap(band[1])))
-        drawing.boxes.append(box("PSD", left - TIE_IMPLANT, band[0] - TIE_IMPLANT, right + TIE_IMPLANT, band[1] + TIE_IMPLANT))
-        drawing.boxes.append(box("M1", left - RAIL + 0.1, band[0] + 0.1, right + RAIL - 0.1, band[1] - 0.1, SUBSTRATE))
+        for x1, x2 in pieces(left, right, *band, active_holes):
+            drawing.ties.append(Tie(snap(x1), snap(band[0]), snap(x2), snap(band[1])))
+            drawing.boxes.append(box("PSD", x1 - TIE_IMPLANT, band[0] - TIE_IMPLANT, x2 + TIE_IMPLANT, band[1] + TIE_IMPLANT))
+        for x1, x2 in pieces(left - RAIL, right + RAIL, *band, metal_holes):
+            drawing.boxes.append(box("M1", x1 + 0.1, band[0] + 0.1, x2 - 0.1, band[1] - 0.1, SUBSTRATE))
+    for x1, x2, y1, y2 in columns:
+        drawing.ties.append(Tie(snap(x1), snap(y1), snap(x2), snap(y2)))
+        drawing.boxes.append(box("PSD", x1 - TIE_IMPLANT, y1 - TIE_IMPLANT, x2 + TIE_IMPLANT, y2 + TIE_IMPLANT))
+        drawing.boxes.append(box("M1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, SUBSTRATE))
     bottom, top = min(band[0] for band in rails), max(band[1] for band in rails)
     for x in (left - RAIL, right):
         drawing.ties.append(Tie(snap(x), snap(bottom), snap(x + RAIL), snap(top)))
         drawing.boxes.append(box("PSD", x - TIE_IMPLANT, bottom - TIE_IMPLANT, x + RAIL + TIE_IMPLANT, top + TIE_IMPLANT))
         drawing.boxes.append(box("M1", x + 0.1, bottom + 0.1, x + RAIL - 0.1, top - 0.1, SUBSTRATE))
 
-    # cover each load row with one resistor implant and block
+    # cover each load row and flank with one resistor implant and block
     for row in rows:
         if row.kind != "res":
             continue
@@ -705,6 +949,13 @@ def floorplan(rows: list, supplies=("VDD", SUBSTRATE), ports=()) -> Drawing:
         x2 = row.items[-1].x + row.items[-1].footprint["extent"][2]
         y1 = row.y + min(item.footprint["extent"][1] for item in row.items)
         y2 = row.y + max(item.footprint["extent"][3] for item in row.items)
+        for layer in ("PSD", "EXTBLOCK"):
+            drawing.boxes.append(box(layer, x1, y1, x2, y2))
+    for flank in flanks:
+        x1 = min(item.x + item.footprint["extent"][0] for item in flank.items)
+        x2 = max(item.x + item.footprint["extent"][2] for item in flank.items)
+        y1 = min(item.y + item.footprint["extent"][1] for item in flank.items)
+        y2 = max(item.y + item.footprint["extent"][3] for item in flank.items)
         for layer in ("PSD", "EXTBLOCK"):
             drawing.boxes.append(box(layer, x1, y1, x2, y2))
 
@@ -772,8 +1023,81 @@ def _block_rows(group, devices):
     return rows, pattern
 
 
+def pull(names, others, devices) -> dict:
+    """{device: over its signal nets, the summed share of each net's pins that lie on the other devices}."""
+    pins, reach = {}, {}
+    for name, device in devices.items():
+        for net in set(device["pins"].values()):
+            pins[net] = pins.get(net, 0) + 1
+            if name in others:
+                reach[net] = reach.get(net, 0) + 1
+    signals = {name: set(devices[name]["pins"].values()) - set(SUPPLIES) for name in names}
+    return {name: sum(reach.get(net, 0) / pins[net] for net in signals[name]) for name in names}
+
+
+def pack_rows(sizes: dict, limit: float, gap: float):
+    """Names of {name: (width, height)} in rows no wider than the limit, tallest first, each into the first row
+    with room, so that short devices share short rows."""
+    rows, used = [], []
+    for name in sorted(sizes, key=lambda each: (-sizes[each][1], -sizes[each][0])):
+        width = sizes[name][0]
+        for k, taken in enumerate(used):
+            if taken + gap + width <= limit + 1e-6:
+                rows[k].append(name)
+                used[k] += gap + width
+                break
+        else:
+            rows.append([name])
+            used.append(width)
+    return rows
+
+
+def cascode_pairs(arrays, names, devices):
+    """Pairs from names of cascodes into the two outputs of the first array: collector on an output, emitter on a signal."""
+    if not arrays:
+        return []
+    _, _, rows, pattern = arrays[0]
+    outputs = {"A": set(), "B": set()}
+    for row, kinds in zip(rows, pattern):
+        for name, kind in zip(row, kinds):
+            if kind in outputs:
+                outputs[kind].add(devices[name]["pins"]["c"])
+
+    def onto(nets):
+        return [name for name in names if devices[name]["pins"]["c"] in nets and devices[name]["pins"]["e"] not in SUPPLIES]
+
+    return list(zip(onto(outputs["A"]), onto(outputs["B"])))
+
+
+def facing(pairs, rows, devices):
+    """Each pair ordered so that its first device lies on the side of its emitter's pins in the placed rows."""
+    where = {}
+    for row in rows:
+        place_row(row)
+        for item in row.items:
+            for net in set(item.pins.values()) - set(SUPPLIES):
+                where.setdefault(net, []).append(item.x)
+
+    def side(name):
+        found = where.get(devices[name]["pins"]["e"])
+        return statistics.mean(found) if found else 0.0
+
+    return [(first, second) if side(first) <= side(second) else (second, first) for first, second in pairs]
+
+
+def around_middle(names, pairs):
+    """A row of names with each pair mirrored about its middle, the first of a pair on the left, the first pair innermost."""
+    names = list(names)
+    centre = [names.pop(len(names) // 2)] if len(names) % 2 else []
+    half = len(names) // 2
+    return names[:half] + [first for first, _ in reversed(pairs)] + centre + [second for _, second in pairs] + names[half:]
+
+
 def latch_rows(cell: dict, footprints: dict):
-    """Rows from the bottom: tails, loose npn13G2, the master's arrays, loads, the slave's arrays."""
+    """Rows from the bottom: MOS arrays, tails and switches, loose npn13G2, the master's arrays, loads, the slave's.
+
+    Loose resistors stand beside the bottom rows, or else take a row after the loads.
+    """
     devices = {device["name"]: device for device in cell["devices"]}
     unknown = [name for name in devices if devices[name]["model"] not in PARTS]
     if unknown:
@@ -793,31 +1117,31 @@ def latch_rows(cell: dict, footprints: dict):
         device = devices[name]
         return Item(name, device["model"], footprints[name], dict(device["pins"]))
 
-    def loose(model):
-        return [name for name in devices if name not in grouped and devices[name]["model"] == model]
+    def loose(kind):
+        return [name for name in devices if name not in grouped and KINDS[devices[name]["model"]] == kind]
 
-    found = []
+    def extent_size(name):
+        extent = footprints[name]["extent"]
+        return extent[2] - extent[0], extent[3] - extent[1]
 
-    # tails and other loose MOS devices
-    for start in range(0, len(loose("sg13_hv_nmos")), 4):
-        found.append(Row("mos", [item(name) for name in loose("sg13_hv_nmos")[start:start + 4]]))
+    # the widest array row, loose device or row of loose npn13G2 sets the width of the cell
+    widths = [Row(KINDS[model], [item(each) for each in rows[0]]).width
+              for _, model, rows, _ in blocks if len(rows) > 1]
+    widths += [extent_size(name)[0] for name in loose("mos")]
+    if loose("npn"):
+        widths.append(Row("npn", [item(name) for name in loose("npn")[:ROW_LIMIT]]).width)
+    widest = max(widths)
 
-    # loose npn13G2 such as the clock pairs
-    names = loose("npn13G2")
-    for start in range(0, len(names), ROW_LIMIT):
-        found.append(Row("npn", [item(name) for name in names[start:start + ROW_LIMIT]]))
-
-    # the master's arrays, then the loads, then the slave's, so both latches keep their outputs short
-    kinds = {"npn13G2": "npn", "rppd": "res"}
-    stages = [[block for block in blocks if block[1] == "npn13G2" and not block[0].startswith("slave")],
+    # the MOS arrays, then the master's arrays, the loads and the slave's, so both latches keep their outputs short
+    stages = [[block for block in blocks if block[1] in ("sg13_hv_nmos", "sg13_hv_pmos")],
+              [block for block in blocks if block[1] == "npn13G2" and not block[0].startswith("slave")],
               [block for block in blocks if block[1] == "rppd"],
               [block for block in blocks if block[1] == "npn13G2" and block[0].startswith("slave")]]
-    widest = max([row.width for row in found] +
-                 [Row(kinds[model], [item(each) for each in rows[0]]).width for _, model, rows, _ in blocks if len(rows) > 1])
+    found = []
     for stage in stages:
         pending = None
         for name, model, rows, _ in stage:
-            kind = kinds[model]
+            kind = KINDS[model]
             if len(rows) > 1:
                 for line in rows:
                     found.append(Row(kind, [item(each) for each in line], groups=[name], block=name))
@@ -830,6 +1154,68 @@ def latch_rows(cell: dict, footprints: dict):
                 continue
             pending = Row(kind, line, groups=[name])
             found.append(pending)
-        if stage is stages[1] and loose("rppd"):
-            found.append(Row("res", [item(name) for name in loose("rppd")]))
+
+        if stage is stages[0]:
+            # pack loose MOS devices, the rows most wired to the loose npn13G2 on top
+            names, above = loose("mos"), loose("npn")
+            toward = pull(names, above, devices)
+            packed = pack_rows({name: extent_size(name) for name in names}, widest, MOS_GAP)
+            for line in sorted(packed, key=lambda line: statistics.mean(toward[name] for name in line)):
+                found.append(Row("mos", [item(name) for name in sorted(line, key=names.index)]))
+
+            # Stack the loose npn13G2 above: those with a signal on their emitters first, the most wired to the MOS
+            # rows lowest so that clock pairs sit over tails, then those with their emitters on a supply.
+            pairs = cascode_pairs(stages[1], above, devices)
+            paired = {name for pair in pairs for name in pair}
+            toward = pull(above, names, devices)
+            above = sorted((name for name in above if name not in paired), key=lambda name: -toward[name])
+            busy = [name for name in above if devices[name]["pins"]["e"] not in SUPPLIES]
+            quiet = [name for name in above if name not in busy]
+            lines = [busy[start:start + ROW_LIMIT] for start in range(0, len(busy), ROW_LIMIT)]
+
+            # Cascodes into the master's outputs take the middle of a row of their own over the busy rows, beside
+            # quiet devices. Both outputs then reach down to that row on mirrored trunks, clear of the clock
+            # row's collectors, and the cascodes' emitters take the short way down to their switches.
+            if pairs:
+                beside = quiet[:max(ROW_LIMIT - len(paired), 0)]
+                quiet = quiet[len(beside):]
+                lines.append(around_middle(beside, facing(pairs, [row for row in found if row.kind == "mos"], devices)))
+            lines += [quiet[start:start + ROW_LIMIT] for start in range(0, len(quiet), ROW_LIMIT)]
+            found += [Row("npn", [item(name) for name in line]) for line in lines]
+
+        # Loose resistors stand beside the bottom rows where those leave room, rather than in a row of their own
+        # across the cell, which would lengthen every net that passes it.
+        if stage is stages[2] and loose("res"):
+            resistors = [item(name) for name in loose("res")]
+            if found and room_beside(found[0], widest, resistors):
+                found[0].beside = [stand_up(each) for each in resistors]
+            else:
+                found.append(Row("res", resistors))
+    return found
+
+
+def stand_up(item):
+    """A resistor with its supply end at the bottom and its signal end at the top, nearer the channel above.
+
+    An rppd is symmetric, so this swaps only which net meets which end.
+    """
+    pins = item.pins
+    if pins["1"] in SUPPLIES and pins["2"] not in SUPPLIES:
+        pins["1"], pins["2"] = pins["2"], pins["1"]
+    return item
+
+
+def output_pairs(cell: dict):
+    """Pairs of the nets on the collectors of the two sides of each npn13G2 match group, each net in one pair."""
+    devices = {device["name"]: device for device in cell["devices"]}
+    found = []
+    for group in cell.get("match_groups", []):
+        nets = []
+        for side in group["sides"]:
+            collectors = {devices[name]["pins"].get("c") for name in side}
+            nets.append(collectors.pop() if len(collectors) == 1 else None)
+        if None in nets or nets[0] == nets[1] or set(nets) & set(SUPPLIES):
+            continue
+        if not any(set(nets) & set(pair) for pair in found):
+            found.append(tuple(nets))
     return found

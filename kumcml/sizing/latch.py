@@ -27,6 +27,12 @@ REGEN_COUNT = 4           # regenerative pair instances a side
 DEGENERATION_COUNT = 4
 DEGENERATION_WIDTH = 2e-6
 MASTER_FRACTION = 0.4     # master swing as a share of the output swing
+TRIM_CODES = 31           # largest magnitude of the sign and 5-bit magnitude code
+TRIM_FULL_SCALE = 0.45    # full scale stays below this share of the master tail
+TRIM_STEP_TARGET = 1.5e-3 # end-code step at slow, under the 2 mV row by the clocked method's and the sources' spread
+TRIM_RANGE_ROW = 20e-3    # the specification's smallest range, each sign, at every corner
+TRIM_GRID = 0.01e-6       # unit source width grid
+TRIM_SIGN_DROP = 0.5      # the sign pair's idle base below VDD, at typ
 
 # Clocked threshold over the static one, from the comparator bench on the extracted cells of 4 against 36 with
 # the balancing devices on VDD and a 2 mA master: 0.969 at fast and 0.959 at slow (the schematic of 3 against
@@ -115,6 +121,49 @@ def track_gain(spec, corner, counts, nx=1, degeneration=0.0):
     nvt = hbt.emission(model, corner.temp) * corner.vt
     re = hbt.emitter_resistance(model, corner.temp)
     return resistance * half / (nvt + half * (re / count_a + re / count_b + degeneration) / 2)
+
+
+def trim_shift(spec, corner, wired, current, nx=1, degeneration=0.0):
+    """DC threshold shift in track from a current sunk from one master output, in V.
+
+    wired counts the INP side first. A positive current is sunk from MP, which side B pulls down, so side A
+    must carry it: the threshold rises by about 2 nF VT atanh(I_t / I_M) plus the emitter resistances'
+    share. A negative current is sunk from MN. A degenerated small side (A) adds its I R_E.
+    """
+    count_a, count_b = wired
+    model = hbt.params(nx, corner)
+    total = master_current(spec)
+    if abs(current) >= total:
+        raise SizingError(f"a trim current of {abs(current) * 1e3:.3f} mA is not below the master tail")
+
+    def balance(trim):
+        side_a, side_b = (total + trim) / 2, (total - trim) / 2
+        return (hbt.vbe(side_a / count_a, model, corner.temp) - hbt.vbe(side_b / count_b, model, corner.temp)
+                + side_a * degeneration)
+    return balance(current) - balance(0.0)
+
+
+def trim_figures(spec, corner, wired, unit, degeneration=0.0):
+    """Predicted steps at the centre and end codes and the range of each sign, in V."""
+    def shift(code):
+        return trim_shift(spec, corner, wired, code * unit, degeneration=degeneration)
+    return {"step_centre_up": shift(1) - shift(0), "step_end_up": shift(TRIM_CODES) - shift(TRIM_CODES - 1),
+            "step_centre_down": shift(0) - shift(-1), "step_end_down": shift(1 - TRIM_CODES) - shift(-TRIM_CODES),
+            "range_up": shift(TRIM_CODES), "range_down": -shift(-TRIM_CODES)}
+
+
+def trim_unit_width(spec, sizes, wired):
+    """Width of the trim DAC's unit source: the largest on the grid whose end-code step at slow meets the target,
+    with full scale below TRIM_FULL_SCALE of the master tail. The unit mirrors VBN at the tail's density."""
+    density = sizes.master_tail_w / master_current(spec)
+    slow = pdk.CORNERS["slow"]
+    width = math.floor((TRIM_FULL_SCALE * master_current(spec) / TRIM_CODES * density - 1e-15) / TRIM_GRID) * TRIM_GRID
+    while width > TRIM_GRID / 2:
+        found = trim_figures(spec, slow, wired, width / density)
+        if max(found["step_end_up"], found["step_end_down"]) <= TRIM_STEP_TARGET:
+            return round(width, 12), width / density
+        width -= TRIM_GRID
+    raise SizingError("no trim unit meets the end-code step target at slow")
 
 
 def degeneration_at(sizes, corner) -> float:
@@ -210,7 +259,8 @@ def operating_points(spec, corner, sizes, counts):
     swing = load_resistance_at(spec, corner) * spec.tail
     inner = load_resistance_at(spec, corner, master=True) * master_current(spec)
     temp = corner.temp
-    models = {nx: hbt.params(nx, corner) for nx in {sizes.sense_nx, sizes.regen_nx, sizes.clock_nx, sizes.slave_nx}}
+    models = {nx: hbt.params(nx, corner) for nx in {sizes.sense_nx, sizes.regen_nx, sizes.clock_nx, sizes.slave_nx,
+                                                   sizes.trim_clock_nx}}
     vt = hbt.emission(models[sizes.clock_nx], temp) * corner.vt
     leak = spec.tail * math.exp(-2 * CLOCK_SWING / vt)
     clock_high, clock_low = vdd - CLOCK_CM + CLOCK_SWING, vdd - CLOCK_CM - CLOCK_SWING
@@ -240,6 +290,19 @@ def operating_points(spec, corner, sizes, counts):
                     nets["ERM"] = vdd - hbt.vbe(master_current(spec) / sizes.regen_count, models[sizes.regen_nx], temp)
                     nets["ESS"] = vdd - hbt.vbe(spec.tail / sizes.slave_count, models[sizes.slave_nx], temp)
                     nets["ERS"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
+                # the trim DAC at full scale: QTC conducts while the master tracks, QTD while it holds; TRS sits
+                # a diode drop below the sign pair's high base (VDD), and QTD's collector TRV a diode drop below
+                # VDD at one unit's current while it is off
+                unit = sizes.trim_unit_w / sizes.master_tail_w * master_current(spec)
+                full_scale = unit * TRIM_CODES
+                clock_model = models[sizes.trim_clock_nx]
+                nets["SGP"], nets["SGN"] = vdd, vdd - TRIM_SIGN_DROP
+                nets["TRS"] = vdd - hbt.vbe(full_scale, clock_model, temp)
+                nets["TRK"] = clock_high - hbt.vbe(full_scale, clock_model, temp)
+                if phase == "master_track":
+                    nets["TRV"] = vdd - hbt.vbe(unit, clock_model, temp)
+                else:
+                    nets["TRV"] = vdd - hbt.vbe(full_scale + unit, clock_model, temp)
                 # the degenerated side's emitter sits above ESM by its share of the current times R_E
                 small_input = nets["INP"] if counts[0] < counts[1] else nets["INN"]
                 share = master_current(spec) if phase == "master_track" and small_input >= input_cm else 0.0
@@ -340,6 +403,9 @@ def size_latch(spec: LatchSpec, generator: str):
     sizes = first_cut_devices(spec, counts, degeneration)
     wired = counts if spec.threshold >= 0 else counts[::-1]
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "sense_a": wired[0], "sense_b": wired[1]})
+    unit_w, unit = trim_unit_width(spec, sizes, wired)
+    sign_l = pdk.rppd_length(TRIM_SIGN_DROP / unit, sizes.trim_sign_w)
+    sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "trim_unit_w": unit_w, "trim_sign_l": sign_l})
     name = spec.name or ("cmp_zero" if spec.threshold == 0 else "cmp_thr")
     reference_fingers = sizes.tail_ng // round(spec.tail / REFERENCE_CURRENT)
     bias = {"reference_current": REFERENCE_CURRENT, "reference_w": reference_fingers * TAIL_FINGER,
@@ -347,7 +413,8 @@ def size_latch(spec: LatchSpec, generator: str):
     cell = latch_cell.build(name, generator, sizes, {}, {
         "swing": spec.swing, "rate": spec.rate, "threshold": spec.threshold, "tail": spec.tail,
         "master_tail": master_current(spec),
-        "load": load_resistance(spec), "master_swing": master_swing(spec), "degeneration": degeneration}, bias)
+        "load": load_resistance(spec), "master_swing": master_swing(spec), "degeneration": degeneration,
+        "trim_unit": unit}, bias)
 
     # predict every corner
     predictions = {}
@@ -358,6 +425,10 @@ def size_latch(spec: LatchSpec, generator: str):
         capacitance = input_capacitance(spec, corner, counts, degeneration=emitter)
         listing = vce_listing(cell, operating_points(spec, corner, sizes, wired))
         predicted = math.copysign(found["threshold"], spec.threshold) if spec.threshold else 0.0
+        trim = trim_figures(spec, corner, wired, unit, emitter)
+        if min(trim["range_up"], trim["range_down"]) < TRIM_RANGE_ROW:
+            raise SizingError(f"the trim reaches only {min(trim['range_up'], trim['range_down']) * 1e3:.1f} mV at "
+                              f"{corner.name}, under the {TRIM_RANGE_ROW * 1e3:.0f} mV row")
         predictions[corner.name] = {
             "tail_ma": spec.tail * 1e3, "master_tail_ma": master_current(spec) * 1e3,
             "load_ohm": load_resistance_at(spec, corner),
@@ -376,6 +447,10 @@ def size_latch(spec: LatchSpec, generator: str):
             "cin_small_ff": capacitance["a"] * 1e15, "cin_large_ff": capacitance["b"] * 1e15,
             "clock_to_output_ps": clock_to_output(spec, corner, sizes) * 1e12,
             "vce_max_v": max(vce for _, vce, _ in listing),
+            "trim_lsb_ua": unit * 1e6, "trim_full_scale_ma": unit * TRIM_CODES * 1e3,
+            **{f"trim_{key}_mv": value * 1e3 for key, value in trim.items()},
+            "supply_ma": (spec.tail + master_current(spec)) * 1e3,
+            "power_mw": (spec.tail + master_current(spec)) * corner.vdd * 1e3,
         }
     return latch_cell.build(name, generator, sizes, predictions, cell.spec, bias), {
         corner: vce_listing(cell, operating_points(spec, pdk.CORNERS[corner], sizes, wired)) for corner in pdk.CORNERS}

@@ -1,0 +1,331 @@
+Offset-trim bench
+
+* The corner's .param vdd comes after this one and wins.
+.param vdd=2.5
+.include build/cmp_thr/cmp_thr.spice
+.include build/cmp_zero/cmp_zero.spice
+
+* Every source ramps up from zero within 1 ns, so the operating point of each transient is the trivial
+* one near zero. ngspice's DC analysis of the three cells failed at every corner but fast (singular
+* matrices at the dummies' inner nodes, then a time step too small in the sense pair), so the DC
+* thresholds are taken in track mode by a servo in a transient that steps slowly through the codes.
+
+* supply, one source a comparator so that each cell's current can be read
+VDD vdd 0 pwl(0 0 1n {vdd})
+VSHI vdd vdd_hi dc 0
+VSMID vdd vdd_mid dc 0
+VSLO vdd vdd_lo dc 0
+* reference 40 times the cells' unit, as in the comparator bench
+IREF vdd vbn pwl(0 10u 1n 4m)
+XMREF vbn vbn 0 0 sg13_hv_nmos w=640u l=1u ng=80 m=1
+
+* clock: held with CKN high (the master tracks) for the servo staircase; 5 GHz, CKP rising at 25 ps, in
+* the clocked transient
+VCKCM ckcm 0 pwl(0 0 1n {vdd-0.92})
+VHOLD hold 0 dc 1
+BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
+BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
+
+* the trim code, the same on all three comparators. A state from 0 to 63 walks the codes -31 to -0
+* and +0 to +31, so that the sign turns over while the magnitude is zero; each table below gives,
+* state by state, the signed code, a bit of the magnitude or the sign (TR5 high for a negative code).
+VSTATE state 0 dc 0
+BCODE code 0 V = pwl(v(state), 0, -31, 1, -30, 2, -29, 3, -28, 4, -27, 5, -26, 6, -25, 7, -24, 8, -23, 9, -22, 10, -21, 11, -20, 12, -19, 13, -18, 14, -17, 15, -16, 16, -15, 17, -14, 18, -13, 19, -12, 20, -11, 21, -10, 22, -9, 23, -8, 24, -7, 25, -6, 26, -5, 27, -4, 28, -3, 29, -2, 30, -1, 31, 0, 32, 0, 33, 1, 34, 2, 35, 3, 36, 4, 37, 5, 38, 6, 39, 7, 40, 8, 41, 9, 42, 10, 43, 11, 44, 12, 45, 13, 46, 14, 47, 15, 48, 16, 49, 17, 50, 18, 51, 19, 52, 20, 53, 21, 54, 22, 55, 23, 56, 24, 57, 25, 58, 26, 59, 27, 60, 28, 61, 29, 62, 30, 63, 31)
+BTR0 tr0_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 0, 2, 1, 3, 0, 4, 1, 5, 0, 6, 1, 7, 0, 8, 1, 9, 0, 10, 1, 11, 0, 12, 1, 13, 0, 14, 1, 15, 0, 16, 1, 17, 0, 18, 1, 19, 0, 20, 1, 21, 0, 22, 1, 23, 0, 24, 1, 25, 0, 26, 1, 27, 0, 28, 1, 29, 0, 30, 1, 31, 0, 32, 0, 33, 1, 34, 0, 35, 1, 36, 0, 37, 1, 38, 0, 39, 1, 40, 0, 41, 1, 42, 0, 43, 1, 44, 0, 45, 1, 46, 0, 47, 1, 48, 0, 49, 1, 50, 0, 51, 1, 52, 0, 53, 1, 54, 0, 55, 1, 56, 0, 57, 1, 58, 0, 59, 1, 60, 0, 61, 1, 62, 0, 63, 1)
+BTR1 tr1_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 1, 2, 0, 3, 0, 4, 1, 5, 1, 6, 0, 7, 0, 8, 1, 9, 1, 10, 0, 11, 0, 12, 1, 13, 1, 14, 0, 15, 0, 16, 1, 17, 1, 18, 0, 19, 0, 20, 1, 21, 1, 22, 0, 23, 0, 24, 1, 25, 1, 26, 0, 27, 0, 28, 1, 29, 1, 30, 0, 31, 0, 32, 0, 33, 0, 34, 1, 35, 1, 36, 0, 37, 0, 38, 1, 39, 1, 40, 0, 41, 0, 42, 1, 43, 1, 44, 0, 45, 0, 46, 1, 47, 1, 48, 0, 49, 0, 50, 1, 51, 1, 52, 0, 53, 0, 54, 1, 55, 1, 56, 0, 57, 0, 58, 1, 59, 1, 60, 0, 61, 0, 62, 1, 63, 1)
+BTR2 tr2_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 1, 2, 1, 3, 1, 4, 0, 5, 0, 6, 0, 7, 0, 8, 1, 9, 1, 10, 1, 11, 1, 12, 0, 13, 0, 14, 0, 15, 0, 16, 1, 17, 1, 18, 1, 19, 1, 20, 0, 21, 0, 22, 0, 23, 0, 24, 1, 25, 1, 26, 1, 27, 1, 28, 0, 29, 0, 30, 0, 31, 0, 32, 0, 33, 0, 34, 0, 35, 0, 36, 1, 37, 1, 38, 1, 39, 1, 40, 0, 41, 0, 42, 0, 43, 0, 44, 1, 45, 1, 46, 1, 47, 1, 48, 0, 49, 0, 50, 0, 51, 0, 52, 1, 53, 1, 54, 1, 55, 1, 56, 0, 57, 0, 58, 0, 59, 0, 60, 1, 61, 1, 62, 1, 63, 1)
+BTR3 tr3_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 1, 6, 1, 7, 1, 8, 0, 9, 0, 10, 0, 11, 0, 12, 0, 13, 0, 14, 0, 15, 0, 16, 1, 17, 1, 18, 1, 19, 1, 20, 1, 21, 1, 22, 1, 23, 1, 24, 0, 25, 0, 26, 0, 27, 0, 28, 0, 29, 0, 30, 0, 31, 0, 32, 0, 33, 0, 34, 0, 35, 0, 36, 0, 37, 0, 38, 0, 39, 0, 40, 1, 41, 1, 42, 1, 43, 1, 44, 1, 45, 1, 46, 1, 47, 1, 48, 0, 49, 0, 50, 0, 51, 0, 52, 0, 53, 0, 54, 0, 55, 0, 56, 1, 57, 1, 58, 1, 59, 1, 60, 1, 61, 1, 62, 1, 63, 1)
+BTR4 tr4_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 1, 6, 1, 7, 1, 8, 1, 9, 1, 10, 1, 11, 1, 12, 1, 13, 1, 14, 1, 15, 1, 16, 0, 17, 0, 18, 0, 19, 0, 20, 0, 21, 0, 22, 0, 23, 0, 24, 0, 25, 0, 26, 0, 27, 0, 28, 0, 29, 0, 30, 0, 31, 0, 32, 0, 33, 0, 34, 0, 35, 0, 36, 0, 37, 0, 38, 0, 39, 0, 40, 0, 41, 0, 42, 0, 43, 0, 44, 0, 45, 0, 46, 0, 47, 0, 48, 1, 49, 1, 50, 1, 51, 1, 52, 1, 53, 1, 54, 1, 55, 1, 56, 1, 57, 1, 58, 1, 59, 1, 60, 1, 61, 1, 62, 1, 63, 1)
+BTR5 tr5_set 0 V = v(vdd) * pwl(v(state), 0, 1, 1, 1, 2, 1, 3, 1, 4, 1, 5, 1, 6, 1, 7, 1, 8, 1, 9, 1, 10, 1, 11, 1, 12, 1, 13, 1, 14, 1, 15, 1, 16, 1, 17, 1, 18, 1, 19, 1, 20, 1, 21, 1, 22, 1, 23, 1, 24, 1, 25, 1, 26, 1, 27, 1, 28, 1, 29, 1, 30, 1, 31, 1, 32, 0, 33, 0, 34, 0, 35, 0, 36, 0, 37, 0, 38, 0, 39, 0, 40, 0, 41, 0, 42, 0, 43, 0, 44, 0, 45, 0, 46, 0, 47, 0, 48, 0, 49, 0, 50, 0, 51, 0, 52, 0, 53, 0, 54, 0, 55, 0, 56, 0, 57, 0, 58, 0, 59, 0, 60, 0, 61, 0, 62, 0, 63, 0)
+
+* the code's lines reach the cells through 50 ps of RC, as from static logic: an instant step of a
+* gate stopped the transient at a code change (time step too small on a bit's drain)
+RTR0 tr0_set tr0 1k
+CTR0 tr0 0 50f
+RTR1 tr1_set tr1 1k
+CTR1 tr1 0 50f
+RTR2 tr2_set tr2 1k
+CTR2 tr2 0 50f
+RTR3 tr3_set tr3 1k
+CTR3 tr3 0 50f
+RTR4 tr4_set tr4 1k
+CTR4 tr4 0 50f
+RTR5 tr5_set tr5 1k
+CTR5 tr5 0 50f
+
+* summing-node common mode, the preset and one trial source a comparator. In the staircase a servo adds
+* to each trial source the input that balances the master's outputs: it integrates the outputs'
+* difference on 1 pF (about 0.2 ns with the master's track gain of 2) and is shorted out otherwise.
+VCM cm 0 pwl(0 0 1n {vdd-0.2})
+VSERVO servo 0 dc 0
+VPRESET preset 0 dc 0
+VTHI dhi_t preset dc 66.7m
+BSHI dhi dhi_t V = v(servo) * v(fbhi)
+BFBHI 0 fbhi I = -2.5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
+CFBHI fbhi 0 1p
+EHIP inp_hi cm dhi 0 0.5
+EHIN inn_hi cm dhi 0 -0.5
+VTMID dmid_t preset dc 0
+BSMID dmid dmid_t V = v(servo) * v(fbmid)
+BFBMID 0 fbmid I = -2.5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
+CFBMID fbmid 0 1p
+EMIDP inp_mid cm dmid 0 0.5
+EMIDN inn_mid cm dmid 0 -0.5
+VTLO dlo_t preset dc -66.7m
+BSLO dlo dlo_t V = v(servo) * v(fblo)
+BFBLO 0 fblo I = 2.5m * v(servo) * (v(xlo.mp) - v(xlo.mn))
+CFBLO fblo 0 1p
+ELOP inp_lo cm dlo 0 0.5
+ELON inn_lo cm dlo 0 -0.5
+
+* cmp_hi, cmp_mid, and cmp_lo as cmp_thr with inputs and outputs swapped
+XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_hi 0 cmp_thr
+XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_mid 0 cmp_zero
+XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_lo 0 cmp_thr
+
+
+.control
+set comparators = ( hi mid lo )
+let target_hi = 66.7e-3
+let target_mid = 0
+let target_lo = -66.7e-3
+let sense_hi = 1
+let sense_mid = 1
+let sense_lo = -1
+
+* Clocked bisection at codes 0, 1, 15, 16, 30 and 31 of each sign, after a low and a high decision in turn.
+* Codes 0 and 15 of each sign are searched over the comparator bench's bracket (code 1's shift, which
+* carries the step at the sign change, is a poor guide to code 15). Each other code is searched about its last
+* neighbour of the same sign, moved by that neighbour's slope (mV a code, from the code before it), and
+* code -1 about code 0 moved by the opposite of code 1's shift. Every vector the transients read is made
+* here, in the constants plot, because one made after the first transient would stay in its plot.
+let span0 = 30e-3
+let steps0 = 10
+let span = 12e-3
+let steps = 9
+let settle = 2
+let warm = 7
+let period = 200e-12
+let boundary = 115e-12 + warm * period
+let finish = boundary + 500 * period
+let cycle = 0
+let next = 0
+let value = 0
+let held = 0
+let decision = 0
+let level_n = -0.25
+let level_p = 0.25
+let previous = 0
+let before = 0
+foreach c $comparators
+  let trial_$c = 0
+  let clocked0_$c = 0
+  let last_$c = 0
+  let earlier_$c = 0
+  let up1_$c = 0
+end
+
+
+* servo staircase in track over every code: each code is held for a while, and the servo's input at its
+* end is that comparator's threshold
+let dwell = 2e-9
+let next = 1e-9 + dwell
+alter vservo dc = 1
+alter vstate dc = 0
+delete all
+save vdd vshi#branch vsmid#branch vslo#branch fbhi fbmid fblo
+foreach c $comparators
+  save x{$c}.mn x{$c}.mp
+end
+stop when time > $&next
+tran 1p 131n 0 50p
+let state = 0
+while state lt 64
+  alter vstate dc = $&state
+  let next = 1e-9 + (state + 2) * dwell
+  delete all
+  stop when time > $&next
+  resume
+  let last = length(time) - 1
+  let value_hi = (target_hi + v(fbhi)[last]) * 1000
+  let value_mid = (target_mid + v(fbmid)[last]) * 1000
+  let value_lo = (target_lo + v(fblo)[last]) * 1000
+  let balance = vecmax(abs(v(xhi.mp)[last] - v(xhi.mn)[last]) + abs(v(xmid.mp)[last] - v(xmid.mn)[last]) + abs(v(xlo.mp)[last] - v(xlo.mn)[last]))
+  echo bench_dc $&state $&value_hi $&value_mid $&value_lo $&balance
+  if state eq 32
+    foreach c $comparators
+      let value = vs{$c}#branch[last]
+      echo bench_supply $c $&value
+    end
+  end
+  let state = state + 1
+end
+echo bench_dc_end states $&state
+alter vservo dc = 0
+
+alter vhold dc = 0
+alter vstate dc = 32
+delete all
+save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
+foreach c $comparators
+  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trs x{$c}.trk x{$c}.trv
+end
+stop when time > $&boundary
+tran 1p $&finish 0 5p
+
+foreach code 0 1 15 16 30 31 -1 -15 -16 -30 -31
+  let now = $code
+  let state = now + 32
+  if now lt 0
+    let state = now + 31
+  end
+  alter vstate dc = $&state
+
+  * brackets: code 0 wide, the others about their expected threshold
+  let span_now = span
+  let steps_now = steps
+  if abs(now) eq 0 or abs(now) eq 15
+    let span_now = span0
+    let steps_now = steps0
+  end
+  foreach c $comparators
+    let centre_$c = target_$c
+    if now ne 0
+      let centre_$c = clocked0_$c + now * up1_$c
+    end
+    if now * previous gt 0
+      let centre_$c = last_$c + (now - previous) * (last_$c - earlier_$c) / (previous - before)
+    end
+    let value = centre_$c * 1000
+    echo bench_centre $code $c $&value
+    foreach side n p
+      let low_{$side}_{$c} = centre_$c - span_now
+      let high_{$side}_{$c} = centre_$c + span_now
+    end
+  end
+  echo bench_bisect $code span_v $&span_now steps $&steps_now
+
+  * let the code settle
+  let cycle = cycle + settle
+  let next = boundary + cycle * period
+  delete all
+  stop when time > $&next
+  resume
+  echo bench_settled $code $&cycle
+
+  let step = 0
+  while step lt steps_now
+    foreach side n p
+      * preset cycle, with the trial value already in place
+      let value = level_$side
+      alter vpreset dc = $&value
+      set word = low
+      if value gt 0
+        set word = high
+      end
+      foreach c $comparators
+        let trial_$c = (low_{$side}_{$c} + high_{$side}_{$c}) / 2
+        let value = trial_$c
+        alter vt$c dc = $&value
+      end
+      let cycle = cycle + 1
+      let next = boundary + cycle * period
+      delete all
+      stop when time > $&next
+      resume
+      foreach c $comparators
+        let held = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
+        let value = level_$side
+        echo bench_preset $code $c $&cycle $&value $&held
+      end
+
+      * trial cycle
+      alter vpreset dc = 0
+      let cycle = cycle + 1
+      let next = boundary + cycle * period
+      delete all
+      stop when time > $&next
+      resume
+      foreach c $comparators
+        let decision = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
+        let value = trial_$c * 1000
+        echo bench_trial $code $c $&cycle $word $&step $&value $&decision
+        if decision gt 0
+          let high_{$side}_{$c} = trial_$c
+        else
+          let low_{$side}_{$c} = trial_$c
+        end
+      end
+    end
+    let step = step + 1
+  end
+
+  * this code's clocked threshold, the midpoint of both searches, for the next code's bracket
+  foreach c $comparators
+    let earlier_$c = last_$c
+    let last_$c = (low_n_$c + high_n_$c + low_p_$c + high_p_$c) / 4
+    if now eq 0
+      let clocked0_$c = last_$c
+    end
+    if now eq 1
+      let up1_$c = last_$c - clocked0_$c
+    end
+  end
+  let before = previous
+  let previous = now
+  if now * before lt 0.5
+    foreach c $comparators
+      let earlier_$c = clocked0_$c
+    end
+    let before = 0
+  end
+end
+
+* largest collector-emitter voltage of every npn13G2 group in the clocked transient
+let finished = time[length(time) - 1] * 1e9
+echo simulated_ns $&finished
+foreach c $comparators
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
+  echo bench_vce $c qsma $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.esm))
+  echo bench_vce $c qsmb $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.erm))
+  echo bench_vce $c qrma $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.erm))
+  echo bench_vce $c qrmb $&vce
+  let vce = vecmax(v(x{$c}.esm) - v(x{$c}.tm))
+  echo bench_vce $c qcma $&vce
+  let vce = vecmax(v(x{$c}.erm) - v(x{$c}.tm))
+  echo bench_vce $c qcmb $&vce
+  let vce = vecmax(v(con_$c) - v(x{$c}.ess))
+  echo bench_vce $c qssa $&vce
+  let vce = vecmax(v(cop_$c) - v(x{$c}.ess))
+  echo bench_vce $c qssb $&vce
+  let vce = vecmax(v(con_$c) - v(x{$c}.ers))
+  echo bench_vce $c qrsa $&vce
+  let vce = vecmax(v(cop_$c) - v(x{$c}.ers))
+  echo bench_vce $c qrsb $&vce
+  let vce = vecmax(v(x{$c}.ess) - v(x{$c}.ts))
+  echo bench_vce $c qcsa $&vce
+  let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
+  echo bench_vce $c qcsb $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(vdd))
+  echo bench_vce $c qbm $&vce
+  let vce = vecmax(v(cop_$c) - v(x{$c}.mp))
+  echo bench_vce $c qnsa $&vce
+  let vce = vecmax(v(con_$c) - v(x{$c}.mn))
+  echo bench_vce $c qnsb $&vce
+  let vce = vecmax(v(x{$c}.trs) - v(x{$c}.trk))
+  echo bench_vce $c qtc $&vce
+  let vce = vecmax(v(x{$c}.trv) - v(x{$c}.trk))
+  echo bench_vce $c qtd $&vce
+  let vce = vecmax(v(vdd) - v(x{$c}.trv))
+  echo bench_vce $c qtv $&vce
+  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.trs))
+  echo bench_vce $c qkp $&vce
+  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.trs))
+  echo bench_vce $c qkn $&vce
+end
+echo bench_end cycles $&cycle
+.endc
+.end

@@ -1,0 +1,112 @@
+Offset-trim DAC
+===============
+
+Each latch comparator carries a sign and 5-bit magnitude current DAC that moves its threshold. The static code TR5..TR0 (0 or VDD) sets it: TR0 to TR4 are the magnitude's bits and TR5 the sign, high for a negative code. A positive code pulls the master output MP down, so the threshold rises; a negative code pulls MN down and lowers it. cmp_lo is cmp_thr with its inputs and outputs swapped, so its positive codes lower the bench's threshold.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Devices
+     - Function
+     - Size (cmp_thr and cmp_zero)
+   * - MTU0_1 .. MTU4_16
+     - 31 unit current sources on VBN, 2^k of them for bit k, drains on TRD0 to TRD4
+     - sg13_hv_nmos, w = 4.64 um, l = 1 um; 29.0 uA each, at the master tail's width per ampere
+   * - MTX1 .. MTX14
+     - dummies of the unit array, all pins on VSS
+     - as the units
+   * - MTB0 .. MTB4
+     - bit switches from TRK to TRDk, gate TRk
+     - sg13_hv_nmos, 2^k fingers of 2 um, l = 0.5 um
+   * - QTC, QTD
+     - clock pair: QTC (base CKN) passes the DAC current from TRS while the master tracks, QTD (base CKP) takes it from TRV while the master holds
+     - npn13G2, Nx = 1
+   * - QTV, MTV
+     - diode from VDD to TRV and its unit bleed, so that QTD's collector stays a diode drop below VDD
+     - npn13G2 Nx = 1; one unit source
+   * - QKP, QKN
+     - sign pair: emitters on TRS, collectors on MP and MN, bases on SGP and SGN
+     - npn13G2, Nx = 1
+   * - RSP, RSN, MTSP, MTSN, MTG
+     - base levels: a unit's current (MTG) through RSP or RSN puts the idle side's base 0.5 V below VDD; TR5 picks the side
+     - rppd w = 0.5 um, l = 33.3 um (17.2 kOhm); switches as MTB0
+   * - MTIN, MTIP
+     - inverter giving TRB, the complement of TR5
+     - sg13_hv_nmos 1 um and sg13_hv_pmos 2 um, l = 0.5 um
+
+The trim current flows only while the master tracks. Held through the regenerative phase, it would fight the state that opposes it: with the master's 120 mV swing the regenerative pair holds against only about 0.6 mA at 85 C, below the 0.9 mA full scale. The sign pair keeps the sign switching off the master outputs, which see one collector each, and sets TRS a diode drop below VDD, where QTC stays out of saturation.
+
+Sizing
+------
+
+``size latch`` sizes the unit current as the largest whose end-code step at the slow corner stays under 1.5 mV, with the full scale below 45 % of the master tail. With the 2 mA master the full-scale limit decides: 29.0 uA, 0.899 mA at code 31. The predicted DC shift of a code is the change of the sense pair's Vbe difference when the master's outputs are balanced with the trim current added to one side, about 2 nF VT atanh(I_t / I_M) plus the emitter resistances' share. ``size latch`` prints the steps at codes 0 to 1 and 30 to 31 of each sign and the range of each sign at every corner, and refuses a design whose predicted range falls under 20 mV at any corner.
+
+Trim bench
+----------
+
+benches/trim.sp instantiates cmp_hi, cmp_mid and cmp_lo, each on its own supply source, with one code on all three.
+
+The DC method holds the clock static with the master tracking and walks the code through -31 .. -0 and +0 .. +31 in a transient, 2 ns a code. A servo integrates the difference of the master's outputs into each comparator's input on 1 pF, so the input at the end of each code is that comparator's threshold in track. Each bit reaches the cells through 50 ps of RC. ngspice's DC analysis of the three cells was tried first and failed at every corner but fast (singular matrices at the dummies' inner nodes, then a time step too small in the sense pair), so the transient replaces it. The bench also prints each cell's supply current at code +0.
+
+The clocked method bisects each comparator's threshold at codes 0, ±1, ±15, ±16, ±30 and ±31 with the 5 GHz clock, after a low and after a high decision in turn, as the comparator bench does, and takes the midpoint. A search that never toggles is an error, so each clocked point shows that both decisions are still reached at that code.
+
+kumcml/benches/trim.py prints step_mv, the largest change between adjacent codes of the DC walk and between the clocked pairs 0/±1, ±15/±16 and ±30/±31; range_mv, the smaller of the two ranges from code 0 to code ±31, each counted in the direction in which the positive codes move the threshold, by both methods; and vce_max_v, the largest collector-emitter voltage of every npn13G2 group in the clocked transient.
+
+The DC step of the typ schematic run between codes 30 and 31 of cmp_mid is 1.05 mV, against 0.93 mV from 2 nF VT atanh alone; the emitter resistances and high injection make up most of the difference (tests/test_trim_bench.py).
+
+Figures
+-------
+
+After extraction, from ``signoff sim signoff/dfe_slice.toml trim`` on the cells as built (2026-12-20). Step and range are the worst of cmp_hi, cmp_mid and cmp_lo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC step (mV)
+     - DC range (mV)
+     - clocked step (mV)
+     - clocked range (mV)
+     - step_mv
+     - range_mv
+     - vce_max_v
+   * - typ
+     - 1.16
+     - 28.45
+     - 2.37
+     - 18.04
+     - 2.37
+     - 18.04
+     - 1.268
+   * - slow
+     - 1.34
+     - 33.96
+     - 2.55
+     - 22.59
+     - 2.55
+     - 22.59
+     - 1.277
+   * - fast
+     - 1.06
+     - 25.58
+     - 1.97
+     - 15.29
+     - 1.97
+     - 15.29
+     - 1.261
+   * - cold_low
+     - 1.09
+     - 26.76
+     - 1.99
+     - 18.42
+     - 1.99
+     - 18.42
+     - 1.250
+
+The DC walk meets both rows at every corner, and the Vce row is met. The clocked method meets neither: its largest step always lies between codes 0 and -1, and its shift at code 31 is 0.6 to 0.7 of the DC shift. While the master holds, the sign pair's emitter node TRS carries no current and the active cascode recharges it from its master output at the start of the regenerative phase; QTC discharges it again at the next track entry. The design review (finding L12) records the cause and the attempts.
+
+Each cell draws 2.97 to 3.06 mA at code 0 over the corners, against 3.0 mA predicted.

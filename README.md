@@ -1,6 +1,6 @@
 # kumcml
 
-kumcml sizes current-mode-logic (CML) blocks on the IHP SG13G2 process and writes their netlists and layouts. Switching stages use npn13G2, tail and bias mirrors use sg13_hv_nmos, and loads use rppd. The tool proves itself on one block, a full-rate 4PAM decision-feedback equalizer slice with a direct first tap, at 2.5 V and 5 GS/s. This release holds the first cells of that slice, the two master-slave latch comparators `cmp_thr` (+67 mV embedded threshold, also used as the -67 mV comparator with its inputs and outputs swapped) and `cmp_zero` (0 mV).
+kumcml sizes current-mode-logic (CML) blocks on the IHP SG13G2 process and writes their netlists and layouts. Switching stages use npn13G2, tail and bias mirrors use sg13_hv_nmos, and loads use rppd. The tool proves itself on one block, a full-rate 4PAM decision-feedback equalizer slice with a direct first tap, at 2.5 V and 5 GS/s. This release holds the first cells of that slice, the two master-slave latch comparators `cmp_thr` (+67 mV embedded threshold, also used as the -67 mV comparator with its inputs and outputs swapped) and `cmp_zero` (0 mV), each with its offset-trim DAC.
 
 ## Use
 
@@ -11,9 +11,11 @@ kumcml emit spice build/cmp_thr
 kumcml emit gds build/cmp_thr
 ```
 
-`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): the tail currents of master and slave, R_L of the slave and of the master, the sense pair's instance plan, the static threshold with its r_e and self-heating terms, the clocked threshold, the offset sigma with the share of the sense pair, the regenerative pair and the loads, the input capacitance at balance, the clock-to-output delay, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `--sense 4:38` sets the sense pair's instance counts, `--regen 8` the regenerative pair's instances a side (4 by default), `--master-swing` the master's swing (0.4 of the output swing by default) and `--master-tail` the master's tail current (twice `--tail` by default). `--degeneration 50` puts an rppd of that many ohms in the small sense side's emitters; it is off by default, because it did not narrow the threshold's spread over the corners (doc/design_review.rst).
+`size latch` writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): the tail currents of master and slave, R_L of the slave and of the master, the sense pair's instance plan, the static threshold with its r_e and self-heating terms, the clocked threshold, the offset sigma with the share of the sense pair, the regenerative pair and the loads, the input capacitance at balance, the clock-to-output delay, the trim DAC's LSB current, its step at the centre and end codes and its range for each sign, the supply current, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. `--sense 4:38` sets the sense pair's instance counts, `--regen 8` the regenerative pair's instances a side (4 by default), `--master-swing` the master's swing (0.4 of the output swing by default) and `--master-tail` the master's tail current (twice `--tail` by default). `--degeneration 50` puts an rppd of that many ohms in the small sense side's emitters; it is off by default, because it did not narrow the threshold's spread over the corners (doc/design_review.rst).
 
-The latch is a static CML master-slave pair. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off with base and emitter on VDD balance the collector capacitance of its two outputs, neutralising junctions cancel the slave's kickback into the master, and the master runs at twice the slave's current so that it keeps little of the last decision. doc/design_review.rst lists the findings behind these choices, doc/offset_budget.rst splits the offset by device group, and doc/bench_cost.rst records what the comparator bench costs. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+The latch is a static CML master-slave pair with the ports INP/INN, CKP/CKN, OUTP/OUTN, VBN (the bias mirror's gate), TR0 to TR5 (the static trim code, 0 or VDD), VDD and VSS. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off with base and emitter on VDD balance the collector capacitance of its two outputs, neutralising junctions cancel the slave's kickback into the master, and the master runs at twice the slave's current so that it keeps little of the last decision. The trim DAC is a sign and 5-bit magnitude current DAC into the master's outputs (TR5 high for a negative code, which lowers the threshold); its current flows only while the master tracks. doc/trim.rst describes it and its bench. doc/design_review.rst lists the findings behind these choices, doc/offset_budget.rst splits the offset by device group, and doc/bench_cost.rst records what the comparator bench costs. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
+
+`kumcml check layout build/cmp_thr build/cmp_zero` reads each cell's GDS and fails when the centroids of the two sides of a match group differ by more than 0.1 um in x or y, when a row of a group does not start and end with a dummy, or when the GDS or one of a group's instances is missing.
 
 `python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples 16 -o build/contributors` runs the comparator bench with the kit's mismatch on one device group at a time and prints each group's offset sigma, and with the group `all` each group's share of the variance.
 
@@ -24,7 +26,7 @@ make
 make check
 ```
 
-`make` installs the package and builds every netlist and layout into build/. `make check` runs the tests with pytest, then `signoff run signoff/dfe_slice.toml`, then prints the sizing predictions beside the sign-off figures with a list of those that differ by more than 20 %.
+`make` installs the package and builds every netlist and layout into build/. `make check` runs the tests with pytest and the layout matching check on every built cell, then `signoff run signoff/dfe_slice.toml`, then prints the sizing predictions (thresholds, offset sigma, trim step and range, supply current) beside the sign-off figures with a list of those that differ by more than 20 %.
 
 The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a signoff run whose last line is `SIGNOFF PASS` is signed off. Until then, every row, cell, view and fault that is not yet built or not yet met stands in signoff/pending, which CI prints after every run.
 
