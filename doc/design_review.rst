@@ -33,8 +33,8 @@ Findings of the design review
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner, scales the static threshold by a clocked factor measured on the extracted cells (0.964), and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least: 4 against 38 (N = 9.5). With the balancing devices on VDD (finding L5) and a 2 mA master (finding L7) the row is met after extraction with 0.3 mV to spare.
-     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.69 mV at slow, 10.52 at fast, 7.94 at cold_low, 3.72 at typ in ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` of 2026-12-20), and ``make check`` prints the sizing prediction beside each figure.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner, scales the static threshold by a clocked factor measured on the extracted cells (0.964), and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least: 4 against 38 (N = 9.5). With the balancing devices on VDD (finding L5) and a 2 mA master (finding L7) the row is met after extraction, with 0.7 mV to spare since the layout of the trim change.
+     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.11 mV at slow, 10.28 at fast, 7.24 at cold_low, 3.25 at typ in the clean-clone CI run of 0b11cc1, 2026-12-20; 10.69, 10.52, 7.94 and 3.72 before the trim DAC), and ``make check`` prints the sizing prediction beside each figure.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
@@ -54,7 +54,7 @@ Findings of the design review
      - CI does not fit 60 minutes on two cores.
      - medium
      - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints.
-     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan.
+     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -248,9 +248,12 @@ The offset rows are not met. Each attempt below kept the threshold row in view; 
    * - 2 mA master, 8 regenerative instances a side, 4 against 38 and 10 against 10
      - slow 3.75 / 3.63 / 1.99 (16 samples); with mismatch on one group at a time, sense 2.00 / 1.46 / 2.12 and regenerative pair 1.43 / 2.67 / 2.31 (12 samples)
      - as above; after extraction cmp_thr's hysteresis at slow was 8.7 mV (threshold_error 14.6 mV), so it was not kept
-   * - As built: 2 mA master; cmp_thr 4 against 38 with 4 regenerative instances a side; cmp_zero 12 against 12 with 8 a side
-     - typ 3.63 / 2.21 / 3.80; slow 4.76 / 2.99 / 4.93 (40 samples each); offset_sigma_mid is met, by 0.006 mV at slow
+   * - 2 mA master; cmp_thr 4 against 38 with 4 regenerative instances a side; cmp_zero 12 against 12 with 8 a side
+     - typ 3.63 / 2.21 / 3.80; slow 4.76 / 2.99 / 4.93 (40 samples each); offset_sigma_mid met, by 0.006 mV at slow
      - ``signoff run signoff/dfe_slice.toml`` on the extracted cells
+   * - As built: the same with the trim DAC at code 0 and the layout of the trim change
+     - typ 3.95 / 2.27 / 3.47; slow 5.30 / 3.009 / 4.73 (40 samples each); offset_sigma_mid now misses by 0.009 mV
+     - clean-clone CI run of 0b11cc1 (2026-12-20)
 
 Every attempt after the first carries the 4 against 38 sense pair, with 356 to 371 fF on its large side at cold_low, and 10 or 12 instances a side in cmp_zero, so the summing node and R_S are about those of the cells as built in doc/offset_budget.rst (about 600 fF, R_S of 43 to 45 ohm for 6 GHz, some 3 mA more in the summer and taps). The degenerated pair of the review would have had less (113 fF against 168 fF at typ in its AC run).
 

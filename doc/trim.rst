@@ -61,7 +61,7 @@ The DC step of the typ schematic run between codes 30 and 31 of cmp_mid is 1.05 
 Figures
 -------
 
-After extraction, from ``signoff sim signoff/dfe_slice.toml trim`` on the cells as built (2026-12-20). Step and range are the worst of cmp_hi, cmp_mid and cmp_lo.
+After extraction, from ``signoff sim signoff/dfe_slice.toml trim`` on the cells as built (2026-12-20); the clean-clone CI run of 0b11cc1 gave the same step_mv, range_mv and vce_max_v at every corner. Step and range are the worst of cmp_hi, cmp_mid and cmp_lo.
 
 .. list-table::
    :header-rows: 1
