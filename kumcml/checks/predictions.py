@@ -80,7 +80,7 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
             if name not in figures:
                 raise PredictionError(f"the comparator bench at {corner} printed no {name}")
             rows.append((f"threshold {name}", corner, sign * predicted, figures[name]))
-    # trim step and range by the DC sweep, and each cell's supply current at code 0
+    # trim step and range by the DC method (the servo staircase), and each cell's supply current at code 0
     for corner in CORNERS:
         figures = log_figures(spec_folder / "trim" / corner / "post.log")
         for comparator, cell in (("hi", thr_cell), ("mid", zero_cell), ("lo", thr_cell)):

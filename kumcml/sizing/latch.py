@@ -291,17 +291,19 @@ def operating_points(spec, corner, sizes, counts):
                     nets["ESS"] = vdd - hbt.vbe(spec.tail / sizes.slave_count, models[sizes.slave_nx], temp)
                     nets["ERS"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
                 # the trim DAC at full scale: QTC conducts while the master tracks, QTD while it holds; TRS sits
-                # a diode drop below the sign pair's high base (VDD), and QTD's collector TRV a diode drop below
-                # VDD at one unit's current while it is off
+                # a diode drop below the sign pair's high base (VDD) in track and floats up to a leakage's Vbe
+                # below it in hold, and QTD's collector TRV sits a diode drop below VDD at one unit's current
+                # while QTD is off
                 unit = sizes.trim_unit_w / sizes.master_tail_w * master_current(spec)
                 full_scale = unit * TRIM_CODES
                 clock_model = models[sizes.trim_clock_nx]
                 nets["SGP"], nets["SGN"] = vdd, vdd - TRIM_SIGN_DROP
-                nets["TRS"] = vdd - hbt.vbe(full_scale, clock_model, temp)
                 nets["TRK"] = clock_high - hbt.vbe(full_scale, clock_model, temp)
                 if phase == "master_track":
+                    nets["TRS"] = vdd - hbt.vbe(full_scale, clock_model, temp)
                     nets["TRV"] = vdd - hbt.vbe(unit, clock_model, temp)
                 else:
+                    nets["TRS"] = vdd - hbt.vbe(leak, clock_model, temp)
                     nets["TRV"] = vdd - hbt.vbe(full_scale + unit, clock_model, temp)
                 # the degenerated side's emitter sits above ESM by its share of the current times R_E
                 small_input = nets["INP"] if counts[0] < counts[1] else nets["INN"]
