@@ -6,9 +6,9 @@ SOURCES = $(shell find kumcml -name '*.py')
 SWING = 300m
 RATE = 5G
 
-.PHONY: all install views check test signoff predictions clean
+.PHONY: all install views characterisation tables check test signoff predictions clean
 
-all: install views
+all: install views characterisation
 
 install: build/.installed
 
@@ -18,11 +18,23 @@ build/.installed: pyproject.toml $(SOURCES)
 
 views: build/cmp_thr/cmp_thr.gds build/cmp_zero/cmp_zero.gds
 
+# npn13G2 tables at every corner, which the sizing reads from data/characterisation; signoff holds the
+# committed tables to these. `make tables` writes the committed tables and the plots in doc/characterisation.
+CHARACTERISE = $(KUMCML) characterise npn13G2 --corners typ,slow,fast,cold_low --work build/characterisation/runs
+
+characterisation: build/characterisation/npn13G2_typ.csv
+
+build/characterisation/npn13G2_typ.csv: build/.installed kumcml/characterise.py
+	$(CHARACTERISE) -o build/characterisation
+
+tables: build/.installed
+	$(CHARACTERISE) -o data/characterisation --plots doc/characterisation
+
 # size the two comparators, then write each netlist and layout
-build/cmp_thr/cell.json: build/.installed
+build/cmp_thr/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
 	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold +67m -o build/cmp_thr
 
-build/cmp_zero/cell.json: build/.installed
+build/cmp_zero/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
 	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold 0 --regen 8 -o build/cmp_zero
 
 define views_of

@@ -6,15 +6,18 @@ Offset-trim bench
 .include build/cmp_zero/cmp_zero.spice
 
 * Every source ramps up from zero within 1 ns, so the operating point of each transient is the trivial
-* one near zero. ngspice's DC analysis of the three cells failed at every corner but fast (singular
+* one near zero. ngspice's DC analysis of three cells failed at every corner but fast (singular
 * matrices at the dummies' inner nodes, then a time step too small in the sense pair), so the DC
 * thresholds are taken in track mode by a servo in a transient that steps slowly through the codes.
+* The bench holds cmp_thr (as cmp_hi) and cmp_zero (as cmp_mid). cmp_lo, which the comparator bench runs
+* as cmp_thr with its inputs and outputs swapped, is left out: without mismatch its trim is cmp_hi's
+* mirrored (in the clean-clone CI run of 0b11cc1 its figures lay within 0.15 mV of cmp_hi's), and a third
+* cell made this bench, the longest of the sign-off, half as slow again.
 
 * supply, one source a comparator so that each cell's current can be read
 VDD vdd 0 pwl(0 0 1n {vdd})
 VSHI vdd vdd_hi dc 0
 VSMID vdd vdd_mid dc 0
-VSLO vdd vdd_lo dc 0
 * reference 40 times the cells' unit, as in the comparator bench
 IREF vdd vbn pwl(0 10u 1n 4m)
 XMREF vbn vbn 0 0 sg13_hv_nmos w=640u l=1u ng=80 m=1
@@ -26,7 +29,7 @@ VHOLD hold 0 dc 1
 BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
 BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
-* the trim code, the same on all three comparators. A state from 0 to 63 walks the codes -31 to -0
+* the trim code, the same on both comparators. A state from 0 to 63 walks the codes -31 to -0
 * and +0 to +31, so that the sign turns over while the magnitude is zero; each table below gives,
 * state by state, the signed code, a bit of the magnitude or the sign (TR5 high for a negative code).
 VSTATE state 0 dc 0
@@ -55,59 +58,52 @@ CTR5 tr5 0 50f
 
 * summing-node common mode, the preset and one trial source a comparator. In the staircase a servo adds
 * to each trial source the input that balances the master's outputs: it integrates the outputs'
-* difference on 1 pF (about 0.2 ns with the master's track gain of 2) and is shorted out otherwise.
+* difference on 1 pF and is shorted out otherwise, at 5 mA/V (at 2.5 mA/V and 1 ns a code, 0.2 to 0.4 mV was
+* left between the master's outputs at some codes after extraction).
 VCM cm 0 pwl(0 0 1n {vdd-0.2})
 VSERVO servo 0 dc 0
 VPRESET preset 0 dc 0
 VTHI dhi_t preset dc 66.7m
 BSHI dhi dhi_t V = v(servo) * v(fbhi)
-BFBHI 0 fbhi I = -2.5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
+BFBHI 0 fbhi I = -5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
 CFBHI fbhi 0 1p
 EHIP inp_hi cm dhi 0 0.5
 EHIN inn_hi cm dhi 0 -0.5
 VTMID dmid_t preset dc 0
 BSMID dmid dmid_t V = v(servo) * v(fbmid)
-BFBMID 0 fbmid I = -2.5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
+BFBMID 0 fbmid I = -5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
 CFBMID fbmid 0 1p
 EMIDP inp_mid cm dmid 0 0.5
 EMIDN inn_mid cm dmid 0 -0.5
-VTLO dlo_t preset dc -66.7m
-BSLO dlo dlo_t V = v(servo) * v(fblo)
-BFBLO 0 fblo I = 2.5m * v(servo) * (v(xlo.mp) - v(xlo.mn))
-CFBLO fblo 0 1p
-ELOP inp_lo cm dlo 0 0.5
-ELON inn_lo cm dlo 0 -0.5
 
-* cmp_hi, cmp_mid, and cmp_lo as cmp_thr with inputs and outputs swapped
+* cmp_hi and cmp_mid
 XHI inp_hi inn_hi ckp ckn cop_hi con_hi vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_hi 0 cmp_thr
 XMID inp_mid inn_mid ckp ckn cop_mid con_mid vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_mid 0 cmp_zero
-XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn tr0 tr1 tr2 tr3 tr4 tr5 vdd_lo 0 cmp_thr
 
 
 .control
-set comparators = ( hi mid lo )
+set comparators = ( hi mid )
 let target_hi = 66.7e-3
 let target_mid = 0
-let target_lo = -66.7e-3
 let sense_hi = 1
 let sense_mid = 1
-let sense_lo = -1
 
-* Clocked bisection at codes 0, 1, 15, 16, 30 and 31 of each sign, after a low and a high decision in turn.
-* Codes 0 and 15 of each sign are searched over the comparator bench's bracket (code 1's shift, which
-* carries the step at the sign change, is a poor guide to code 15). Each other code is searched about its last
-* neighbour of the same sign, moved by that neighbour's slope (mV a code, from the code before it), and
-* code -1 about code 0 moved by the opposite of code 1's shift. Every vector the transients read is made
-* here, in the constants plot, because one made after the first transient would stay in its plot.
-let span0 = 30e-3
-let steps0 = 10
-let span = 12e-3
-let steps = 9
-let settle = 2
+* Clocked bisection at codes 0, 1, 16, 30 and 31 of each sign, after a low and after a high decision in
+* turn, each code over +-8 mV in 7 steps (0.125 mV). Code 0 is searched about its DC threshold from the
+* staircase, which runs first, and every other code about code 0's clocked threshold moved by a share of that
+* code's DC shift. In the clean-clone CI run of 0b11cc1 the clocked shift was 0.6 to 0.7 of the DC shift at
+* code 31 and up to 2.5 times it at code -1, and the clocked threshold at code 0 lay 2.0 to 3.7 mV inside the
+* DC one (cmp_hi, fast and slow), so a share of 0.8 keeps every search some 3 mV inside its bracket. Every
+* vector the transients read is made here, in the constants plot, because one made after the first transient
+* would stay in its plot.
+let span = 8e-3
+let steps = 7
+let share = 0.8
+let settle = 1
 let warm = 7
 let period = 200e-12
 let boundary = 115e-12 + warm * period
-let finish = boundary + 500 * period
+let finish = boundary + (9 * (settle + 4 * steps) + 5) * period
 let cycle = 0
 let next = 0
 let value = 0
@@ -115,43 +111,45 @@ let held = 0
 let decision = 0
 let level_n = -0.25
 let level_p = 0.25
-let previous = 0
-let before = 0
 foreach c $comparators
   let trial_$c = 0
   let clocked0_$c = 0
-  let last_$c = 0
-  let earlier_$c = 0
-  let up1_$c = 0
+  let dc_$c = vector(64) * 0
 end
 
 
-* servo staircase in track over every code: each code is held for a while, and the servo's input at its
-* end is that comparator's threshold
-let dwell = 2e-9
+* servo staircase in track over every code: each code is held for 1 ns, and the servo's input at its end is
+* that comparator's threshold. The change from +15 to +16 turns over every bit at once and is held 2 ns: after
+* 1 ns it still left 0.37 to 0.70 mV between the master's outputs (the check allows 0.2 mV), every other code
+* under 0.11 mV. At typ the walk at 1 ns a code gave the same ranges as at 2 ns within 0.2 mV.
+let dwell = 1e-9
 let next = 1e-9 + dwell
 alter vservo dc = 1
 alter vstate dc = 0
 delete all
-save vdd vshi#branch vsmid#branch vslo#branch fbhi fbmid fblo
+save vdd vshi#branch vsmid#branch fbhi fbmid
 foreach c $comparators
   save x{$c}.mn x{$c}.mp
 end
 stop when time > $&next
-tran 1p 131n 0 50p
+tran 1p 68n 0 50p
 let state = 0
 while state lt 64
   alter vstate dc = $&state
-  let next = 1e-9 + (state + 2) * dwell
+  let next = next + dwell
+  if state eq 48
+    let next = next + dwell
+  end
   delete all
   stop when time > $&next
   resume
   let last = length(time) - 1
   let value_hi = (target_hi + v(fbhi)[last]) * 1000
   let value_mid = (target_mid + v(fbmid)[last]) * 1000
-  let value_lo = (target_lo + v(fblo)[last]) * 1000
-  let balance = vecmax(abs(v(xhi.mp)[last] - v(xhi.mn)[last]) + abs(v(xmid.mp)[last] - v(xmid.mn)[last]) + abs(v(xlo.mp)[last] - v(xlo.mn)[last]))
-  echo bench_dc $&state $&value_hi $&value_mid $&value_lo $&balance
+  let balance = vecmax(abs(v(xhi.mp)[last] - v(xhi.mn)[last]) + abs(v(xmid.mp)[last] - v(xmid.mn)[last]))
+  echo bench_dc $&state $&value_hi $&value_mid $&balance
+  let dc_hi[$&state] = value_hi / 1000
+  let dc_mid[$&state] = value_mid / 1000
   if state eq 32
     foreach c $comparators
       let value = vs{$c}#branch[last]
@@ -166,14 +164,14 @@ alter vservo dc = 0
 alter vhold dc = 0
 alter vstate dc = 32
 delete all
-save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
+save vdd cop_hi con_hi cop_mid con_mid
 foreach c $comparators
   save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trs x{$c}.trk x{$c}.trv
 end
 stop when time > $&boundary
 tran 1p $&finish 0 5p
 
-foreach code 0 1 15 16 30 31 -1 -15 -16 -30 -31
+foreach code 0 1 16 30 31 -1 -16 -30 -31
   let now = $code
   let state = now + 32
   if now lt 0
@@ -181,31 +179,23 @@ foreach code 0 1 15 16 30 31 -1 -15 -16 -30 -31
   end
   alter vstate dc = $&state
 
-  * brackets: code 0 wide, the others about their expected threshold
-  let span_now = span
-  let steps_now = steps
-  if abs(now) eq 0 or abs(now) eq 15
-    let span_now = span0
-    let steps_now = steps0
-  end
+  * brackets: code 0 about its DC threshold, the others about code 0 moved by a share of their DC shift
   foreach c $comparators
-    let centre_$c = target_$c
+    let centre_$c = dc_{$c}[32]
     if now ne 0
-      let centre_$c = clocked0_$c + now * up1_$c
-    end
-    if now * previous gt 0
-      let centre_$c = last_$c + (now - previous) * (last_$c - earlier_$c) / (previous - before)
+      let centre_$c = clocked0_$c + share * (dc_{$c}[$&state] - dc_{$c}[32])
     end
     let value = centre_$c * 1000
     echo bench_centre $code $c $&value
     foreach side n p
-      let low_{$side}_{$c} = centre_$c - span_now
-      let high_{$side}_{$c} = centre_$c + span_now
+      let low_{$side}_{$c} = centre_$c - span
+      let high_{$side}_{$c} = centre_$c + span
     end
   end
-  echo bench_bisect $code span_v $&span_now steps $&steps_now
+  echo bench_bisect $code span_v $&span steps $&steps
 
-  * let the code settle
+  * let the code settle for one cycle, before the first preset cycle: at typ, ten cycles gave the same clocked
+  * thresholds at codes 0, 1, 16, 30, 31 and -1 within one step (0.125 mV), the change of sign included
   let cycle = cycle + settle
   let next = boundary + cycle * period
   delete all
@@ -214,7 +204,7 @@ foreach code 0 1 15 16 30 31 -1 -15 -16 -30 -31
   echo bench_settled $code $&cycle
 
   let step = 0
-  while step lt steps_now
+  while step lt steps
     foreach side n p
       * preset cycle, with the trial value already in place
       let value = level_$side
@@ -260,24 +250,11 @@ foreach code 0 1 15 16 30 31 -1 -15 -16 -30 -31
     let step = step + 1
   end
 
-  * this code's clocked threshold, the midpoint of both searches, for the next code's bracket
-  foreach c $comparators
-    let earlier_$c = last_$c
-    let last_$c = (low_n_$c + high_n_$c + low_p_$c + high_p_$c) / 4
-    if now eq 0
-      let clocked0_$c = last_$c
-    end
-    if now eq 1
-      let up1_$c = last_$c - clocked0_$c
-    end
-  end
-  let before = previous
-  let previous = now
-  if now * before lt 0.5
+  * code 0's clocked threshold, the midpoint of both searches, about which the other codes are searched
+  if now eq 0
     foreach c $comparators
-      let earlier_$c = clocked0_$c
+      let clocked0_$c = (low_n_$c + high_n_$c + low_p_$c + high_p_$c) / 4
     end
-    let before = 0
   end
 end
 

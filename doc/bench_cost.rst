@@ -68,3 +68,43 @@ Both decks ran at the same time on the same machine, one thread each, on the ext
 Every threshold figure stays within 0.06 mV, one bisection step (60 mV / 1024), of the old deck's. The largest Vce reads 3.4 mV low, because the peak at the clock's falling edge is sampled more coarsely; the row's limit is 1.5 V. A run of the new deck with a 4 ps step on the same cells, run beside another old run, took 37.1 s against 70.7 s (0.52), and the transient took 2,534 time points against 5,879.
 
 At the slow and fast corners the new deck with a 4 ps step moved no threshold figure by more than 0.12 mV (two bisection steps) from the old one on the same cells, and read the largest Vce 2.7 mV (slow) and 5.5 mV (fast) low. These runs were not repeated with the 5 ps step.
+
+Searches about the static threshold (2026-12-21)
+-------------------------------------------------
+
+With the trim DAC in the cells, the comparator bench's 84 runs (then ±120 mV in 12 steps about each target, 55 cycles) and the trim bench's four runs made the clean-clone CI run of 0b11cc1 57 min 47 s on eight cores. The bench now first runs a servo with the clock held in track, 3 ns at a 50 ps largest step, that finds each comparator's static threshold, and then searches ±16 mV in 8 steps (0.125 mV) about it: 7 warm-up cycles, 32 of search and 3 presets at the end that time the clock-to-output delay, 42 in all. A threshold outside its bracket still fails the run (the search never toggles), and under the ratio_one fault the servo finds the faulted threshold, so the bracket follows it. Each servo integrator's node has 1 Gohm to ground: without it the clocked transient's operating point failed at slow.
+
+Run by hand with ngspice on the extracted cells of 0b11cc1 at typ, both decks at once on one machine, one thread each, with other runs beside them: the old deck took 3 min 12 s and the new one, before its three delay cycles, 2 min 19 s (0.72).
+
+``signoff sim signoff/dfe_slice.toml comparator --samples 0`` of the new deck at the four corners, after extraction, against the clean-clone CI run of 0b11cc1 (old deck, same cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ old / new
+     - slow old / new
+     - fast old / new
+     - cold_low old / new
+   * - thr_hi_mv
+     - 63.68 / 63.67
+     - 76.34 / 76.72
+     - 56.94 / 56.90
+     - 59.46 / 59.71
+   * - thr_mid_mv
+     - 0.50 / 0.59
+     - 0.67 / 0.68
+     - 0.56 / 0.71
+     - 0.38 / 0.40
+   * - threshold_error_mv
+     - 3.25 / 3.28
+     - 10.11 / 10.51
+     - 10.28 / 10.24
+     - 7.24 / 6.99
+   * - vce_max_v
+     - 1.150 / 1.150
+     - 1.120 / 1.176
+     - 1.159 / 1.159
+     - 1.205 / 1.205
+
+Most figures move by one or two steps of the new search. At slow cmp_hi's thresholds rose by 0.3 to 0.4 mV: the new searches end about 3 ns sooner after power-up, and the instances' thermal time constant is about 5 ns, so the self-heating of the last trials differs (design review, finding L14).

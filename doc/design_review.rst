@@ -39,7 +39,7 @@ Findings of the design review
      - The trim DAC's end codes break the step row and the hold.
      - high
      - The unit current is sized from the end-code step at slow under the full-scale limit of 45 % of the master tail (29.0 uA, 0.899 mA at code 31 of a 2 mA master), and the trim current flows only while the master tracks (clock pair QTC/QTD), so the regenerative pair never holds against it (finding L10). The DC walk meets both rows at every corner; the clocked method does not (finding L12).
-     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±15, ±16, ±30 and ±31, each search failing unless both decisions occur. Figures in doc/trim.rst.
+     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31 (±15 too until 2026-12-21), each search failing unless both decisions occur. Figures in doc/trim.rst.
    * - 6
      - Kickback at track entry leaves a residue of 3 to 7 mV on the summing node.
      - medium
@@ -53,7 +53,7 @@ Findings of the design review
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
-     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints.
+     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints. Since 2026-12-21 both benches search about static thresholds (finding L14): the comparator bench ±16 mV in 8 steps about a servo's threshold, the trim bench ±8 mV in 7 steps about brackets from its DC walk, at codes 0, ±1, ±16, ±30 and ±31, with cmp_hi and cmp_mid only.
      - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save.
    * - 9
      - The loop has no margin at 7.5 GS/s.
@@ -128,13 +128,23 @@ These came from the comparator bench on the first built latches and are not in t
    * - L11
      - ngspice's DC analysis of the three cells did not converge at typ, slow and cold_low (singular matrices at the dummy devices' inner nodes, then a time step too small in the sense pair), with a plain sweep, a servo sweep, a ramped servo and larger gmin alike.
      - medium
-     - The trim bench takes the DC thresholds in a transient with the clock held in track: a servo integrates the master's output difference into each input while the code steps through all 63 values, 2 ns each. Every value is checked settled (the outputs within 0.2 mV).
+     - The trim bench takes the DC thresholds in a transient with the clock held in track: a servo integrates the master's output difference into each input while the code steps through all 63 values, 1 ns each and 2 ns for +15 to +16 (2 ns each until 2026-12-21). Every value is checked settled (the outputs within 0.2 mV).
      - The trim bench at every corner; tests/test_trim_bench.py holds the check of the settled servo.
    * - L12
      - The clocked trim differs from the DC trim. While the master holds, the sign pair's emitter node TRS is left without current, the active cascode charges it from its master output at the start of the regenerative phase, and QTC discharges it again at the next track entry. After extraction the first code of either sign moves the clocked threshold by 1.2 to 2.5 mV against 0.8 to 1.1 mV in DC, most for code -1, and code ±31 moves it by 0.6 to 0.7 of the DC shift: trim_step 2.37 mV at typ and 2.55 at slow, trim_range 18.04 at typ, 15.29 at fast and 18.42 at cold_low.
      - high
      - Not fixed. A cure keeps TRS at a steady voltage in both phases, for example by letting the idle side of the sign pair conduct half the current while the master holds, which needs base levels switched with the clock near VDD. See Attempts on the trim rows.
      - The trim bench in ``signoff run`` (step_clocked_*, range_clocked_*); signoff/pending, trim_step and trim_range.
+   * - L13
+     - The clock-to-output delay that ``size latch`` predicts, ln 2 R_L C_out plus 1 / (2 pi fT) of the slave's two pairs from the npn13G2 tables, is 8.0 ps for cmp_thr at typ without a fanout load; the comparator bench gives 13.4 ps on the schematic and 20.0 ps after extraction (cmp_zero, with 8 regenerative instances a side: 21.4 and 32.3 ps). The formula leaves out the clock pair's own switching on the 30 ps clock edge and the extracted wiring of OUTP and OUTN.
+     - medium
+     - None in the formula yet: it is not fitted to the bench. Every corner's delay of each comparator stands on the prediction miss list of ``make check``. The first-tap budget of the plan gives the slave 15 ps; after extraction it takes 16.5 to 25.7 ps for cmp_thr and 25.4 to 41.4 ps for cmp_zero over the corners.
+     - The comparator bench's delay_*_ps (``signoff sim ... comparator``, extracted and schematic, 2026-12-21); tests/test_delay_second_simulation.py holds the bench's typ schematic figure to a plain transient timed by ngspice's .meas (13.41 against 13.39 ps).
+   * - L14
+     - The comparator bench's 84 runs and the trim bench's four made CI 57 min 47 s on eight cores (finding 8). Centring each search on a static threshold shortens it, but the comparator bench's searches now end about 3 ns sooner after power-up, with the instances' thermal time constant about 5 ns, and cmp_hi's thresholds at slow rose by 0.3 to 0.4 mV (threshold_error 10.51 mV against 10.11).
+     - medium
+     - The comparator bench first runs a servo with the clock held in track (3 ns at a 50 ps step) and searches ±16 mV in 8 steps about each comparator's static threshold (it searched ±120 mV in 12 steps about the target); three presets at the end time the clock-to-output delay. The trim bench drops cmp_lo (cmp_hi mirrored without mismatch), holds each code of its DC walk 1 ns (2 ns for +15 to +16) and bisects ±8 mV in 7 steps about brackets from its DC walk.
+     - Typ, extracted, both decks at once on one machine, one thread each, with other runs beside them: 2 min 19 s against 3 min 12 s for the comparator bench (the new deck before its three delay cycles were added). ``signoff sim`` of both benches at the four corners (2026-12-21) and the clean-clone CI run named in finding 8.
 
 Cases of the second review
 --------------------------
@@ -151,7 +161,7 @@ Cases of the second review
    * - 1
      - The clocked trim step is measured only between codes 0 and 1, while the largest step lies at the end codes (about 3 mV from 30 to 31 at slow).
      - high
-     - The trim bench bisects at 0, ±1, ±15, ±16, ±30 and ±31 and takes step_mv from the pairs 0/±1, ±15/±16 and ±30/±31 as well as from the DC walk over every code.
+     - The trim bench bisects at 0, ±1, ±16, ±30 and ±31 and takes step_mv from the clocked pairs 0/±1 and ±30/±31 as well as from the DC walk over every code. Until 2026-12-21 it also bisected at ±15 for the pair ±15/±16, which the DC walk covers; that pair was dropped to bring CI under 60 minutes (finding 8).
      - The trim bench in ``signoff run``; tests/test_trim_bench.py holds the largest step at code 31 and at -31, either direction of the curve.
    * - 2
      - No bench uses the second tap sign or the top tap bit, so a fault in either passes every row.

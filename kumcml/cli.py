@@ -166,6 +166,38 @@ def emit_command(args):
     return 0
 
 
+def _nx_list(text):
+    """Emitter counts such as 1-10, 4 or 1,2,8."""
+    found = []
+    for part in text.split(","):
+        bounds = part.split("-")
+        if not 1 <= len(bounds) <= 2 or not all(bound.strip().isdigit() for bound in bounds):
+            raise UsageError(f"--nx takes emitter counts such as 1-10, 4 or 1,2,8, not {text!r}")
+        low, high = int(bounds[0]), int(bounds[-1])
+        if high < low:
+            raise UsageError(f"--nx range {part} runs backwards")
+        found += [nx for nx in range(low, high + 1) if nx not in found]
+    return found
+
+
+def characterise_command(args):
+    from kumcml import characterise
+
+    corners = [name.strip() for name in args.corners.split(",")]
+    if not all(corners):
+        raise UsageError(f"--corners takes names such as typ,slow,fast,cold_low, not {args.corners!r}")
+    nxs = _nx_list(args.nx)
+    output = Path(args.output)
+    plots = Path(args.plots) if args.plots else output
+    for folder in (output, plots):
+        _writable(folder)
+    jobs = args.jobs if args.jobs is not None else (os.cpu_count() or 1)
+    try:
+        return characterise.main_command(args.device, args.kit, corners, nxs, output, plots, jobs, Path(args.work))
+    except characterise.CharacteriseError as error:
+        raise UsageError(str(error)) from None
+
+
 def predictions_command(args):
     from kumcml.checks import predictions
 
@@ -199,6 +231,20 @@ def parser():
     latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
     latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
     latch.set_defaults(run=size_latch_command)
+
+    character = commands.add_parser("characterise", help="fT, gm, Vbe, beta, Cbe and Cbc of a device in ngspice")
+    character.add_argument("device", help="the device, npn13G2")
+    character.add_argument("--corners", default=",".join(CORNER_ORDER),
+                           help="the specification's corners, comma-separated (default all four)")
+    character.add_argument("--nx", default="1-10", help="emitter counts, such as 1-10 (default), 4 or 1,2,8")
+    character.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    character.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
+    character.add_argument("-o", "--output", default="build/characterisation",
+                           help="folder of the tables (default build/characterisation)")
+    character.add_argument("--plots", default="", help="folder of the plots (default: the tables' folder)")
+    character.add_argument("--work", default="build/characterisation/runs",
+                           help="folder of the ngspice runs, one a worker (default build/characterisation/runs)")
+    character.set_defaults(run=characterise_command)
 
     emit = commands.add_parser("emit", help="write a view of a sized cell")
     emit.add_argument("view", choices=["spice", "gds", "lef"])

@@ -10,11 +10,14 @@ from kumcml.benches.comparator import DEVICES, TARGETS_MV, BenchError, Preset, T
 SPAN_V, STEPS = 0.05, 12
 
 
-def bench_log(thresholds, vce=None, span=SPAN_V, steps=STEPS, held=0.3, decided=0.28):
-    """A log as the deck prints it, for comparators whose thresholds (mV) are given per previous decision."""
-    lines = ["Circuit: comparator threshold bench", f"bench_bisect span_v {span} steps {steps}"]
-    brackets = {(name, after): [target - span * 1e3, target + span * 1e3]
-                for name, target in TARGETS_MV.items() for after in ("low", "high")}
+def bench_log(thresholds, vce=None, span=SPAN_V, steps=STEPS, held=0.3, decided=0.28, centres=None):
+    """A log as the deck prints it, for comparators whose thresholds (mV) are given per previous decision,
+    each searched about its centre (mV; by default static thresholds a little off two of the targets)."""
+    centres = centres or {"hi": 68.2, "mid": 0.0, "lo": -65.2}
+    lines = ["Circuit: comparator threshold bench"] + [f"bench_centre {name} {centres[name]:.6g}" for name in TARGETS_MV]
+    lines.append(f"bench_bisect span_v {span} steps {steps}")
+    brackets = {(name, after): [centres[name] - span * 1e3, centres[name] + span * 1e3]
+                for name in TARGETS_MV for after in ("low", "high")}
     cycle = 0
     for step in range(steps):
         for after, level in (("low", -0.25), ("high", 0.25)):
@@ -184,6 +187,9 @@ def test_missing_vce_fails():
 
 @pytest.mark.parametrize("start, words", [
     ("bench_bisect", lambda words: words[:4]),
+    ("bench_centre mid", lambda words: words[:2] + ["0,5"]),
+    ("bench_centre mid", lambda words: words[:1] + ["top"] + words[2:]),
+    ("bench_centre mid", lambda words: ["bench_centre", "hi", "1.5"]),
     ("bench_preset mid 3 ", lambda words: words[:2] + ["three"] + words[3:]),
     ("bench_preset mid 3 ", lambda words: words[:3] + ["0.2"] + words[4:]),
     ("bench_trial hi 2 ", lambda words: words[:4] + ["three"] + words[5:]),
@@ -273,7 +279,7 @@ def deck_text():
 
 
 def test_deck_prints_lines_the_parser_reads():
-    fields = {"bisect": 5, "preset": 5, "trial": 7, "vce": 4, "end": 3}
+    fields = {"centre": 3, "bisect": 5, "delay": 4, "preset": 5, "trial": 7, "vce": 4, "end": 3}
     printed = re.findall(r"^\s*echo (bench_(\w+).*)$", deck_text(), flags=re.M)
     print("printed", [kind for _, kind in printed])
     assert {kind for _, kind in printed} == set(fields)
@@ -295,3 +301,74 @@ def test_deck_measures_every_npn_collector_emitter_pair():
         for device in cell.devices:
             if device.model == "npn13G2" and not device.is_dummy:
                 assert (device.pins["c"], device.pins["e"]) in measured, device.name
+
+
+# the bracket about the servo's centre
+
+def test_missing_centre_fails():
+    print("a log without cmp_lo's bracket centre")
+    text = "\n".join(line for line in bench_log(BASE).splitlines() if not line.startswith("bench_centre lo")) + "\n"
+    with pytest.raises(BenchError, match="no bracket centre for cmp_lo"):
+        parse(text)
+
+
+@pytest.mark.parametrize("past, fails", [(-0.05, False), (0.01, True)])
+def test_threshold_just_inside_and_just_past_the_bracket(past, fails):
+    print(f"cmp_hi's threshold {past:+g} mV past the edge of its bracket")
+    centres = {name: target for name, target in TARGETS_MV.items()}
+    thresholds = dict(BASE)
+    edge = centres["hi"] + SPAN_V * 1e3
+    thresholds[("hi", "low")] = edge + past
+    text = bench_log(thresholds, centres=centres)
+    if fails:
+        with pytest.raises(BenchError, match="never toggled"):
+            figures(parse(text))
+    else:
+        assert figures(parse(text))["thr_hi_after_low_mv"] == pytest.approx(edge + past, abs=0.03)
+
+
+def test_bracket_follows_the_centre_not_the_target():
+    print("thresholds 40 mV from their targets, found about centres near them")
+    thresholds = {key: value + 40.0 for key, value in BASE.items()}
+    centres = {name: target + 39.0 for name, target in TARGETS_MV.items()}
+    values = figures(parse(bench_log(thresholds, centres=centres)))
+    assert values["thr_mid_mv"] == pytest.approx(40.0, abs=0.03)
+    assert values["threshold_error_mv"] == pytest.approx(42.7, abs=0.03)
+
+
+# clock to output
+
+def _with_delays(text, delays):
+    lines = text.splitlines()
+    end = lines.pop()
+    lines += [f"bench_delay {name} {3 + k} {value}" for name, values in delays.items() for k, value in enumerate(values)]
+    return "\n".join(lines + [end]) + "\n"
+
+
+def test_delay_is_the_mean_of_each_comparators():
+    values = figures(parse(_with_delays(bench_log(BASE), {"hi": [20.0, 24.0], "mid": [18.5], "lo": [22.0, 21.0, 26.0]})))
+    assert values["delay_hi_ps"] == pytest.approx(22.0)
+    assert values["delay_mid_ps"] == pytest.approx(18.5)
+    assert values["delay_lo_ps"] == pytest.approx(23.0)
+
+
+def test_comparator_without_a_delay_prints_none():
+    values = figures(parse(_with_delays(bench_log(BASE), {"hi": [20.0]})))
+    assert "delay_hi_ps" in values and "delay_mid_ps" not in values
+
+
+@pytest.mark.parametrize("delay, fails", [(199.9, False), (200.1, True), (0.1, False), (-0.1, True)])
+def test_delay_just_inside_and_outside_the_cycle(delay, fails):
+    text = _with_delays(bench_log(BASE), {"mid": [delay]})
+    if fails:
+        with pytest.raises(BenchError, match="outside the cycle"):
+            parse(text)
+    else:
+        assert figures(parse(text))["delay_mid_ps"] == pytest.approx(delay)
+
+
+@pytest.mark.parametrize("line", ["bench_delay top 3 20", "bench_delay hi x 20", "bench_delay hi 3 2O", "bench_delay hi 3"])
+def test_garbled_delay_line_fails(line):
+    text = bench_log(BASE).replace("bench_end", line + "\nbench_end")
+    with pytest.raises(BenchError):
+        parse(text)

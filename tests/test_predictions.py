@@ -33,15 +33,36 @@ def test_lists_each_miss(sized, capsys):
     assert "miss: threshold thr_hi_mv at typ" not in text
     assert "miss: trim range_dc_mid_up_mv at fast" in text
     assert "miss: trim step_dc_hi_mv at fast" not in text
-    assert "trim supply_lo_ma" in text
+    assert "trim supply_mid_ma" in text and "trim supply_lo_ma" not in text
+    assert "miss: clock to output delay_mid_ps at cold_low" in text
+    assert "miss: clock to output delay_hi_ps" not in text
+
+
+def test_missing_delay_fails(sized, tmp_path, capsys):
+    run = _copy(tmp_path)
+    log = run / "spec/comparator/slow/post.log"
+    log.write_text(log.read_text().replace("delay_mid_ps", "delay_ps"))
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "printed no delay_mid_ps" in capsys.readouterr().err
+
+
+def test_cell_without_the_unloaded_delay_fails(sized, tmp_path, capsys):
+    import json
+    folder = tmp_path / "old"
+    folder.mkdir()
+    data = json.loads((CASE / "cmp_zero.cell.json").read_text())
+    del data["predictions"]["fast"]["clock_to_output_unloaded_ps"]
+    (folder / "cell.json").write_text(json.dumps(data))
+    assert predictions.main(CASE / "report.json", [sized[0], folder]) == 2
+    assert "size it again" in capsys.readouterr().err
 
 
 def test_missing_trim_figure_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     log = run / "spec/trim/cold_low/post.log"
-    log.write_text(log.read_text().replace("range_dc_lo_down_mv", "range_lo"))
+    log.write_text(log.read_text().replace("range_dc_mid_down_mv", "range_mid"))
     assert predictions.main(run / "report.json", sized) == 2
-    assert "range_dc_lo_down_mv" in capsys.readouterr().err
+    assert "range_dc_mid_down_mv" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("predicted, measured, miss", [(1.21, 1.0, True), (1.19, 1.0, False), (0.79, 1.0, True),

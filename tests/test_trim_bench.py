@@ -31,17 +31,19 @@ def _staircase(dc, balance=2e-5):
     return lines + [f"bench_dc_end states {trim.STATES}"]
 
 
-def _clocked_log(thresholds, span0=0.03, steps0=10, span=0.005, steps=7, hysteresis=0.4, never=None):
+def _clocked_log(thresholds, span0=0.008, steps0=7, span=0.008, steps=7, hysteresis=0.4, never=None):
     """A clocked search as the deck prints it, each comparator bisecting about the bench's centres."""
     lines, cycle = [], 0
-    last, clocked0, previous = {}, {}, 0
+    clocked0 = {}
     for code in trim.CLOCKED_CODES:
         width, count = (span0, steps0) if code == 0 else (span, steps)
         centres = {}
         for name in TARGETS:
-            centre = TARGETS[name] / 1e3 if code == 0 else clocked0[name]
-            if previous:
-                centre = clocked0[name] + code * (last[name] - clocked0[name]) / previous
+            # the deck centres code 0 on its DC threshold and moves it by a share of the DC shift; here
+            # code 0 is centred 2 mV off its threshold and moved by the shift itself
+            centre = thresholds[name][0] / 1e3 + 0.002
+            if code:
+                centre = clocked0[name] + (thresholds[name][code] - thresholds[name][0]) / 1e3
             centres[name] = centre
             lines.append(f"bench_centre {code} {name} {centre * 1e3:.6g}")
         lines.append(f"bench_bisect {code} span_v {width:g} steps {count}")
@@ -65,11 +67,9 @@ def _clocked_log(thresholds, span0=0.03, steps0=10, span=0.005, steps=7, hystere
                         decision = 0.3
                     lines.append(f"bench_trial {code} {name} {cycle} {word} {step} {value * 1e3:.9g} {decision}")
                     brackets[(side, name)] = [low, value] if decision > 0 else [value, high]
-        for name in TARGETS:
-            last[name] = sum(sum(brackets[(side, name)]) / 2 for side in "np") / 2
-            if code == 0:
-                clocked0[name] = last[name]
-        previous = code
+        if code == 0:
+            for name in TARGETS:
+                clocked0[name] = sum(sum(brackets[(side, name)]) / 2 for side in "np") / 2
     return lines, cycle
 
 
@@ -85,10 +85,11 @@ def _log(folder, dc, clocked, drop_vce=None, **options):
     return folder / "run.log"
 
 
-def _curves(lean=0.0, reverse_lo=True):
-    dc = {name: _states(lambda code, name=name: TARGETS[name] + (-1 if name == "lo" and reverse_lo else 1)
+def _curves(lean=0.0, reverse="mid"):
+    # the comparator named by reverse has its threshold falling with the code, as cmp_lo's did
+    dc = {name: _states(lambda code, name=name: TARGETS[name] + (-1 if name == reverse else 1)
                         * _tanh_curve(code, lean=lean)) for name in TARGETS}
-    clocked = {name: {code: TARGETS[name] + 0.9 * (-1 if name == "lo" and reverse_lo else 1) * _tanh_curve(code)
+    clocked = {name: {code: TARGETS[name] + 0.9 * (-1 if name == reverse else 1) * _tanh_curve(code)
                       for code in trim.CLOCKED_CODES} for name in TARGETS}
     return dc, clocked
 
@@ -99,7 +100,7 @@ def test_whole_log_gives_every_figure(tmp_path):
     values = trim.figures(trim.parse(_log(tmp_path, dc, clocked).read_text()))
     end = _tanh_curve(31, lean=0.02) - _tanh_curve(30, lean=0.02)
     assert values["step_mv"] == pytest.approx(end, abs=1e-6)
-    assert values["step_dc_hi_at"] == 31 and values["step_dc_lo_at"] == 31
+    assert values["step_dc_hi_at"] == 31 and values["step_dc_mid_at"] == 31
     assert values["range_mv"] == pytest.approx(0.9 * _tanh_curve(31), abs=0.1)
     assert values["vce_max_v"] == pytest.approx(1.05)
     assert values["supply_mid_ma"] == pytest.approx(2.99)
@@ -179,8 +180,8 @@ def test_search_that_never_toggles_fails(tmp_path):
 def test_missing_vce_and_missing_log_fail(tmp_path, capsys):
     print("a Vce line missing, then no log")
     dc, clocked = _curves()
-    log = _log(tmp_path, dc, clocked, drop_vce=("lo", "qtc"))
-    with pytest.raises(BenchError, match="lo qtc"):
+    log = _log(tmp_path, dc, clocked, drop_vce=("mid", "qtc"))
+    with pytest.raises(BenchError, match="mid qtc"):
         trim.figures(trim.parse(log.read_text()))
     assert trim.main([str(tmp_path / "nothing.log")]) == 1
     assert "no bench log" in capsys.readouterr().err
@@ -198,7 +199,13 @@ def test_step_against_the_atanh_formula():
     print("DC step of the typ schematic run against 2 nF VT atanh(I_t / I_M)")
     # cmp_mid is an equal pair, so the shift is 2 nF VT atanh(I_t / I_M) with the emitter resistances'
     # share on top (a tenth to a fifth here); I_lsb 29 uA, I_M 2 mA as sized
-    parsed = trim.parse((CASES / "trim_typ_staircase.txt").read_text() + "bench_end cycles 0\n")
+    # the fixture's staircase holds cmp_hi, cmp_mid and cmp_lo; the bench now runs the first two, so the
+    # cmp_lo column is left out here
+    lines = []
+    for line in (CASES / "trim_typ_staircase.txt").read_text().splitlines():
+        words = line.split()
+        lines.append(" ".join(words[:4] + words[5:]) if words[:1] == ["bench_dc"] else line)
+    parsed = trim.parse("\n".join(lines) + "\nbench_end cycles 0\n")
     mid = trim.by_code(trim.dc_thresholds(parsed)["mid"])
     ratio = 29e-6 / 2e-3
     for low, high in ((0, 1), (15, 16), (30, 31), (-1, 0), (-31, -30)):

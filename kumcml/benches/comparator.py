@@ -56,8 +56,9 @@ def _count(word, line):
 
 
 def parse(text: str) -> dict:
-    """The bisection set-up, presets, trials, Vce lines and end line of a comparator bench log."""
-    found = {"span_v": None, "steps": None, "cycles": [], "vce": {}, "end": None}
+    """The bisection set-up (each comparator's bracket centre, its half-width and step count), presets,
+    trials, Vce lines and end line of a comparator bench log."""
+    found = {"centre_mv": {}, "span_v": None, "steps": None, "cycles": [], "vce": {}, "delay_ps": {}, "end": None}
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("bench_"):
@@ -65,7 +66,11 @@ def parse(text: str) -> dict:
         if found["end"] is not None:
             raise BenchError(f"a bench line after the end line: {line.strip()}")
         kind = words[0].removeprefix("bench_")
-        if kind == "bisect":
+        if kind == "centre":
+            if len(words) != 3 or words[1] not in TARGETS_MV or words[1] in found["centre_mv"]:
+                raise BenchError(f"garbled or repeated centre line: {line.strip()}")
+            found["centre_mv"][words[1]] = _number(words[2], line)
+        elif kind == "bisect":
             if len(words) != 5 or words[1] != "span_v" or words[3] != "steps":
                 raise BenchError(f"garbled bisection line: {line.strip()}")
             found["span_v"], found["steps"] = _number(words[2], line), _count(words[4], line)
@@ -79,6 +84,14 @@ def parse(text: str) -> dict:
                 raise BenchError(f"garbled trial line: {line.strip()}")
             found["cycles"].append(Trial(words[1], _count(words[2], line), words[3], _count(words[4], line),
                                          _number(words[5], line), _number(words[6], line)))
+        elif kind == "delay":
+            if len(words) != 4 or words[1] not in TARGETS_MV:
+                raise BenchError(f"garbled delay line: {line.strip()}")
+            _count(words[2], line)
+            delay = _number(words[3], line)
+            if not 0 < delay < 200:
+                raise BenchError(f"a clock-to-output delay outside the cycle: {line.strip()}")
+            found["delay_ps"].setdefault(words[1], []).append(delay)
         elif kind == "vce":
             if len(words) != 4 or words[1] not in TARGETS_MV or words[2] not in DEVICES:
                 raise BenchError(f"garbled Vce line: {line.strip()}")
@@ -91,6 +104,9 @@ def parse(text: str) -> dict:
             raise BenchError(f"unknown bench line: {line.strip()}")
     if found["span_v"] is None:
         raise BenchError("the log has no bisection line; did the bench run?")
+    missing = [name for name in TARGETS_MV if name not in found["centre_mv"]]
+    if missing:
+        raise BenchError(f"the log has no bracket centre for cmp_{', cmp_'.join(missing)}")
     if found["end"] is None:
         raise BenchError("the log has no end line; the bench stopped early or the log was cut")
     return found
@@ -121,7 +137,7 @@ def follow(cycles, comparator):
 
 
 def bisect(trials, target_mv, span_mv, steps):
-    """Replay one bisection and return the midpoint of its last bracket, in mV."""
+    """Replay one bisection over target_mv +- span_mv and return the midpoint of its last bracket, in mV."""
     if [trial.step for trial in trials] != list(range(steps)):
         raise BenchError(f"expected trials 0 to {steps - 1}, found {[trial.step for trial in trials]}")
     low, high = target_mv - span_mv, target_mv + span_mv
@@ -149,15 +165,15 @@ def figures(parsed) -> dict:
     if parsed["end"] != last:
         raise BenchError(f"the end line counts {parsed['end']} cycles but the log's last cycle is {last}")
 
-    # bisect after each previous decision
+    # bisect after each previous decision, about the comparator's static threshold from the servo
     thresholds = {}
-    for comparator, target in TARGETS_MV.items():
+    for comparator in TARGETS_MV:
         trials = follow([cycle for cycle in parsed["cycles"] if cycle.comparator == comparator], comparator)
         for after in AFTER:
             search = [trial for trial in trials if trial.after == after]
             if not search:
                 raise BenchError(f"no trials of cmp_{comparator} after a {after} decision")
-            thresholds[(comparator, after)] = bisect(search, target, span_mv, steps)
+            thresholds[(comparator, after)] = bisect(search, parsed["centre_mv"][comparator], span_mv, steps)
 
     values = {}
     for comparator, target in TARGETS_MV.items():
@@ -169,12 +185,19 @@ def figures(parsed) -> dict:
     values["threshold_error_mv"] = max(abs(value - TARGETS_MV[comparator]) for (comparator, _), value in thresholds.items())
 
     values["vce_max_v"] = largest_vce(parsed["vce"], DEVICES)
+
+    # clock to output after a preset that turned the decision over, the mean of each comparator's; a
+    # comparator without one prints none, and the prediction check, which wants it, fails
+    for comparator in TARGETS_MV:
+        delays = parsed["delay_ps"].get(comparator, [])
+        if delays:
+            values[f"delay_{comparator}_ps"] = sum(delays) / len(delays)
     return values
 
 
-def largest_vce(found: dict, devices) -> float:
+def largest_vce(found: dict, devices, comparators=TARGETS_MV) -> float:
     """The largest Vce of the log, with every comparator's device groups present."""
-    missing = [f"{comparator} {device}" for comparator in TARGETS_MV for device in devices
+    missing = [f"{comparator} {device}" for comparator in comparators for device in devices
                if (comparator, device) not in found]
     if missing:
         raise BenchError(f"no Vce for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")

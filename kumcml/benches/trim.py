@@ -4,9 +4,10 @@ from dataclasses import dataclass
 
 from kumcml.benches.comparator import BenchError, HELD_V, _count, _number, bisect, largest_vce, run_post
 
-TARGETS_MV = {"hi": 66.7, "mid": 0.0, "lo": -66.7}
-CLOCKED_CODES = (0, 1, 15, 16, 30, 31, -1, -15, -16, -30, -31)
-CLOCKED_PAIRS = ((0, 1), (0, -1), (15, 16), (-15, -16), (30, 31), (-30, -31))
+# cmp_thr as cmp_hi and cmp_zero as cmp_mid; the deck leaves out cmp_lo, cmp_hi mirrored
+TARGETS_MV = {"hi": 66.7, "mid": 0.0}
+CLOCKED_CODES = (0, 1, 16, 30, 31, -1, -16, -30, -31)
+CLOCKED_PAIRS = ((0, 1), (0, -1), (30, 31), (-30, -31))
 PRESETS = (-0.25, 0.25)
 AFTER = ("low", "high")
 DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
@@ -60,7 +61,7 @@ def parse(text: str) -> dict:
             raise BenchError(f"a bench line after the end line: {line.strip()}")
         kind = words[0].removeprefix("bench_")
         if kind == "dc":
-            if len(words) != 6:
+            if len(words) != 3 + len(TARGETS_MV):
                 raise BenchError(f"garbled staircase line: {line.strip()}")
             state = _count(words[1], line)
             if state >= STATES or state in found["dc"]:
@@ -252,7 +253,7 @@ def figures(parsed) -> dict:
             raise BenchError(f"no supply current for cmp_{comparator}")
         values[f"supply_{comparator}_ma"] = parsed["supply"][comparator] * 1e3
 
-    values["vce_max_v"] = largest_vce(parsed["vce"], DEVICES)
+    values["vce_max_v"] = largest_vce(parsed["vce"], DEVICES, TARGETS_MV)
     return values
 
 

@@ -70,8 +70,8 @@ def compare(rows, tolerance=TOLERANCE):
 
 
 def gather(spec_folder: Path, thr_cell, zero_cell):
-    """The rows to compare: thresholds, trim step and range and supply current at every corner, offset sigma
-    where mismatch was sampled."""
+    """The rows to compare: thresholds, clock-to-output delay, trim step and range and supply current at every
+    corner, offset sigma where mismatch was sampled."""
     rows = []
     for corner in CORNERS:
         figures = log_figures(spec_folder / "comparator" / corner / "post.log")
@@ -80,10 +80,18 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
             if name not in figures:
                 raise PredictionError(f"the comparator bench at {corner} printed no {name}")
             rows.append((f"threshold {name}", corner, sign * predicted, figures[name]))
+        # clock to output, predicted from the npn13G2 tables without a fanout load, as the bench has none
+        for name, cell in (("delay_hi_ps", thr_cell), ("delay_mid_ps", zero_cell), ("delay_lo_ps", thr_cell)):
+            if name not in figures:
+                raise PredictionError(f"the comparator bench at {corner} printed no {name}")
+            if "clock_to_output_unloaded_ps" not in cell.predictions[corner]:
+                raise PredictionError(f"{cell.name} has no unloaded clock-to-output prediction; size it again")
+            rows.append((f"clock to output {name}", corner, cell.predictions[corner]["clock_to_output_unloaded_ps"],
+                         figures[name]))
     # trim step and range by the DC method (the servo staircase), and each cell's supply current at code 0
     for corner in CORNERS:
         figures = log_figures(spec_folder / "trim" / corner / "post.log")
-        for comparator, cell in (("hi", thr_cell), ("mid", zero_cell), ("lo", thr_cell)):
+        for comparator, cell in (("hi", thr_cell), ("mid", zero_cell)):
             predicted = cell.predictions[corner]
             wanted = {f"step_dc_{comparator}_mv": max(predicted["trim_step_end_up_mv"], predicted["trim_step_end_down_mv"]),
                       f"range_dc_{comparator}_up_mv": predicted["trim_range_up_mv"],

@@ -58,14 +58,3 @@ def area_sensitivity(current: float, model: dict, temp_c: float) -> dict:
     high = nvt * x / (injection(current, model) * math.sqrt(1 + 4 * x))
     resistive = current * emitter_resistance(model, temp_c)
     return {"nvt": nvt, "re": resistive, "high_injection": high, "total": nvt + resistive + high}
-
-
-def bc_capacitance(model: dict) -> float:
-    """Zero-bias base-collector capacitance of one instance: cjc, cjep and cbco."""
-    return model["cjc"] + model["cjep"] + model["cbco"]
-
-
-def be_capacitance(current: float, model: dict, temp_c: float) -> float:
-    """Base-emitter capacitance: depletion at forward bias (about 2 cje), cbeo and diffusion gm tf."""
-    gm = current / (emission(model, temp_c) * pdk.thermal_voltage(temp_c))
-    return 2 * model["cje"] + model["cbeo"] + gm * model["tf"]

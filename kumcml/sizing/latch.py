@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from kumcml import pdk
 from kumcml.cells import latch as latch_cell
-from kumcml.sizing import hbt
+from kumcml.sizing import hbt, tables
 
 SUMMING_CM = 0.2          # summing node below VDD
 CLOCK_CM = 0.92           # clock pair bases below VDD, from the clock buffer's followers
@@ -232,25 +232,28 @@ def offset_sigma(spec, corner, counts, sizes, nx=1):
 
 def input_capacitance(spec, corner, counts, nx=1, degeneration=0.0):
     """Capacitance on each input at balance: Cbc times (1 + track gain) and half the Cbe of each instance."""
-    model = hbt.params(nx, corner)
     gain = track_gain(spec, corner, counts, nx, degeneration)
     half = master_current(spec) / 2
     found = {}
     for side, count in zip("ab", counts):
-        cbe = hbt.be_capacitance(half / count, model, corner.temp)
-        found[side] = count * (hbt.bc_capacitance(model) * (1 + gain) + cbe / 2)
+        cbe = tables.be_capacitance(half / count, nx, corner)
+        found[side] = count * (tables.bc_capacitance(half / count, nx, corner) * (1 + gain) + cbe / 2)
     return found
 
 
-def clock_to_output(spec, corner, sizes):
-    """Slave clock-to-output delay, ln 2 R_L C_out plus the transit of the switched current."""
+def clock_to_output(spec, corner, sizes, fanout=FANOUT_CAP):
+    """Slave clock-to-output delay into a load of fanout: ln 2 R_L C_out plus 1 / (2 pi fT) of the slave's
+    sense pair and of its regenerative pair, each at its share of the tail. Cbe, Cbc and fT come from the
+    characterisation tables; the collector-substrate capacitance cjcp from the model card."""
     sense = hbt.params(sizes.slave_nx, corner)
     regen = hbt.params(sizes.regen_nx, corner)
     half = spec.tail / 2
-    cout = (sizes.slave_count * (hbt.bc_capacitance(sense) + sense["cjcp"])
-            + sizes.regen_count * (hbt.bc_capacitance(regen) + regen["cjcp"])
-            + sizes.regen_count * hbt.be_capacitance(half / sizes.regen_count, regen, corner.temp) / 2 + FANOUT_CAP)
-    return math.log(2) * load_resistance_at(spec, corner) * cout + regen["tf"] * 2
+    sense_current, regen_current = half / sizes.slave_count, half / sizes.regen_count
+    cout = (sizes.slave_count * (tables.bc_capacitance(sense_current, sizes.slave_nx, corner) + sense["cjcp"])
+            + sizes.regen_count * (tables.bc_capacitance(regen_current, sizes.regen_nx, corner) + regen["cjcp"])
+            + sizes.regen_count * tables.be_capacitance(regen_current, sizes.regen_nx, corner) / 2 + fanout)
+    return (math.log(2) * load_resistance_at(spec, corner) * cout + tables.transit(sense_current, sizes.slave_nx, corner)
+            + tables.transit(regen_current, sizes.regen_nx, corner))
 
 
 def operating_points(spec, corner, sizes, counts):
@@ -448,6 +451,7 @@ def size_latch(spec: LatchSpec, generator: str):
             "track_gain": track_gain(spec, corner, counts, degeneration=emitter),
             "cin_small_ff": capacitance["a"] * 1e15, "cin_large_ff": capacitance["b"] * 1e15,
             "clock_to_output_ps": clock_to_output(spec, corner, sizes) * 1e12,
+            "clock_to_output_unloaded_ps": clock_to_output(spec, corner, sizes, fanout=0.0) * 1e12,
             "vce_max_v": max(vce for _, vce, _ in listing),
             "trim_lsb_ua": unit * 1e6, "trim_full_scale_ma": unit * TRIM_CODES * 1e3,
             **{f"trim_{key}_mv": value * 1e3 for key, value in trim.items()},

@@ -15,6 +15,8 @@ kumcml emit gds build/cmp_thr
 
 The latch is a static CML master-slave pair with the ports INP/INN, CKP/CKN, OUTP/OUTN, VBN (the bias mirror's gate), TR0 to TR5 (the static trim code, 0 or VDD), VDD and VSS. The master tracks while CKN is high, so the decision is taken at the CKP rising edge. An unequal sense pair embeds the threshold, devices held off with base and emitter on VDD balance the collector capacitance of its two outputs, neutralising junctions cancel the slave's kickback into the master, and the master runs at twice the slave's current so that it keeps little of the last decision. The trim DAC is a sign and 5-bit magnitude current DAC into the master's outputs (TR5 high for a negative code, which lowers the threshold); its current flows only while the master tracks. doc/trim.rst describes it and its bench. doc/design_review.rst lists the findings behind these choices, doc/offset_budget.rst splits the offset by device group, and doc/bench_cost.rst records what the comparator bench costs. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m). Bad input gives one line on stderr, exit status 2, and no file.
 
+`kumcml characterise npn13G2 --corners typ,fast,slow` runs the kit's npn13G2 in ngspice for Nx = 1 to 10 over collector currents from 10 uA to 3 mA an emitter at Vce = 1.0 V, one ngspice run a corner and Nx spread over the cores, and writes a table of Vbe, beta, gm, Cbe, Cbc and fT a corner (`npn13G2_CORNER.csv`) with a plot of fT and gm. The sizing reads the committed tables in data/characterisation for the HBT's capacitances and transit time; `make tables` writes them and the plots in doc/characterisation, and doc/characterisation.rst describes the method and the checks.
+
 `kumcml check layout build/cmp_thr build/cmp_zero` reads each cell's GDS and fails when the centroids of the two sides of a match group differ by more than 0.1 um in x or y, when a row of a group does not start and end with a dummy, or when the GDS or one of a group's instances is missing.
 
 `python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples 16 -o build/contributors` runs the comparator bench with the kit's mismatch on one device group at a time and prints each group's offset sigma, and with the group `all` each group's share of the variance.
@@ -26,7 +28,7 @@ make
 make check
 ```
 
-`make` installs the package and builds every netlist and layout into build/. `make check` runs the tests with pytest and the layout matching check on every built cell, then `signoff run signoff/dfe_slice.toml`, then prints the sizing predictions (thresholds, offset sigma, trim step and range, supply current) beside the sign-off figures with a list of those that differ by more than 20 %.
+`make` installs the package, builds the npn13G2 tables into build/characterisation (which signoff holds to the committed ones) and every netlist and layout into build/. `make check` runs the tests with pytest and the layout matching check on every built cell, then `signoff run signoff/dfe_slice.toml`, then prints the sizing predictions (thresholds, clock-to-output delay, offset sigma, trim step and range, supply current) beside the sign-off figures with a list of those that differ by more than 20 %.
 
 The project needs the machine's own tools: `signoff` (the sign-off command), ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a signoff run whose last line is `SIGNOFF PASS` is signed off. Until then, every row, cell, view and fault that is not yet built or not yet met stands in signoff/pending, which CI prints after every run.
 
@@ -38,4 +40,5 @@ The project needs the machine's own tools: `signoff` (the sign-off command), ngs
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest tests, with test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design notes and the design review table |
+| data/ | the committed npn13G2 characterisation tables, which the sizing reads |
+| doc/ | design notes, the design review table and the characterisation plots |
