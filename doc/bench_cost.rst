@@ -74,7 +74,7 @@ Searches about the static threshold (2026-12-21)
 
 With the trim DAC in the cells, the comparator bench's 84 runs (then ±120 mV in 12 steps about each target, 55 cycles) and the trim bench's four runs made the clean-clone CI run of 0b11cc1 57 min 47 s on eight cores. The bench now first runs a servo with the clock held in track, 3 ns at a 50 ps largest step, that finds each comparator's static threshold, and then searches ±16 mV in 8 steps (0.125 mV) about it: 7 warm-up cycles, 32 of search and 3 presets at the end that time the clock-to-output delay, 42 in all. A threshold outside its bracket still fails the run (the search never toggles), and under the ratio_one fault the servo finds the faulted threshold, so the bracket follows it. Each servo integrator's node has 1 Gohm to ground: without it the clocked transient's operating point failed at slow.
 
-Run by hand with ngspice on the extracted cells of 0b11cc1 at typ, both decks at once on one machine, one thread each, with other runs beside them: the old deck took 3 min 12 s and the new one, before its three delay cycles, 2 min 19 s (0.72).
+Run with ngspice outside signoff, on the extracted cells of 0b11cc1 at typ, both decks at once on one machine, one thread each, with other runs beside them: the old deck took 3 min 12 s and the new one, before its three delay cycles, 2 min 19 s (0.72). In the clean-clone CI run of c71050e, eight runs at a time, each sampled run took 167 to 197 s against 201 s in that of 0b11cc1: the clocked transient is 8.5 ns against 11.1 ns, but every trial of the narrower search lies near the threshold, where the regeneration is slow and the time steps short.
 
 ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` of the new deck at the four corners, after extraction, against the clean-clone CI run of 0b11cc1 (old deck, same cells):
 

@@ -28,18 +28,18 @@ Findings of the design review
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
-     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. The regenerative pair's term is no longer divided by the track gain (finding L6). The rows are not met: see the attempts below and doc/offset_budget.rst.
+     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. The regenerative pair's term is no longer divided by the track gain (finding L6). The rows are not met: see the attempts below and Offset budget of the comparators.
      - tests/test_sizing.py holds the per-instance sensitivity and the sense-pair sigma against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``; ``python3 -m kumcml.benches.contributors`` splits the sigma by device group.
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
      - The sizing applies nF with tnf, vbic_re, xre and rth per corner, scales the static threshold by a clocked factor measured on the extracted cells (0.964), and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least: 4 against 38 (N = 9.5). With the balancing devices on VDD (finding L5) and a 2 mA master (finding L7) the row is met after extraction, with 0.7 mV to spare since the layout of the trim change.
-     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.11 mV at slow, 10.28 at fast, 7.24 at cold_low, 3.25 at typ in the clean-clone CI run of 0b11cc1, 2026-12-20; 10.69, 10.52, 7.94 and 3.72 before the trim DAC), and ``make check`` prints the sizing prediction beside each figure.
+     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.51 mV at slow, 10.24 at fast, 6.99 at cold_low, 3.28 at typ in the clean-clone CI run of c71050e, 2026-12-21, with the searches about the servo's threshold; 10.11, 10.28, 7.24 and 3.25 in that of 0b11cc1; 10.69, 10.52, 7.94 and 3.72 before the trim DAC), and ``make check`` prints the sizing prediction beside each figure.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
      - The unit current is sized from the end-code step at slow under the full-scale limit of 45 % of the master tail (29.0 uA, 0.899 mA at code 31 of a 2 mA master), and the trim current flows only while the master tracks (clock pair QTC/QTD), so the regenerative pair never holds against it (finding L10). The DC walk meets both rows at every corner; the clocked method does not (finding L12).
-     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31 (±15 too until 2026-12-21), each search failing unless both decisions occur. Figures in doc/trim.rst.
+     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31 (±15 too until 2026-12-21), each search failing unless both decisions occur. Figures in Offset-trim DAC, Figures.
    * - 6
      - Kickback at track entry leaves a residue of 3 to 7 mV on the summing node.
      - medium
@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
-     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (doc/bench_cost.rst): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints. Since 2026-12-21 both benches search about static thresholds (finding L14): the comparator bench ±16 mV in 8 steps about a servo's threshold, the trim bench ±8 mV in 7 steps about brackets from its DC walk, at codes 0, ±1, ±16, ±30 and ±31, with cmp_hi and cmp_mid only.
-     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save.
+     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (Comparator bench cost): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints. Since 2026-12-21 both benches search about static thresholds (finding L14): the comparator bench ±16 mV in 8 steps about a servo's threshold, the trim bench ±8 mV in 7 steps about brackets from its DC walk, at codes 0, ±1, ±16, ±30 and ±31, with cmp_hi and cmp_mid only.
+     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -104,7 +104,7 @@ These came from the comparator bench on the first built latches and are not in t
      - The regenerative pair's offset reaches the input almost undivided, where the equations divided it by the track gain (about 1.9). With mismatch on the regenerative pair alone, 12 fixed seeds at slow on the schematic cells of cdf513a gave 3.17, 3.01 and 3.84 mV (cmp_hi, cmp_mid, cmp_lo) against 1.38 mV predicted, that is 1.0 to 1.3 times the pair's own Vbe sigma (3.02 mV). The master's held difference decays while the clock pair hands the tail over, and the regenerative pair's offset current acts in that window. This was the term missing from cmp_zero's prediction.
      - high
      - The sizing refers the regenerative pair's sigma to the input with a factor of 1.1 in place of 1 / track gain. It now predicts 3.76 and 3.45 mV at slow for the cdf513a cells (80 extracted samples: 3.46 and 3.95 mV).
-     - ``python3 -m kumcml.benches.contributors`` (doc/offset_budget.rst); ``make check`` prints the offset predictions beside the sign-off figures.
+     - ``python3 -m kumcml.benches.contributors`` (Offset budget of the comparators); ``make check`` prints the offset predictions beside the sign-off figures.
    * - L7
      - More regenerative instances lower that term but raise the master's hysteresis at slow steeply. Schematic, 1 mA master, slow: 4 a side 1.05 mV, 6 a side 3.9 mV, 8 a side 8 to 10 mV, 12 a side 23 mV, 16 a side 40 mV. A 25 uA bleed on the regenerative pair's common emitter did not help (10.1 against 9.7 mV at 8 a side). A faster master does: 1.5 mA with 6 a side gave 0.94 mV and 2 mA with 8 a side 0.23 mV on the schematic, but 8 a side at 2 mA still gave 8.7 mV after extraction.
      - high
@@ -144,7 +144,7 @@ These came from the comparator bench on the first built latches and are not in t
      - The comparator bench's 84 runs and the trim bench's four made CI 57 min 47 s on eight cores (finding 8). Centring each search on a static threshold shortens it, but the comparator bench's searches now end about 3 ns sooner after power-up, with the instances' thermal time constant about 5 ns, and cmp_hi's thresholds at slow rose by 0.3 to 0.4 mV (threshold_error 10.51 mV against 10.11).
      - medium
      - The comparator bench first runs a servo with the clock held in track (3 ns at a 50 ps step) and searches ±16 mV in 8 steps about each comparator's static threshold (it searched ±120 mV in 12 steps about the target); three presets at the end time the clock-to-output delay. The trim bench drops cmp_lo (cmp_hi mirrored without mismatch), holds each code of its DC walk 1 ns (2 ns for +15 to +16) and bisects ±8 mV in 7 steps about brackets from its DC walk.
-     - Typ, extracted, both decks at once on one machine, one thread each, with other runs beside them: 2 min 19 s against 3 min 12 s for the comparator bench (the new deck before its three delay cycles were added). ``signoff sim`` of both benches at the four corners (2026-12-21) and the clean-clone CI run named in finding 8.
+     - Typ, extracted, both decks at once on one machine, one thread each, with other runs beside them: 2 min 19 s against 3 min 12 s for the comparator bench (the new deck before its three delay cycles were added). ``signoff sim`` of both benches at the four corners (2026-12-21) and the clean-clone CI run of c71050e (finding 8), whose sampled comparator runs took 167 to 197 s each against 201 s before: less gain than the side-by-side run showed, as every trial of the narrower search lies near the threshold, where the regeneration is slow. The trim bench's clocked transient starts from an operating point that signoff notes as found only by ngspice's transient fallback (its servo nodes float while the servo is off, as the comparator bench's did before their 1 Gohm); this was so before the change as well and is not mended yet.
 
 Cases of the second review
 --------------------------
@@ -262,10 +262,10 @@ The offset rows are not met. Each attempt below kept the threshold row in view; 
      - typ 3.63 / 2.21 / 3.80; slow 4.76 / 2.99 / 4.93 (40 samples each); offset_sigma_mid met, by 0.006 mV at slow
      - ``signoff run signoff/dfe_slice.toml`` on the extracted cells
    * - As built: the same with the trim DAC at code 0 and the layout of the trim change
-     - typ 3.95 / 2.27 / 3.47; slow 5.30 / 3.009 / 4.73 (40 samples each); offset_sigma_mid now misses by 0.009 mV
+     - typ 3.95 / 2.27 / 3.47; slow 5.30 / 3.009 / 4.73 (40 samples each, CI run of 0b11cc1); with the searches about the servo's threshold (CI run of c71050e): typ 4.05 / 2.35 / 3.53, slow 5.26 / 3.13 / 4.63
      - clean-clone CI run of 0b11cc1 (2026-12-20)
 
-Every attempt after the first carries the 4 against 38 sense pair, with 356 to 371 fF on its large side at cold_low, and 10 or 12 instances a side in cmp_zero, so the summing node and R_S are about those of the cells as built in doc/offset_budget.rst (about 600 fF, R_S of 43 to 45 ohm for 6 GHz, some 3 mA more in the summer and taps). The degenerated pair of the review would have had less (113 fF against 168 fF at typ in its AC run).
+Every attempt after the first carries the 4 against 38 sense pair, with 356 to 371 fF on its large side at cold_low, and 10 or 12 instances a side in cmp_zero, so the summing node and R_S are about those of the cells as built in Offset budget of the comparators (about 600 fF, R_S of 43 to 45 ohm for 6 GHz, some 3 mA more in the summer and taps). The degenerated pair of the review would have had less (113 fF against 168 fF at typ in its AC run).
 
 The trade is between two effects of the master's speed. A faster master keeps less of the last decision (the hysteresis that the threshold row counts), but the regenerative pair's offset counts almost undivided (L6), and more regenerative instances slow the master again (L7). For cmp_thr the cells as built meet the threshold row at the cost of its offset rows; the trim range that both together ask for is threshold_error + 3 sigma: 22.1 mV for the cdf513a cells (11.69 + 3 x 3.46) and 25.5 mV for the cells as built (10.69 + 3 x 4.93), so by that measure the cells as built are worse for cmp_thr. For cmp_zero the two are about equal (4.6 + 3 x 2.99 = 13.6 mV against 1.9 + 3 x 3.95 = 13.8 mV), because its lower sigma comes with the systematic offset of L8. A master that tracks and regenerates with separate currents, or a reset of the master outputs at the start of track, would lift the trade; neither is built.
 
