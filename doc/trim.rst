@@ -109,7 +109,7 @@ After extraction, from ``signoff sim signoff/dfe_slice.toml trim`` on the cells 
      - 18.42
      - 1.250
 
-With the bench as it is since 2026-12-21 (cmp_hi and cmp_mid, 1 ns a code, searches of ±8 mV in 7 steps about brackets from the DC walk), ``signoff sim signoff/dfe_slice.toml trim`` after extraction, and the clean-clone CI run of c71050e alike, gave step_mv 2.42 (typ), 2.66 (slow), 2.25 (fast) and 2.14 mV (cold_low), range_mv 17.97, 22.43, 14.94 and 18.17 mV, and vce_max_v 1.277, 1.287, 1.269 and 1.258 V; the DC walk's steps 0.99 to 1.31 mV and ranges 25.6 to 35.7 mV. The clocked figures lie up to 0.28 mV from the table's, two steps of the shorter search, always on the same side of the rows.
+With the bench as it is since 2026-12-21 (cmp_hi and cmp_mid, 1 ns a code, searches of ±8 mV in 7 steps about brackets from the DC walk), ``signoff sim signoff/dfe_slice.toml trim`` after extraction, and the clean-clone CI run of c71050e alike, gave step_mv 2.42 (typ), 2.66 (slow), 2.25 (fast) and 2.14 mV (cold_low), range_mv 17.96, 22.43, 14.94 and 18.17 mV, and vce_max_v 1.277, 1.287, 1.269 and 1.258 V; the DC walk's steps 0.99 to 1.31 mV and ranges 25.6 to 35.7 mV. The clocked figures lie up to 0.28 mV from the table's, two steps of the shorter search, always on the same side of the rows.
 
 The DC walk meets both rows at every corner, and the Vce row is met. The clocked method meets neither: its largest step always lies between codes 0 and -1, and its shift at code 31 is 0.6 to 0.7 of the DC shift. While the master holds, the sign pair's emitter node TRS carries no current and the active cascode recharges it from its master output at the start of the regenerative phase; QTC discharges it again at the next track entry. The design review (finding L12) records the cause and the attempts.
 
