@@ -300,10 +300,10 @@ def characterise(corners: list, nxs: list, output: Path, plots: Path, jobs: int,
             rows = [entry for nx in nxs for entry in results[(corner.name, nx)]]
             path = output / f"{DEVICE}_{corner.name}.csv"
             picture = plots / f"{DEVICE}_{corner.name}.png"
-            (path.parent / (path.name + ".part")).write_text(table_text(corner, rows))
             staged.append(path)
-            plot(corner, rows, picture.parent / (picture.name + ".part"))
+            (path.parent / (path.name + ".part")).write_text(table_text(corner, rows))
             staged.append(picture)
+            plot(corner, rows, picture.parent / (picture.name + ".part"))
     except BaseException:
         for path in staged:
             (path.parent / (path.name + ".part")).unlink(missing_ok=True)
