@@ -117,7 +117,7 @@ alter vhold dc = 0
 delete all
 save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
 foreach c $comparators
-  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trs x{$c}.trk x{$c}.trv
+  save x{$c}.mn x{$c}.mp x{$c}.pp x{$c}.pn x{$c}.ep x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trk
 end
 stop when time > $&boundary
 tran 1p $&finish 0 5p
@@ -215,6 +215,10 @@ end
 let finished = time[length(time) - 1] * 1e9
 echo simulated_ns $&finished
 foreach c $comparators
+  let vce = vecmax(v(x{$c}.pn) - v(x{$c}.ep))
+  echo bench_vce $c qpa $&vce
+  let vce = vecmax(v(x{$c}.pp) - v(x{$c}.ep))
+  echo bench_vce $c qpb $&vce
   let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
   echo bench_vce $c qsma $&vce
   let vce = vecmax(v(x{$c}.mp) - v(x{$c}.esm))
@@ -239,21 +243,13 @@ foreach c $comparators
   echo bench_vce $c qcsa $&vce
   let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
   echo bench_vce $c qcsb $&vce
-  let vce = vecmax(v(x{$c}.mn) - v(vdd))
-  echo bench_vce $c qbm $&vce
   let vce = vecmax(v(cop_$c) - v(x{$c}.mp))
   echo bench_vce $c qnsa $&vce
   let vce = vecmax(v(con_$c) - v(x{$c}.mn))
   echo bench_vce $c qnsb $&vce
-  let vce = vecmax(v(x{$c}.trs) - v(x{$c}.trk))
-  echo bench_vce $c qtc $&vce
-  let vce = vecmax(v(x{$c}.trv) - v(x{$c}.trk))
-  echo bench_vce $c qtd $&vce
-  let vce = vecmax(v(vdd) - v(x{$c}.trv))
-  echo bench_vce $c qtv $&vce
-  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.trs))
+  let vce = vecmax(v(x{$c}.pp) - v(x{$c}.trk))
   echo bench_vce $c qkp $&vce
-  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.trs))
+  let vce = vecmax(v(x{$c}.pn) - v(x{$c}.trk))
   echo bench_vce $c qkn $&vce
 end
 echo bench_end cycles $&cycle

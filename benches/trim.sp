@@ -11,8 +11,8 @@ Offset-trim bench
 * thresholds are taken in track mode by a servo in a transient that steps slowly through the codes.
 * The bench holds cmp_thr (as cmp_hi) and cmp_zero (as cmp_mid). cmp_lo, which the comparator bench runs
 * as cmp_thr with its inputs and outputs swapped, is left out: without mismatch its trim is cmp_hi's
-* mirrored (in the clean-clone CI run of 0b11cc1 its figures lay within 0.15 mV of cmp_hi's), and a third
-* cell made this bench, the longest of the sign-off, half as slow again.
+* mirrored (on the comparators without a preamplifier, in the clean-clone CI run of 0b11cc1, its figures lay
+* within 0.15 mV of cmp_hi's), and a third cell made this bench, the longest of the sign-off, half as slow again.
 
 * supply, one source a comparator so that each cell's current can be read
 VDD vdd 0 pwl(0 0 1n {vdd})
@@ -59,7 +59,8 @@ CTR5 tr5 0 50f
 * summing-node common mode, the preset and one trial source a comparator. In the staircase a servo adds
 * to each trial source the input that balances the master's outputs: it integrates the outputs'
 * difference on 1 pF and is shorted out otherwise, at 5 mA/V (at 2.5 mA/V and 1 ns a code, 0.2 to 0.4 mV was
-* left between the master's outputs at some codes after extraction).
+* left between the master's outputs at some codes after extraction). 1 Gohm gives each integrator's node a
+* DC path, so that the clocked transient's operating point needs no fallback.
 VCM cm 0 pwl(0 0 1n {vdd-0.2})
 VSERVO servo 0 dc 0
 VPRESET preset 0 dc 0
@@ -67,12 +68,14 @@ VTHI dhi_t preset dc 66.7m
 BSHI dhi dhi_t V = v(servo) * v(fbhi)
 BFBHI 0 fbhi I = -5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
 CFBHI fbhi 0 1p
+RFBHI fbhi 0 1g
 EHIP inp_hi cm dhi 0 0.5
 EHIN inn_hi cm dhi 0 -0.5
 VTMID dmid_t preset dc 0
 BSMID dmid dmid_t V = v(servo) * v(fbmid)
 BFBMID 0 fbmid I = -5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
 CFBMID fbmid 0 1p
+RFBMID fbmid 0 1g
 EMIDP inp_mid cm dmid 0 0.5
 EMIDN inn_mid cm dmid 0 -0.5
 
@@ -90,15 +93,12 @@ let sense_mid = 1
 
 * Clocked bisection at codes 0, 1, 16, 30 and 31 of each sign, after a low and after a high decision in
 * turn, each code over +-8 mV in 7 steps (0.125 mV). Code 0 is searched about its DC threshold from the
-* staircase, which runs first, and every other code about code 0's clocked threshold moved by a share of that
-* code's DC shift. In the clean-clone CI run of 0b11cc1 the clocked shift was 0.6 to 0.7 of the DC shift at
-* code 31 and up to 2.5 times it at code -1, and the clocked threshold at code 0 lay 2.0 to 3.7 mV inside the
-* DC one (cmp_hi, fast and slow), so a share of 0.8 keeps every search some 3 mV inside its bracket. Every
-* vector the transients read is made here, in the constants plot, because one made after the first transient
-* would stay in its plot.
+* staircase, which runs first, and every other code about code 0's clocked threshold moved by that code's DC
+* shift: the trim DAC is static, so the clocked threshold moves with the DC one. Every vector the transients
+* read is made here, in the constants plot, because one made after the first transient would stay in its plot.
 let span = 8e-3
 let steps = 7
-let share = 0.8
+let share = 1
 let settle = 1
 let warm = 7
 let period = 200e-12
@@ -119,9 +119,10 @@ end
 
 
 * servo staircase in track over every code: each code is held for 1 ns, and the servo's input at its end is
-* that comparator's threshold. The change from +15 to +16 turns over every bit at once and is held 2 ns: after
-* 1 ns it still left 0.37 to 0.70 mV between the master's outputs (the check allows 0.2 mV), every other code
-* under 0.11 mV. At typ the walk at 1 ns a code gave the same ranges as at 2 ns within 0.2 mV.
+* that comparator's threshold. The changes from -16 to -15 and from +15 to +16 turn over every bit at once and
+* are held 2 ns: on the comparators without a preamplifier +15 to +16 still left 0.37 to 0.70 mV between the
+* master's outputs after 1 ns, and on the preamplified ones -16 to -15 left 0.53 mV at cold_low. At typ the walk
+* at 1 ns a code gave the same ranges as at 2 ns within 0.2 mV.
 let dwell = 1e-9
 let next = 1e-9 + dwell
 alter vservo dc = 1
@@ -137,7 +138,7 @@ let state = 0
 while state lt 64
   alter vstate dc = $&state
   let next = next + dwell
-  if state eq 48
+  if state eq 16 or state eq 48
     let next = next + dwell
   end
   delete all
@@ -166,7 +167,7 @@ alter vstate dc = 32
 delete all
 save vdd cop_hi con_hi cop_mid con_mid
 foreach c $comparators
-  save x{$c}.mn x{$c}.mp x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trs x{$c}.trk x{$c}.trv
+  save x{$c}.mn x{$c}.mp x{$c}.pp x{$c}.pn x{$c}.ep x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trk
 end
 stop when time > $&boundary
 tran 1p $&finish 0 5p
@@ -262,6 +263,10 @@ end
 let finished = time[length(time) - 1] * 1e9
 echo simulated_ns $&finished
 foreach c $comparators
+  let vce = vecmax(v(x{$c}.pn) - v(x{$c}.ep))
+  echo bench_vce $c qpa $&vce
+  let vce = vecmax(v(x{$c}.pp) - v(x{$c}.ep))
+  echo bench_vce $c qpb $&vce
   let vce = vecmax(v(x{$c}.mn) - v(x{$c}.esm))
   echo bench_vce $c qsma $&vce
   let vce = vecmax(v(x{$c}.mp) - v(x{$c}.esm))
@@ -286,21 +291,13 @@ foreach c $comparators
   echo bench_vce $c qcsa $&vce
   let vce = vecmax(v(x{$c}.ers) - v(x{$c}.ts))
   echo bench_vce $c qcsb $&vce
-  let vce = vecmax(v(x{$c}.mn) - v(vdd))
-  echo bench_vce $c qbm $&vce
   let vce = vecmax(v(cop_$c) - v(x{$c}.mp))
   echo bench_vce $c qnsa $&vce
   let vce = vecmax(v(con_$c) - v(x{$c}.mn))
   echo bench_vce $c qnsb $&vce
-  let vce = vecmax(v(x{$c}.trs) - v(x{$c}.trk))
-  echo bench_vce $c qtc $&vce
-  let vce = vecmax(v(x{$c}.trv) - v(x{$c}.trk))
-  echo bench_vce $c qtd $&vce
-  let vce = vecmax(v(vdd) - v(x{$c}.trv))
-  echo bench_vce $c qtv $&vce
-  let vce = vecmax(v(x{$c}.mp) - v(x{$c}.trs))
+  let vce = vecmax(v(x{$c}.pp) - v(x{$c}.trk))
   echo bench_vce $c qkp $&vce
-  let vce = vecmax(v(x{$c}.mn) - v(x{$c}.trs))
+  let vce = vecmax(v(x{$c}.pn) - v(x{$c}.trk))
   echo bench_vce $c qkn $&vce
 end
 echo bench_end cycles $&cycle

@@ -11,29 +11,39 @@ from kumcml import pdk, units
 CORNER_ORDER = ("typ", "slow", "fast", "cold_low")
 
 TABLE = [
-    ("tail current, slave (mA)", "tail_ma", "{:.3f}"),
+    ("tail current, preamplifier (mA)", "pre_tail_ma", "{:.3f}"),
     ("tail current, master (mA)", "master_tail_ma", "{:.3f}"),
-    ("R_L, slave (ohm)", "load_ohm", "{:.1f}"),
+    ("tail current, slave (mA)", "tail_ma", "{:.3f}"),
+    ("R_P, preamplifier (ohm)", "pre_load_ohm", "{:.1f}"),
     ("R_L, master (ohm)", "master_load_ohm", "{:.1f}"),
+    ("R_L, slave (ohm)", "load_ohm", "{:.1f}"),
     ("sense instances, small side", "n_small", "{:.0f}"),
     ("sense instances, large side", "n_large", "{:.0f}"),
     ("N", "ratio", "{:.3f}"),
-    ("R_E, small side (ohm)", "degeneration_ohm", "{:.1f}"),
-    ("static threshold (mV)", "static_threshold_mv", "{:+.2f}"),
+    ("threshold (mV)", "threshold_mv", "{:+.2f}"),
     ("  nF VT ln N (mV)", "ideal_mv", "{:.2f}"),
     ("  r_e term (mV)", "re_term_mv", "{:+.2f}"),
-    ("  R_E term (mV)", "degeneration_mv", "{:+.2f}"),
     ("  heating and injection (mV)", "heating_mv", "{:+.2f}"),
-    ("clocked threshold (mV)", "threshold_mv", "{:+.2f}"),
-    ("clocked threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
+    ("threshold error (mV)", "threshold_error_mv", "{:+.2f}"),
+    ("preamplifier gain", "pre_gain", "{:.2f}"),
+    ("preamplifier tau_P (ps)", "pre_tau_ps", "{:.1f}"),
+    ("  output C, small side (fF)", "pre_out_small_ff", "{:.1f}"),
+    ("  output C, large side (fF)", "pre_out_large_ff", "{:.1f}"),
     ("offset sigma (mV)", "sigma_mv", "{:.2f}"),
-    ("  sense pair (mV)", "sigma_sense_mv", "{:.2f}"),
-    ("  regenerative pair (mV)", "sigma_regen_mv", "{:.2f}"),
-    ("  loads (mV)", "sigma_load_mv", "{:.2f}"),
-    ("  R_E (mV)", "sigma_degeneration_mv", "{:.2f}"),
-    ("track gain", "track_gain", "{:.2f}"),
+    ("  preamplifier pair (mV)", "sigma_sense_mv", "{:.2f}"),
+    ("  preamplifier loads (mV)", "sigma_load_mv", "{:.2f}"),
+    ("  latch over the gain (mV)", "sigma_latch_mv", "{:.2f}"),
+    ("    latch at its input (mV)", "sigma_latch_own_mv", "{:.2f}"),
+    ("    master sense pair (mV)", "sigma_master_sense_mv", "{:.2f}"),
+    ("    regenerative pair, referred (mV)", "sigma_regen_mv", "{:.2f}"),
+    ("master track gain", "track_gain", "{:.2f}"),
     ("C_in at balance, small side (fF)", "cin_small_ff", "{:.1f}"),
     ("C_in at balance, large side (fF)", "cin_large_ff", "{:.1f}"),
+    ("C_in at 6 GHz, large side (fF)", "cin_large_node_ff", "{:.1f}"),
+    ("summing node at 6 GHz, cold_low (fF)", "node_ff", "{:.0f}"),
+    ("R_S for 6 GHz at cold_low (ohm)", "rs_ohm", "{:.1f}"),
+    ("slice current at fast (mA)", "slice_ma", "{:.1f}"),
+    ("slice power at fast (mW)", "slice_mw", "{:.1f}"),
     ("clock to output (ps)", "clock_to_output_ps", "{:.1f}"),
     ("largest Vce (V)", "vce_max_v", "{:.3f}"),
     ("trim LSB (uA)", "trim_lsb_ua", "{:.2f}"),
@@ -133,7 +143,7 @@ def size_latch_command(args):
                      threshold=_value(args.threshold, "--threshold"), tail=_value(args.tail, "--tail"), name=args.name,
                      master_swing=_value(args.master_swing, "--master-swing") if args.master_swing else 0.0,
                      sense=_counts(args.sense),
-                     degeneration=_value(args.degeneration, "--degeneration") if args.degeneration else 0.0,
+                     pre_tail=_value(args.pre_tail, "--pre-tail"),
                      regen=_whole(args.regen, "--regen") if args.regen else 0,
                      master_tail=_value(args.master_tail, "--master-tail") if args.master_tail else 0.0)
     _writable(Path(args.output))
@@ -216,18 +226,18 @@ def parser():
 
     size = commands.add_parser("size", help="size a cell from its figures")
     kinds = size.add_subparsers(dest="kind", required=True, parser_class=Parser)
-    latch = kinds.add_parser("latch", help="a master-slave latch comparator")
+    latch = kinds.add_parser("latch", help="a preamplified master-slave latch comparator")
     latch.add_argument("--swing", required=True, help="differential half swing, such as 300m")
     latch.add_argument("--rate", required=True, help="sample rate, such as 5G")
     latch.add_argument("--threshold", required=True, help="embedded threshold, such as +67m or 0")
     latch.add_argument("--tail", default="1m", help="latch tail current (default 1m)")
     latch.add_argument("--name", default="", help="cell name (default cmp_thr, or cmp_zero for 0)")
     latch.add_argument("--master-swing", default="", help="master latch swing (default 0.4 of the swing)")
-    latch.add_argument("--sense", default="", help="sense pair instances, small:large (default chosen by sizing)")
-    latch.add_argument("--degeneration", default="",
-                       help="emitter resistance of the small sense side in ohm (default 0, none)")
+    latch.add_argument("--sense", default="",
+                       help="preamplifier sense pair instances, small:large (default chosen by sizing)")
+    latch.add_argument("--pre-tail", default="2.5m", help="preamplifier tail current (default 2.5m)")
     latch.add_argument("--regen", default="", help="regenerative pair instances a side (default 4)")
-    latch.add_argument("--master-tail", default="", help="master tail current (default twice --tail)")
+    latch.add_argument("--master-tail", default="", help="master tail current (default --tail)")
     latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
     latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
     latch.set_defaults(run=size_latch_command)

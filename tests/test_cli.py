@@ -12,11 +12,30 @@ def test_size_latch_writes_cell_and_table(run_kumcml, tmp_path):
     assert done.returncode == 0, done.stderr
     for corner in ("typ", "slow", "fast", "cold_low"):
         assert corner in done.stdout
-    for label in ("threshold (mV)", "offset sigma (mV)", "C_in at balance", "clock to output", "1.3 V design rule"):
+    for label in ("threshold (mV)", "offset sigma (mV)", "C_in at balance", "clock to output", "1.3 V design rule",
+                  "preamplifier gain", "preamplifier tau_P (ps)", "latch over the gain"):
         assert label in done.stdout
     cell = cells.read(out)
     assert cell.name == "cmp_thr"
     assert set(cell.predictions) == {"typ", "slow", "fast", "cold_low"}
+
+    # the preamplifier's 2.5 mA and the master's 1 mA by default
+    assert cell.spec["pre_tail"] == pytest.approx(2.5e-3)
+    assert cell.spec["master_tail"] == pytest.approx(1e-3) == cell.spec["tail"]
+    assert [part.name for part in cell.parts] == ["preamplifier"]
+    assert (out / "predictions.txt").read_text().splitlines()[0].startswith("# written by kumcml size latch")
+
+
+def test_tails_are_taken_from_the_command(run_kumcml, tmp_path):
+    out = tmp_path / "latch"
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--pre-tail", "3m",
+                      "--master-tail", "2m", "-o", str(out))
+    assert done.returncode == 0, done.stderr
+    cell = cells.read(out)
+    assert cell.spec["pre_tail"] == pytest.approx(3e-3) and cell.spec["master_tail"] == pytest.approx(2e-3)
+    assert cell.predictions["typ"]["pre_tail_ma"] == pytest.approx(3.0)
+    assert cell.device("MTP").params["ng"] == 3 * cell.device("MTS").params["ng"]
+    assert cell.device("MTM").params["ng"] == 2 * cell.device("MTS").params["ng"]
 
 
 def test_zero_threshold_names_cmp_zero(run_kumcml, tmp_path):
@@ -44,8 +63,18 @@ def test_default_folder_is_build_latch(run_kumcml, tmp_path):
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--regen", "4.5"], "whole number"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--master-tail=-2m"], "master tail"),
     (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--master-tail", "1.55m"], "reference"),
-    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--degeneration=-5"], "degeneration"),
-    (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--degeneration", "40"], "degenerate"),
+    (["--swing", "300m", "--rate", "5G", "--threshold=-400m"], "smaller in magnitude"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--pre-tail", "0"], "preamplifier tail"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--pre-tail=-2m"], "preamplifier tail"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--pre-tail", "150u"], "100 uA reference"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--pre-tail", "2q"], "suffix"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--sense", "6:6"], "equal"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--sense", "6"], "two instance counts"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--sense", "3:5"], "both odd"),
+    (["--swing", "300m", "--rate", "20G", "--threshold", "+67m"], "tau_P"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--sense", "2:70"], "tau_P"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "+67m", "--degeneration", "40"], "unrecognized arguments"),
+    (["--swing", "300m", "--rate", "5G", "--threshold", "0", "--sense", "4:8"], "sense"),
 ])
 def test_bad_input_is_refused(run_kumcml, tmp_path, words, words_in_error):
     out = tmp_path / "latch"
@@ -55,6 +84,17 @@ def test_bad_input_is_refused(run_kumcml, tmp_path, words, words_in_error):
     assert words_in_error in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
     assert not out.exists()
+
+
+def test_refused_sizing_leaves_earlier_cell(run_kumcml, tmp_path):
+    out = tmp_path / "latch"
+    assert run_kumcml("size", "latch", "--swing", "300m", "--rate", "5G", "--threshold", "+67m", "-o", str(out)).returncode == 0
+    before = {path.name: path.read_text() for path in out.iterdir()}
+    done = run_kumcml("size", "latch", "--swing", "300m", "--rate", "20G", "--threshold", "+67m", "-o", str(out))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert "tau_P" in done.stderr and not done.stdout
+    assert {path.name: path.read_text() for path in out.iterdir()} == before
 
 
 def test_pdk_root_unset_is_refused(run_kumcml, tmp_path):

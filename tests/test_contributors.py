@@ -7,26 +7,33 @@ import pytest
 from kumcml.benches import contributors, runner
 
 NETLIST = """* two cells
-.subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN VDD VSS
-X1 mn INP esm VSS npn13g2 nx=1
-X2 mp INN esm VSS npn13g2 nx=1
-X3 mn VDD VDD VSS npn13g2 nx=1
-X4 mn mp erm VSS npn13g2 nx=1
-X5 esm CKN tm VSS npn13g2 nx=1
-X6 OUTP mp mp VSS npn13g2 nx=1
-X7 OUTN mp ess VSS npn13g2 nx=1
-X8 VSS VSS VSS VSS npn13g2 nx=1
-X9 VDD mp VSS rppd l=1.58u w=2u b=0
-X10 VDD OUTN VSS rppd l=4.36u w=2u b=0
-X11 VSS VBN tm VSS sg13_hv_nmos w=8u l=1u
-X12 esma esm VSS rppd l=2u w=2u
+.subckt cmp_thr INP INN CKP CKN OUTP OUTN VBN TR5 VDD VSS
+X1 pn INP ep VSS npn13g2 nx=1
+X2 pp INN ep VSS npn13g2 nx=1
+X3 VDD pp VSS rppd l=2.6u w=4u b=0
+X4 pp SGP trk VSS npn13g2 nx=1
+X5 VDD SGN VSS rppd l=30u w=0.5u b=0
+X6 TRB TR5 VDD VDD sg13_hv_pmos w=2u l=0.5u
+X7 trk TR0 TRD0 VSS sg13_hv_nmos w=2u l=0.5u
+X8 mn pp esm VSS npn13g2 nx=1
+X9 mp pn esm VSS npn13g2 nx=1
+X10 mn mp erm VSS npn13g2 nx=1
+X11 esm CKN tm VSS npn13g2 nx=1
+X12 OUTP mp mp VSS npn13g2 nx=1
+X13 OUTN mp ess VSS npn13g2 nx=1
+X14 VSS VSS VSS VSS npn13g2 nx=1
+X15 VDD mp VSS rppd l=1.58u w=2u b=0
+X16 VDD OUTN VSS rppd l=4.36u w=2u b=0
+X17 tm VBN VSS VSS sg13_hv_nmos w=8u l=1u
+X18 ep VBN VSS VSS sg13_hv_nmos w=8u l=1u
 C1 mp 0 1f
 Rfloat0 net_0 0 1e15
 .ends cmp_thr
 """
 
-ROLES = {"X1": "sense", "X2": "sense", "X3": "balance", "X4": "regen", "X5": "clock", "X6": "neutral", "X7": "slave",
-         "X8": "dummy", "X9": "load", "X10": "slave", "X11": "tail", "X12": "degeneration"}
+ROLES = {"X1": "pre_sense", "X2": "pre_sense", "X3": "pre_load", "X4": "trim", "X5": "trim", "X6": "trim",
+         "X7": "trim", "X8": "sense", "X9": "sense", "X10": "regen", "X11": "clock", "X12": "neutral", "X13": "slave",
+         "X14": "dummy", "X15": "load", "X16": "slave", "X17": "tail", "X18": "tail"}
 
 
 def test_every_device_gets_its_group():
@@ -35,8 +42,9 @@ def test_every_device_gets_its_group():
     assert found == ROLES
 
 
-@pytest.mark.parametrize("line", ["X13 mn foo bar VSS npn13g2 nx=1", "X13 a b VSS rppd w=1u l=1u",
-                                  "Q13 mn INP esm VSS qmodel", "X13 mn INP esm npn13g2", "+ nx=2"])
+@pytest.mark.parametrize("line", ["X19 mn foo bar VSS npn13g2 nx=1", "X19 a b VSS rppd w=1u l=1u",
+                                  "Q19 mn INP esm VSS qmodel", "X19 mn INP esm npn13g2", "+ nx=2",
+                                  "X19 mn INP esm VSS npn13g2 nx=1"])
 def test_unknown_or_garbled_device_fails(line):
     print(f"classifying a netlist with {line!r}")
     text = NETLIST.replace(".ends cmp_thr", f"{line}\n.ends cmp_thr")
@@ -51,12 +59,12 @@ def test_empty_netlist_fails():
 
 def test_mask_switches_off_every_other_group():
     print("masking every group but the regenerative pair")
-    masked = contributors.mask(NETLIST.replace("X2 mp INN esm VSS npn13g2 nx=1", "X2 mp INN esm VSS npn13g2 nx=1 mm_ok=1"),
+    masked = contributors.mask(NETLIST.replace("X2 pp INN ep VSS npn13g2 nx=1", "X2 pp INN ep VSS npn13g2 nx=1 mm_ok=1"),
                                {"regen"})
     lines = {line.split()[0]: line for line in masked.splitlines() if line.startswith("X")}
-    assert "mm_ok" not in lines["X4"]
+    assert "mm_ok" not in lines["X10"]
     for name in ROLES:
-        if name != "X4":
+        if name != "X10":
             assert lines[name].endswith(" mm_ok=0") and lines[name].count("mm_ok") == 1, lines[name]
     assert "C1 mp 0 1f" in masked and "Rfloat0 net_0 0 1e15" in masked
 
@@ -120,7 +128,7 @@ def test_joined_groups_keep_each_part(tmp_path):
     print("masking all but load+clock")
     masked = contributors.mask(NETLIST, {"load", "clock"})
     lines = {line.split()[0]: line for line in masked.splitlines() if line.startswith("X")}
-    assert "mm_ok" not in lines["X5"] and "mm_ok" not in lines["X9"]
+    assert "mm_ok" not in lines["X11"] and "mm_ok" not in lines["X15"]
     assert lines["X1"].endswith("mm_ok=0")
     cells = tmp_path / "cells.spice"
     cells.write_text(NETLIST)

@@ -119,3 +119,60 @@ def test_missing_sigma_row_fails(sized, tmp_path):
 
 def test_missing_report_fails(sized, tmp_path):
     assert predictions.main(tmp_path / "report.json", sized) == 2
+
+
+def test_preamplifier_rows_are_listed(sized, capsys):
+    print("preamplifier gain and tau_P beside the step bench")
+    assert predictions.main(CASE / "report.json", sized) == 0
+    text = capsys.readouterr().out
+    assert "preamp pre_gain_hi" in text and "preamp pre_tau_mid_ps" in text
+    assert "miss: preamp pre_tau_hi_ps at slow" in text
+    assert "miss: preamp pre_gain_hi" not in text
+
+
+@pytest.mark.parametrize("predicted, measured, outside", [(1.51, 1.0, True), (1.49, 1.0, False), (1.0, 1.51, True),
+                                                          (1.0, 1.49, False), (2.0, 1.0, True), (1.0, 2.0, True)])
+def test_preamplifier_factor_just_past_its_limit(predicted, measured, outside):
+    print(f"preamplifier prediction {predicted} against {measured}")
+    rows = [(f"preamp pre_{kind}_hi", corner, predicted, measured) for kind in ("gain", "tau") for corner in ("slow", "cold_low")]
+    assert bool(predictions.preamp_outliers(rows)) is outside
+
+
+def test_preamplifier_factor_ignores_other_corners():
+    print("a preamplifier row far off at typ only")
+    rows = [(f"preamp pre_{kind}_hi", corner, 1.0, 1.0) for kind in ("gain", "tau") for corner in ("slow", "cold_low")]
+    rows.append(("preamp pre_gain_hi", "typ", 3.0, 1.0))
+    assert predictions.preamp_outliers(rows) == []
+
+
+def test_preamplifier_rows_missing_at_a_corner_fail():
+    print("no preamplifier row at cold_low")
+    rows = [(f"preamp pre_{kind}_hi", "slow", 1.0, 1.0) for kind in ("gain", "tau")]
+    with pytest.raises(predictions.PredictionError, match="cold_low"):
+        predictions.preamp_outliers(rows)
+
+
+def test_preamplifier_far_off_fails_the_check(sized, tmp_path, capsys):
+    print("a step bench whose tau at cold_low is twice the prediction")
+    run = _copy(tmp_path)
+    log = run / "spec/preamp/cold_low/run.log"
+    log.write_text(log.read_text().replace("pre_tau_hi_ps = 16.0", "pre_tau_hi_ps = 30.6"))
+    assert predictions.main(run / "report.json", sized) == 1
+    assert "pre_tau_hi_ps at cold_low" in capsys.readouterr().err
+
+
+def test_missing_preamplifier_log_fails(sized, tmp_path, capsys):
+    print("no step bench log at slow")
+    run = _copy(tmp_path)
+    (run / "spec/preamp/slow/run.log").unlink()
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "no bench log" in capsys.readouterr().err
+
+
+def test_garbled_preamplifier_figure_fails(sized, tmp_path, capsys):
+    print("a garbled gain in the step bench log")
+    run = _copy(tmp_path)
+    log = run / "spec/preamp/typ/run.log"
+    log.write_text(log.read_text().replace("pre_gain_mid = 3.7", "pre_gain_mid = 3,7"))
+    assert predictions.main(run / "report.json", sized) == 2
+    assert "pre_gain_mid" in capsys.readouterr().err

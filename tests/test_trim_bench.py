@@ -78,7 +78,7 @@ def _log(folder, dc, clocked, drop_vce=None, **options):
     lines += [f"bench_supply {name} 0.00299" for name in TARGETS]
     searched, cycles = _clocked_log(clocked, **options)
     lines += searched
-    lines += [f"bench_vce {name} {device} {0.9 if device != 'qtc' else 1.05}" for name in TARGETS
+    lines += [f"bench_vce {name} {device} {0.9 if device != 'qkp' else 1.05}" for name in TARGETS
               for device in trim.DEVICES if (name, device) != drop_vce]
     lines.append(f"bench_end cycles {cycles}")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -169,6 +169,21 @@ def test_unsettled_servo_fails():
         trim.dc_thresholds(trim.parse("\n".join(lines + ["bench_end cycles 0"])))
 
 
+@pytest.mark.parametrize("left, settled", [("0.00051", False), ("0.00049", True)])
+def test_settling_limit_is_half_a_millivolt(left, settled):
+    print(f"a servo with {left} V left between the master's outputs")
+    dc, _ = _curves()
+    lines = _staircase(dc)
+    words = lines[12].split()
+    lines[12] = " ".join(words[:-1] + [left])
+    parsed = trim.parse("\n".join(lines + ["bench_end cycles 0"]))
+    if settled:
+        trim.dc_thresholds(parsed)
+    else:
+        with pytest.raises(BenchError, match="had not settled at code -19"):
+            trim.dc_thresholds(parsed)
+
+
 def test_search_that_never_toggles_fails(tmp_path):
     print("a clocked search that never toggles")
     dc, clocked = _curves()
@@ -180,8 +195,8 @@ def test_search_that_never_toggles_fails(tmp_path):
 def test_missing_vce_and_missing_log_fail(tmp_path, capsys):
     print("a Vce line missing, then no log")
     dc, clocked = _curves()
-    log = _log(tmp_path, dc, clocked, drop_vce=("mid", "qtc"))
-    with pytest.raises(BenchError, match="mid qtc"):
+    log = _log(tmp_path, dc, clocked, drop_vce=("mid", "qkp"))
+    with pytest.raises(BenchError, match="mid qkp"):
         trim.figures(trim.parse(log.read_text()))
     assert trim.main([str(tmp_path / "nothing.log")]) == 1
     assert "no bench log" in capsys.readouterr().err

@@ -9,8 +9,8 @@ from pathlib import Path
 TARGETS_MV = {"hi": 66.7, "mid": 0.0, "lo": -66.7}
 PRESETS = (-0.25, 0.25)
 AFTER = ("low", "high")
-DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
-           "qbm", "qnsa", "qnsb", "qtc", "qtd", "qtv", "qkp", "qkn")
+DEVICES = ("qpa", "qpb", "qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb",
+           "qcsa", "qcsb", "qnsa", "qnsb", "qkp", "qkn")
 RESOLVED_V = 1e-6
 HELD_V = 0.1
 AGREE_MV = 2e-3

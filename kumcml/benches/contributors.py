@@ -13,8 +13,9 @@ from kumcml import pdk
 from kumcml.benches import runner
 
 COMPARATORS = {"hi": "thr_hi_mv", "mid": "thr_mid_mv", "lo": "thr_lo_mv"}
-GROUPS = ("sense", "degeneration", "regen", "load", "clock", "balance", "neutral", "tail", "slave")
-PINS = {"npn13g2": 4, "rppd": 3, "sg13_hv_nmos": 4}
+GROUPS = ("pre_sense", "pre_load", "trim", "sense", "regen", "load", "clock", "neutral", "tail", "slave")
+PINS = {"npn13g2": 4, "rppd": 3, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}
+TAILS = ("ep", "tm", "ts")
 
 
 class StudyError(ValueError):
@@ -27,11 +28,13 @@ def _role(model, nets):
         return "dummy"
     if model == "npn13g2":
         _, base, emitter = nets[:3]
-        if base == emitter and emitter in ("esm", "esma", "esmb", "vdd"):
-            return "balance"
         if base == emitter and emitter in ("mp", "mn"):
             return "neutral"
-        if emitter in ("esm", "esma", "esmb") and base in ("inp", "inn"):
+        if emitter == "ep" and base in ("inp", "inn"):
+            return "pre_sense"
+        if emitter == "trk":
+            return "trim"
+        if emitter == "esm" and base in ("pp", "pn"):
             return "sense"
         if emitter == "erm":
             return "regen"
@@ -41,14 +44,18 @@ def _role(model, nets):
             return "slave"
     elif model == "rppd":
         ends = set(nets[:2])
+        if ends in ({"vdd", "pp"}, {"vdd", "pn"}):
+            return "pre_load"
         if ends in ({"vdd", "mp"}, {"vdd", "mn"}):
             return "load"
         if ends in ({"vdd", "outp"}, {"vdd", "outn"}):
             return "slave"
-        if ends in ({"esma", "esm"}, {"esmb", "esm"}):
-            return "degeneration"
-    elif model == "sg13_hv_nmos":
+        if ends in ({"vdd", "sgp"}, {"vdd", "sgn"}):
+            return "trim"
+    elif model == "sg13_hv_nmos" and nets[0] in TAILS:
         return "tail"
+    elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        return "trim"
     return None
 
 
@@ -76,7 +83,7 @@ def classify(text: str) -> list:
         positional = [word for word in words[1:] if "=" not in word]
         model = positional[-1].lower() if positional else ""
         if model not in PINS or len(positional) - 1 != PINS[model]:
-            raise StudyError(f"line {index + 1}: can't read {line.strip()!r} as an npn13G2, rppd or sg13_hv_nmos")
+            raise StudyError(f"line {index + 1}: can't read {line.strip()!r} as an npn13G2, rppd or sg13_hv MOS")
         role = _role(model, [net.lower() for net in positional[:-1]])
         if role is None:
             raise StudyError(f"line {index + 1}: {words[0]} of {inside} belongs to no device group: {line.strip()}")
@@ -142,7 +149,7 @@ def main(argv=None) -> int:
     parser.add_argument("--deck", default="benches/comparator.sp", help="the comparator bench")
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--samples", type=int, default=40)
-    parser.add_argument("--groups", default="all,sense,regen,load,clock,balance,neutral,tail,slave",
+    parser.add_argument("--groups", default="all,pre_sense,pre_load,trim,sense,regen,load,clock,neutral,tail,slave",
                         help="groups to sample one at a time, comma-separated; join groups with +")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("-o", "--output", required=True, help="run folder; emptied first")

@@ -10,9 +10,12 @@ CLOCKED_CODES = (0, 1, 16, 30, 31, -1, -16, -30, -31)
 CLOCKED_PAIRS = ((0, 1), (0, -1), (30, 31), (-30, -31))
 PRESETS = (-0.25, 0.25)
 AFTER = ("low", "high")
-DEVICES = ("qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb", "qcsa", "qcsb",
-           "qbm", "qnsa", "qnsb", "qtc", "qtd", "qtv", "qkp", "qkn")
-SETTLED_V = 0.2e-3
+DEVICES = ("qpa", "qpb", "qsma", "qsmb", "qrma", "qrmb", "qcma", "qcmb", "qssa", "qssb", "qrsa", "qrsb",
+           "qcsa", "qcsb", "qnsa", "qnsb", "qkp", "qkn")
+# Largest difference left between the master's outputs at the end of a code's dwell: 0.5 mV there is about
+# 0.09 mV at the input through the preamplifier (gain 3.5) and the master in track (1.6), the same input
+# share as the 0.2 mV allowed on the comparators without a preamplifier (master track gain 2.1).
+SETTLED_V = 0.5e-3
 STATES = 64
 
 

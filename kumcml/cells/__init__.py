@@ -1,5 +1,5 @@
 # Cells
 
-from kumcml.cells.base import Cell, CellError, Device, Instance, MatchGroup, Port, PortKind, read, write
+from kumcml.cells.base import Cell, CellError, Device, Instance, MatchGroup, Part, Port, PortKind, read, write
 
-__all__ = ["Cell", "CellError", "Device", "Instance", "MatchGroup", "Port", "PortKind", "read", "write"]
+__all__ = ["Cell", "CellError", "Device", "Instance", "MatchGroup", "Part", "Port", "PortKind", "read", "write"]

@@ -84,6 +84,15 @@ class MatchGroup:
 
 
 @dataclass(frozen=True, config=STRICT)
+class Part:
+    """A named part of a flat cell, such as its preamplifier: its typed ports are nets of the cell."""
+    name: str
+    kind: str
+    ports: List[Port]
+    devices: List[str]
+
+
+@dataclass(frozen=True, config=STRICT)
 class Cell:
     generator: str
     kind: str
@@ -92,6 +101,7 @@ class Cell:
     devices: List[Device]
     instances: List[Instance] = Field(default_factory=list)
     match_groups: List[MatchGroup] = Field(default_factory=list)
+    parts: List[Part] = Field(default_factory=list)
     bias: Dict[str, float] = Field(default_factory=dict)
     predictions: Dict[str, Dict[str, float]] = Field(default_factory=dict)
     spec: Dict[str, float] = Field(default_factory=dict)
@@ -113,6 +123,14 @@ class Cell:
             for name in [*group.sides[0], *group.sides[1], *group.dummies]:
                 if name not in known:
                     raise ValueError(f"match group {group.name} names {name}, which is not a device")
+        for part in self.parts:
+            strangers = [name for name in part.devices if name not in known]
+            if strangers:
+                raise ValueError(f"part {part.name} names {', '.join(strangers)}, which is not a device")
+            nets = {net for device in self.devices if device.name in part.devices for net in device.pins.values()}
+            loose = [port.name for port in part.ports if port.name not in nets]
+            if loose:
+                raise ValueError(f"part {part.name} has port(s) {', '.join(loose)} on no device")
         return self
 
     def device(self, name: str) -> Device:

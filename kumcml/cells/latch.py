@@ -1,8 +1,8 @@
-# Master-slave latch comparator
+# Preamplified master-slave latch comparator
 
 from dataclasses import dataclass
 
-from kumcml.cells.base import Cell, Device, MatchGroup, Port
+from kumcml.cells.base import Cell, Device, MatchGroup, Part, Port
 from kumcml.layout.plan import dummies_needed
 
 PORTS = [
@@ -18,7 +18,16 @@ TRIM_BITS = 5
 
 @dataclass(frozen=True)
 class LatchDevices:
-    """The sizes the latch is built from; every count is of separate instances."""
+    """The sizes the comparator is built from; every count is of separate instances."""
+    pre_a: int
+    pre_b: int
+    pre_nx: int
+    pre_load_r: float
+    pre_load_count: int
+    pre_load_w: float
+    pre_load_l: float
+    pre_tail_w: float
+    pre_tail_ng: int
     sense_a: int
     sense_b: int
     sense_nx: int
@@ -34,9 +43,6 @@ class LatchDevices:
     tail_w: float
     tail_l: float
     tail_ng: int
-    degeneration_count: int = 0
-    degeneration_w: float = 0.0
-    degeneration_l: float = 0.0
     master_tail_w: float = 0.0
     master_tail_ng: int = 0
     trim_unit_w: float = 0.0
@@ -45,7 +51,7 @@ class LatchDevices:
     trim_switch_l: float = 0.5e-6
     trim_sign_w: float = 0.5e-6
     trim_sign_l: float = 0.0
-    trim_clock_nx: int = 1
+    trim_sign_nx: int = 1
     trim_inverter_w: float = 1e-6
 
 
@@ -81,7 +87,7 @@ def _pair_group(name, side_a, side_b, dummy_prefix, make_dummy):
     return group, dummies
 
 
-def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l, degeneration=0):
+def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l):
     """One CML latch: sense pair, regenerative pair, clock pair, tail and loads."""
     plus_in, minus_in = inputs
     plus_out, minus_out = outputs
@@ -90,35 +96,13 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     count_a, count_b = sense_counts
     devices, groups = [], []
 
-    # sense pair: side A pulls the minus output down; a degenerated small side has an emitter node of its own
-    small_side = "A" if count_a < count_b else "B"
-    emitters = {side: f"ES{prefix}{side}" if degeneration and side == small_side else sense_node for side in "AB"}
-    side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, emitters["A"], sense_nx) for index in range(count_a)]
-    side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, emitters["B"], sense_nx) for index in range(count_b)]
+    # sense pair: side A pulls the minus output down
+    side_a = [_npn(f"QS{prefix}A{index + 1}", minus_out, plus_in, sense_node, sense_nx) for index in range(count_a)]
+    side_b = [_npn(f"QS{prefix}B{index + 1}", plus_out, minus_in, sense_node, sense_nx) for index in range(count_b)]
     group, dummies = _pair_group(f"{_role(prefix)}_sense", side_a, side_b, f"QDS{prefix}",
                                  lambda name: _dummy_npn(name, sense_nx))
     devices += side_a + side_b + dummies
     groups.append(group)
-
-    # Degenerate the small side with parallel rppd, drawn as a common-centroid array of two halves with
-    # end dummies: the resistor sets part of the threshold, so its array is kept as even as a load pair.
-    if degeneration:
-        if count_a == count_b:
-            raise ValueError("an equal sense pair has no small side to degenerate")
-        resistors = [_rppd(f"RE{prefix}{index + 1}", emitters[small_side], sense_node, sizes.degeneration_w, sizes.degeneration_l)
-                     for index in range(degeneration)]
-        half = degeneration // 2
-        group, dummies = _pair_group(f"{_role(prefix)}_degeneration", resistors[:half], resistors[half:], f"RDE{prefix}",
-                                     lambda name: _rppd(name, "VSS", "VSS", sizes.degeneration_w, sizes.degeneration_l))
-        devices += resistors + dummies
-        groups.append(group)
-
-    # Balance the collector capacitance of an unequal sense pair with devices held off, base and emitter on
-    # VDD. Unbalanced, the output with more collectors settles more slowly and moves the clocked threshold.
-    # With base and emitter on the common emitter instead, their Cbc coupled its step at every track entry
-    # into one output only, which added 4 to 6 mV to the threshold, most at slow.
-    small, large, node = (count_a, count_b, minus_out) if count_a < count_b else (count_b, count_a, plus_out)
-    devices += [_npn(f"QB{prefix}{index + 1}", node, "VDD", "VDD", sense_nx) for index in range(large - small)]
 
     # regenerative pair
     regen_a = [_npn(f"QR{prefix}A{index + 1}", minus_out, plus_out, regen_node, sizes.regen_nx)
@@ -145,17 +129,37 @@ def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_
     return devices, groups
 
 
-def _trim_dac(sizes):
-    """The offset-trim DAC of the master: sign and 5-bit magnitude, on only while the master tracks.
+def _preamplifier(sizes):
+    """The clock-free preamplifier: an unequal sense pair whose area ratio embeds the threshold, rppd loads to
+    VDD and a tail on VBN. Side A (INP) pulls PN down. Its outputs PP and PN drive the master's sense pair."""
+    devices, groups = [], []
+    side_a = [_npn(f"QPA{index + 1}", "PN", "INP", "EP", sizes.pre_nx) for index in range(sizes.pre_a)]
+    side_b = [_npn(f"QPB{index + 1}", "PP", "INN", "EP", sizes.pre_nx) for index in range(sizes.pre_b)]
+    group, dummies = _pair_group("pre_sense", side_a, side_b, "QDP", lambda name: _dummy_npn(name, sizes.pre_nx))
+    devices += side_a + side_b + dummies
+    groups.append(group)
 
-    Binary-weighted unit sources on VBN, each bit switched by TR0 to TR4, sum at TRK. While the master
-    tracks (CKN high) the clock device QTC draws that current from TRS; while it holds, QTD takes it from
-    VDD through the diode QTV, so the regenerative pair never holds against the trim. MTV keeps a unit's
-    current in QTV, so that QTD's collector stays a diode drop below VDD while it is off.
-    The sign steers TRS to MP through QKP or to MN through QKN, a pair whose bases sit at VDD or a unit's
-    current times RSP (or RSN) below it: TR5 low (a positive code) pulls SGN down, so MP is pulled down
-    and the threshold rises. The pair keeps the sign switching off the master outputs, which see one
-    collector each, and sets TRS a diode drop below VDD, where QTC stays out of saturation.
+    # tail, mirrored from VBN
+    devices.append(Device("MTP", "sg13_hv_nmos", {"w": sizes.pre_tail_w, "l": sizes.tail_l, "ng": sizes.pre_tail_ng,
+                                                  "m": 1}, {"d": "EP", "g": "VBN", "s": "VSS", "b": "VSS"}))
+
+    # load pair, each side parallel resistors
+    count, width, length = sizes.pre_load_count, sizes.pre_load_w, sizes.pre_load_l
+    load_p = [_rppd(f"RLPP{index + 1}", "VDD", "PP", width, length) for index in range(count)]
+    load_n = [_rppd(f"RLPN{index + 1}", "VDD", "PN", width, length) for index in range(count)]
+    group, dummies = _pair_group("pre_load", load_p, load_n, "RDP", lambda name: _rppd(name, "VSS", "VSS", width, length))
+    devices += load_p + load_n + dummies
+    groups.append(group)
+    return devices, groups
+
+
+def _trim_dac(sizes):
+    """The static offset-trim DAC of the preamplifier: sign and 5-bit magnitude.
+
+    Binary-weighted unit sources on VBN, each bit switched by TR0 to TR4, sum at TRK. The sign steers that
+    current into the PP load through QKP or into the PN load through QKN, a pair whose bases sit at VDD or a
+    unit's current times RSP (or RSN) below it: TR5 low (a positive code) pulls SGN down, so PP is pulled down
+    and the threshold rises. Nothing in the DAC is clocked, so the clocked threshold moves with the static one.
     """
     devices = []
     units = {bit: [_mos(f"MTU{bit}_{index + 1}", "sg13_hv_nmos", f"TRD{bit}", "VBN", "VSS", sizes.trim_unit_w,
@@ -163,7 +167,7 @@ def _trim_dac(sizes):
     # the top bit against all lower bits, so the major step at codes 15 to 16 sees no gradient
     top = units[TRIM_BITS - 1]
     rest = [device for bit in range(TRIM_BITS - 1) for device in units[bit]]
-    group, dummies = _pair_group("master_trim", top, rest, "MTX",
+    group, dummies = _pair_group("pre_trim", top, rest, "MTX",
                                  lambda name: _mos(name, "sg13_hv_nmos", "VSS", "VSS", "VSS", sizes.trim_unit_w,
                                                    sizes.trim_unit_l))
     devices += [device for bit in range(TRIM_BITS) for device in units[bit]] + dummies
@@ -172,15 +176,9 @@ def _trim_dac(sizes):
         devices.append(_mos(f"MTB{bit}", "sg13_hv_nmos", "TRK", f"TR{bit}", f"TRD{bit}", sizes.trim_switch_w * weight,
                             sizes.trim_switch_l, weight))
     devices += [
-        _npn("QTC", "TRS", "CKN", "TRK", sizes.trim_clock_nx),
-        # the hold side of the clock pair returns through a diode, so that neither device sees the whole supply
-        _npn("QTD", "TRV", "CKP", "TRK", sizes.trim_clock_nx),
-        _npn("QTV", "VDD", "VDD", "TRV", sizes.trim_clock_nx),
-        _mos("MTV", "sg13_hv_nmos", "TRV", "VBN", "VSS", sizes.trim_unit_w, sizes.trim_unit_l),
-
         # sign pair and its base levels
-        _npn("QKP", "MP", "SGP", "TRS", sizes.trim_clock_nx),
-        _npn("QKN", "MN", "SGN", "TRS", sizes.trim_clock_nx),
+        _npn("QKP", "PP", "SGP", "TRK", sizes.trim_sign_nx),
+        _npn("QKN", "PN", "SGN", "TRK", sizes.trim_sign_nx),
         _rppd("RSP", "VDD", "SGP", sizes.trim_sign_w, sizes.trim_sign_l),
         _rppd("RSN", "VDD", "SGN", sizes.trim_sign_w, sizes.trim_sign_l),
         _mos("MTSP", "sg13_hv_nmos", "SGP", "TR5", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
@@ -196,11 +194,26 @@ def _role(prefix):
     return {"M": "master", "S": "slave"}[prefix]
 
 
+PREAMPLIFIER_PORTS = [
+    Port("INP", "diff_in", "INN"), Port("INN", "diff_in", "INP"),
+    Port("PP", "diff_out", "PN"), Port("PN", "diff_out", "PP"),
+    Port("VBN", "bias"), *[Port(f"TR{bit}", "digital") for bit in range(6)],
+    Port("VDD", "supply"), Port("VSS", "ground"),
+]
+
+
 def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spec: dict, bias: dict) -> Cell:
-    """The master-slave latch: the master tracks while CKN is high, so the decision is taken at the CKP rising edge."""
-    master, master_groups = _stage("M", sizes, ("INP", "INN"), ("MP", "MN"), ("CKN", "CKP"),
-                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx, sizes.master_load_l,
-                                   sizes.degeneration_count)
+    """The comparator: a preamplifier with its trim DAC, then a master-slave latch. The master tracks while CKN
+    is high, so the decision is taken at the CKP rising edge."""
+    if sizes.trim_unit_w <= 0 or sizes.trim_sign_l <= 0:
+        raise ValueError("the comparator needs the sizes of its trim DAC's unit source and sign resistors")
+    preamplifier, pre_groups = _preamplifier(sizes)
+    trim, trim_groups = _trim_dac(sizes)
+    preamplifier += trim
+    pre_groups += trim_groups
+
+    master, master_groups = _stage("M", sizes, ("PP", "PN"), ("MP", "MN"), ("CKN", "CKP"),
+                                   (sizes.sense_a, sizes.sense_b), sizes.sense_nx, sizes.master_load_l)
     slave, slave_groups = _stage("S", sizes, ("MP", "MN"), ("OUTP", "OUTN"), ("CKP", "CKN"),
                                  (sizes.slave_count, sizes.slave_count), sizes.slave_nx, sizes.load_l)
 
@@ -213,11 +226,9 @@ def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spe
                                  lambda name: _dummy_npn(name, sizes.slave_nx))
     slave += neutral_a + neutral_b + dummies
     slave_groups.append(group)
-    if sizes.trim_unit_w <= 0 or sizes.trim_sign_l <= 0:
-        raise ValueError("the latch needs the sizes of its trim DAC's unit source and sign resistors")
-    trim, trim_groups = _trim_dac(sizes)
-    master += trim
-    master_groups += trim_groups
+
+    part = Part(name="preamplifier", kind="Preamplifier", ports=list(PREAMPLIFIER_PORTS),
+                devices=[device.name for device in preamplifier])
     return Cell(generator=generator, kind="MasterSlaveLatch", name=name, ports=list(PORTS),
-                devices=master + slave, match_groups=master_groups + slave_groups,
-                predictions=predictions, spec=spec, bias=bias)
+                devices=preamplifier + master + slave, match_groups=pre_groups + master_groups + slave_groups,
+                parts=[part], predictions=predictions, spec=spec, bias=bias)

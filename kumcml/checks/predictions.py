@@ -10,6 +10,11 @@ from kumcml import cells
 
 TOLERANCE = 0.20
 CORNERS = ("typ", "slow", "fast", "cold_low")
+
+# The preamplifiers' gain and tau_P from the sizing must lie within this factor of the step bench on the
+# extracted cells at slow and cold_low, or the check fails: a factor of 2 in either equation is caught.
+PREAMP_FACTOR = 1.5
+PREAMP_CORNERS = ("slow", "cold_low")
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -88,6 +93,17 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
                 raise PredictionError(f"{cell.name} has no unloaded clock-to-output prediction; size it again")
             rows.append((f"clock to output {name}", corner, cell.predictions[corner]["clock_to_output_unloaded_ps"],
                          figures[name]))
+    # preamplifier gain and tau_P from the step bench
+    for corner in CORNERS:
+        figures = log_figures(spec_folder / "preamp" / corner / "run.log")
+        for comparator, cell in (("hi", thr_cell), ("mid", zero_cell)):
+            for name, key in ((f"pre_gain_{comparator}", "pre_gain"), (f"pre_tau_{comparator}_ps", "pre_tau_ps")):
+                if name not in figures:
+                    raise PredictionError(f"the preamp bench at {corner} printed no {name}")
+                if key not in cell.predictions[corner]:
+                    raise PredictionError(f"{cell.name} has no {key} prediction; size it again")
+                rows.append((f"preamp {name}", corner, cell.predictions[corner][key], figures[name]))
+
     # trim step and range by the DC method (the servo staircase), and each cell's supply current at code 0
     for corner in CORNERS:
         figures = log_figures(spec_folder / "trim" / corner / "post.log")
@@ -109,6 +125,24 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
         for corner, value in sorted(measured.items()):
             rows.append((f"offset sigma {row}", corner, cell.predictions[corner]["sigma_mv"], value))
     return rows
+
+
+def preamp_outliers(rows, factor=PREAMP_FACTOR, corners=PREAMP_CORNERS):
+    """The preamplifier rows at the given corners whose prediction lies more than the factor from the bench."""
+    found = []
+    for label, corner, predicted, measured in rows:
+        if not label.startswith("preamp ") or corner not in corners:
+            continue
+        if predicted <= 0 or measured <= 0:
+            found.append((label, corner, predicted, measured))
+        elif max(predicted / measured, measured / predicted) > factor:
+            found.append((label, corner, predicted, measured))
+    wanted = {(kind, corner) for kind in ("gain", "tau") for corner in corners}
+    seen = {("gain" if "gain" in label else "tau", corner) for label, corner, _, _ in rows
+            if label.startswith("preamp ") and corner in corners}
+    if wanted - seen:
+        raise PredictionError("no preamplifier gain or tau_P row at " + ", ".join(sorted({c for _, c in wanted - seen})))
+    return found
 
 
 def report(marked) -> str:
@@ -135,9 +169,14 @@ def main(report_path, folders) -> int:
             by_name[cell.name] = cell
         if not {"cmp_thr", "cmp_zero"} <= set(by_name):
             raise PredictionError("the comparison needs the sized cmp_thr and cmp_zero")
-        marked = compare(gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"]))
+        rows = gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"])
+        marked = compare(rows)
+        outliers = preamp_outliers(rows)
     except (PredictionError, cells.CellError) as error:
         print(f"kumcml: error: {error}", file=sys.stderr)
         return 2
     sys.stdout.write(report(marked))
-    return 0
+    for label, corner, predicted, measured in outliers:
+        print(f"kumcml: error: {label} at {corner}: predicted {predicted:.3f}, measured {measured:.3f}, more than "
+              f"{PREAMP_FACTOR:g} times apart", file=sys.stderr)
+    return 1 if outliers else 0

@@ -4,8 +4,9 @@ import math
 import statistics
 from dataclasses import dataclass, field
 
-from geometry import (BAND_OFFSETS, BAND_WIDTH, CHANNEL_MARGIN, FRAME_GAP, RAIL, RES_CLEAR, STUB_SPACE, STUB_WIDTH,
-                      SUBSTRATE, SUPPLIES, TIE_IMPLANT, TRACK_SPACE, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH, VIA,
+from geometry import (BAND_OFFSETS, BAND_WIDTH, CHANNEL_MARGIN, FRAME_GAP, GRID, M2_AREA, RAIL, RES_CLEAR,
+                      STUB_SPACE, STUB_WIDTH, SUBSTRATE, SUPPLIES, TIE_IMPLANT, TRACK_SPACE, TRACK_WIDTH, TRUNK_PITCH,
+                      TRUNK_WIDTH, VIA,
                       Drawing, Label, Placement, PlanError, Tie, box, check_spacing, snap, square)
 from row import PARTS, Pad, Stub, place_row, stand_beside
 
@@ -289,6 +290,11 @@ def floorplan(rows: list, supplies=SUPPLIES, ports=(), pairs=()) -> Drawing:
             half = STUB_WIDTH / 2
             end = VIA / 2 + 0.005
             y1, y2 = sorted((stub.y, stub.track_y))
+
+            # lengthen a stub whose pin lies at its track's height to Metal2's least area (M2.d)
+            short = M2_AREA / STUB_WIDTH - (y2 - y1 + 2 * end)
+            if short > 0:
+                y1, y2 = snap(y1 - short / 2 - GRID), snap(y2 + short / 2 + GRID)
             drawing.boxes.append(box("M2", x - half, y1 - end, x + half, y2 + end, stub.net))
             if stub.via:
                 drawing.boxes.append(square("V1", x, stub.y, net=stub.net))
