@@ -57,8 +57,13 @@ test: install
 signoff: views
 	signoff run signoff/dfe_slice.toml
 
+# signoff runs no bench that no row uses, so the preamplifiers' step bench runs here, on signoff's extracted
+# netlists, and the predictions check holds the sizing's gain and tau_P to it
+NETLISTS = build/signoff/dfe_slice/netlists
+
 predictions:
-	$(KUMCML) check predictions --report build/signoff/dfe_slice/report.json build/cmp_thr build/cmp_zero
+	$(PYTHON) -m kumcml.benches.preamp --cells $(NETLISTS)/cmp_thr.spice $(NETLISTS)/cmp_zero.spice -o build/preamp
+	$(KUMCML) check predictions --report build/signoff/dfe_slice/report.json --preamp build/preamp build/cmp_thr build/cmp_zero
 
 .PHONY: check-layout
 check-layout: views

@@ -71,7 +71,7 @@ let sense_mid = 1
 let sense_lo = -1
 let span = 16e-3
 let steps = 8
-let warm = 7
+let warm = 10
 let period = 200e-12
 let boundary = 115e-12 + warm * period
 let trials = 2 * steps * 2
@@ -110,7 +110,9 @@ echo bench_bisect span_v $&span steps $&steps
 alter vservo dc = 0
 alter vhold dc = 0
 
-* clocked transient: ramp up over the first 5 clock cycles and settle for 2 more
+* clocked transient: ramp up over the first 5 clock cycles and settle for 5 more. The preamplifiers' tails
+* and trim units put about 14 pF of gate on VBN, a time constant of about 0.8 ns with the reference mirror:
+* with 2 cycles to settle, 12 of 40 samples at slow had a latch that did not hold the first preset.
 * Keep the maximum step at 5 ps: it moves no threshold by more than one bisection step from 2 ps and,
 * with the clock's breakpoints gone, reads the largest Vce about 4 mV low; at 10 ps a latch lost its preset
 * (and, on the cells with the trim DAC, the time step fell too small at typ).

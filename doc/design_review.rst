@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so.
+The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
 
 Findings of the design review
 -----------------------------
@@ -18,7 +18,7 @@ Findings of the design review
    * - 1
      - The summing-node capacitance left out the Miller term of the threshold comparators' large side, so f-3dB fell to 2.7 to 4.8 GHz.
      - high
-     - ``size latch`` prints the input capacitance at balance with Cbc times (1 + track gain) for each side. Choosing R_S from it belongs to the summer, which is not built yet.
+     - ``size latch`` prints the input capacitance at balance with Cbc times (1 + the preamplifier's gain) for each side, the large side's at 6 GHz, where the preamplifier's own pole cuts the Miller term, and the R_S that it implies for 6 GHz at cold_low with the slice current and power at fast that R_S costs. Choosing R_S belongs to the summer, which is not built yet; with the preamplifier the node is heavier than the plan's budget (V2).
      - Not built yet: the ac bench and the hand check of f-3dB come with the summer (signoff/pending, summing_f3db).
    * - 2
      - The ac bench measured only the lightest operating point (node at 0 mV).
@@ -28,18 +28,18 @@ Findings of the design review
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
-     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. The regenerative pair's term is no longer divided by the track gain (finding L6). The rows are not met: see the attempts below and Offset budget of the comparators.
-     - tests/test_sizing.py holds the per-instance sensitivity and the sense-pair sigma against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``; ``python3 -m kumcml.benches.contributors`` splits the sigma by device group.
+     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. Since the preamplifier change the preamplifier's pair (6 against 52 in cmp_thr, 8 against 8 in cmp_zero) carries the threshold, and the latch's terms are divided by the preamplifier's gain (findings 10 and 12). The rows are met (finding 12).
+     - tests/test_sizing.py holds the per-instance sensitivity and each offset term against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``; ``python3 -m kumcml.benches.contributors`` splits the sigma by device group (Offset budget of the comparators).
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner, scales the static threshold by a clocked factor measured on the extracted cells (0.964), and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least: 4 against 38 (N = 9.5). With the balancing devices on VDD (finding L5) and a 2 mA master (finding L7) the row is met after extraction, with 0.7 mV to spare since the layout of the trim change.
-     - tests/test_sizing.py (nF VT ln N at 0, 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (10.51 mV at slow, 10.24 at fast, 6.99 at cold_low, 3.28 at typ in the clean-clone CI run of c71050e, 2026-12-21, with the searches about the servo's threshold; 10.11, 10.28, 7.24 and 3.25 in that of 0b11cc1; 10.69, 10.52, 7.94 and 3.72 before the trim DAC), and ``make check`` prints the sizing prediction beside each figure.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner to the preamplifier's pair, and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least. The preamplifier is not clocked, so its static threshold is the clocked one, but the extracted comparator bench reads 0.4 to 1.5 mV above the static prediction and keeps up to 1.5 mV of hysteresis at slow; the Makefile therefore sizes cmp_thr with ``--sense 6:52`` (N = 8.67), which centres the measured thresholds, where the sizing alone picks 6 against 55. The row is met after extraction with about 1.1 mV to spare (P1 and the attempts on the threshold row).
+     - tests/test_sizing.py (nF VT ln N and the r_e term at 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (@@THRESHOLD@@), and ``make check`` prints the sizing prediction beside each figure. On the comparators without a preamplifier: 10.51 mV at slow, 10.24 at fast, 6.99 at cold_low and 3.28 at typ in the clean-clone CI run of c71050e.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
-     - The unit current is sized from the end-code step at slow under the full-scale limit of 45 % of the master tail (29.0 uA, 0.899 mA at code 31 of a 2 mA master), and the trim current flows only while the master tracks (clock pair QTC/QTD), so the regenerative pair never holds against it (finding L10). The DC walk meets both rows at every corner; the clocked method does not (finding L12).
-     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31 (±15 too until 2026-12-21), each search failing unless both decisions occur. Figures in Offset-trim DAC, Figures.
+     - The trim DAC injects a static current into one preamplifier load (finding 10), so no latch ever holds against it and no node of it is clocked. The unit current is the largest whose end-code step at slow stays under the target, with full scale under half the preamplifier tail: @@TRIMUNIT@@. Both methods meet both rows at every corner (@@TRIMFIG@@). On the comparators without a preamplifier the clocked method missed both rows (findings L10 and L12).
+     - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31, each search failing unless both decisions occur, on cmp_hi and cmp_mid. Figures in Offset-trim DAC, Figures.
    * - 6
      - Kickback at track entry leaves a residue of 3 to 7 mV on the summing node.
      - medium
@@ -48,7 +48,7 @@ Findings of the design review
    * - 7
      - Vce of the XOR's unused pair and of the summer reaches 1.40 to 1.52 V at fast.
      - medium
-     - For the comparators, the sizing lists the operating-point Vce of every npn13G2 against the 1.3 V design rule at every corner, and the comparator bench measures the largest Vce in its transients. The XOR bleed and the summer's input common mode come with those cells.
+     - For the comparators, the sizing lists the operating-point Vce of every npn13G2 against the 1.3 V design rule at every corner, the preamplifier's pair and the trim sign pair included, and the comparator and trim benches measure the largest Vce in their transients. The XOR bleed and the summer's input common mode come with those cells.
      - The operating-point listing of ``size latch`` (tests/test_sizing.py holds it under 1.3 V) and soa_comparator from the comparator bench at every corner. The XOR and summer cases are not built yet.
    * - 8
      - CI does not fit 60 minutes on two cores.
@@ -61,10 +61,150 @@ Findings of the design review
      - The stretch row is measured and printed and gates nothing.
      - Not built yet (signoff/pending, closure_7g5).
 
+Findings 10 to 13: the preamplifier
+-----------------------------------
+
+The review of the measured comparators found that the bare master-slave latch on the summing node could not hold offset, trim and threshold together, and an independent review of the change that followed gave findings 11 to 13. Each comparator now has a clock-free CML preamplifier (2.5 mA, rppd loads of 93 ohm at typ, an unequal sense pair of separate Nx = 1 instances) ahead of a master and a slave at 1 mA each, and its trim DAC injects a static current into one preamplifier load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - After extraction the bare latches measured offset sigma 3.1 to 5.3 mV at slow, a clocked trim step of 2.1 to 2.7 mV at the sign change and a clocked range of 15 to 22 mV, with threshold_error passing by 0.5 mV (L6, L7, L12).
+     - high
+     - The preamplifier holds the threshold ratio (6 against 52 in cmp_thr, 8 against 8 in cmp_zero), divides every latch term by its gain, and takes the static trim DAC into its loads.
+     - ``signoff run`` after extraction: offset rows @@OFFSET@@; trim rows @@TRIMFIG@@; threshold_error @@THRESHOLD@@. The contributor study on the new cells is in Offset budget of the comparators.
+   * - 11
+     - A 1 mA preamplifier is a 41 to 56 ps pole inside the first-tap loop.
+     - high
+     - The sizing chooses R_P for a gain of 3.5 at slow and refuses tau_P over 25 ps at slow (scaled with the rate) or a gain under 3.4. At 2.5 mA the loads are 93 ohm at typ (103 ohm at slow).
+     - The preamp step bench (benches/preamp.sp) on the extracted cells at every corner: tau_P of cmp_hi 20.9 ps at slow and 20.7 ps at cold_low, of cmp_mid 10.1 and 9.8 ps, against 25 ps (``signoff sim signoff/dfe_slice.toml preamp``, 2026-12-21, cells of 2 mA and 6 against 57 before the change to 2.5 mA: see P1; @@PREAMP@@). ``make check`` fails when the sizing's gain or tau_P at slow or cold_low lies more than 1.5 times from the bench, and lists every corner on the miss list. The margin at the decision point in the pattern bench is not built yet (signoff/pending, kumcml:checks:decision_margin).
+   * - 12
+     - At 1 mA no preamplifier gain meets both the loop and the 2.5 mV offset target.
+     - high
+     - 2.5 mA with a gain of 3.5 at slow; the latch term uses a referral of 1.3 for the regenerative pair (the middle of the measured 1.1 to 1.5). The sizing predicts @@SIGMAPRED@@ at slow.
+     - The 40-sample offset rows at typ and slow in ``signoff run`` (@@OFFSET@@); a fresh draw at slow with seed 1001 (@@FRESH@@); the contributor study at slow on the extracted cells (Offset budget of the comparators).
+   * - 13
+     - The CI budget was set before the benches were measured.
+     - medium
+     - The cost of one extracted comparator run and one trim run at typ is measured before and after the change (Comparator bench cost); bringing CI within 90 minutes on two cores is the bench-cost issue, which follows this one.
+     - @@COST@@
+
+Independent review of the preamplifier sizing
+---------------------------------------------
+
+Before the cells were laid out, the requirements and the sizing of the change (6 against 57 at 2 mA, R_P 113 ohm, 40 fF of wiring a output, the predictions of ``size latch``) went to a reviewer that had no part in the design, to break them at the worst corner. It ran its own decks on the schematic netlists with the kit's models, DC sweeps, AC runs and a clocked transient at slow, and checked the offset terms by hand. Its findings, and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Run
+   * - V1
+     - The static threshold of cmp_thr at slow is 77.55 mV on the schematic (+10.85 mV) and the clocked one 77.75 to 78.05 mV, against the 11 mV row; the spread over the corners is 20.24 mV, centred at 67.43 mV. nF VT ln N alone moves 16.8 mV from 0 to 85 C. The sizing measured its error against the command line's 67 mV rather than 66.7 mV.
+     - high
+     - Met by P1's change: 2.5 mA and 6 against 52 put the extracted clocked thresholds at 75.9 mV (slow) and 57.0 mV (fast), threshold_error 9.9 mV at both. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
+     - The reviewer's DC sweep and clocked transient on the schematic at slow; the comparator bench after extraction (P1).
+   * - V2
+     - The large side of cmp_thr loads the summing node with 485 fF and 12.4 mS at 6 GHz at cold_low (431 fF and 10.8 mS at slow). A node deck with two cmp_thr, a cmp_zero and 100 fF a side gave 4.68 GHz with the 42.4 ohm that the sizing implied at cold_low, and needs about 33.5 ohm for 6 GHz, some 99 mW for the slice at fast against the 80 mW row. The sizing dropped the Miller conductance and counted no trim current in the slice.
+     - high
+     - Not fixed: it belongs to the summer issue, which chooses R_S and the node budget. ``size latch`` prints the large side's capacitance at 6 GHz, the R_S it implies and the slice power it costs (97 mW at fast for the cells as built), so the conflict is visible. A cascode on the preamplifier's large side (headroom to be checked), a Cbc neutralisation of the large side, or a lower gain with a faster latch are the candidates.
+     - The reviewer's AC run of the schematic and its node deck at cold_low; the summing_f3db row and the power row stay in signoff/pending.
+   * - V3
+     - tau_P at slow is 23.4 ps on the schematic with 40 fF a output, against 19.9 ps predicted, and the large side's own pole R_P C_large is 29.4 ps, which the differential figure hides.
+     - medium
+     - The large side's slow pole is what left the hysteresis of P1; the change to 2.5 mA cut R_P by a fifth. The sizing's wiring now grows with the collectors on each output, fitted to the extracted layouts, and the step bench measures tau_P on the extracted cells.
+     - The preamp step bench after extraction (finding 11).
+   * - V4
+     - The master's kickback at track entry swings PP - PN by 16 to 20 mV in the unequal preamplifier outputs and leaves 2.2 to 3.1 mV at the sampling edge, moving the clocked threshold by 0.2 to 0.5 mV; it returns to the input through the large side's Cbc (0.28 mV left at sampling with a 34 ohm source).
+     - medium
+     - Not changed: the shift is inside the measured thresholds that the Makefile's centring uses. Balancing devices on PN would slow the small side's output and raise the hysteresis of P1.
+     - The comparator bench after extraction; the node residue comes with the pattern bench (not built).
+   * - V5
+     - The trim moves the preamplifier's pair off balance, so its gain falls to 2.73 at slow at code ±31 (3.33 at ±16), and the latch term referred to the input rises from 1.60 to 2.06 mV at the large codes.
+     - low
+     - No row fails, since the offset rows are untrimmed. Recorded for the trimmed slice thresholds, which the pattern bench will sample with mismatch.
+     - The reviewer's DC sweeps at codes 0, ±16, ±30 and ±31.
+   * - V6
+     - Estimate only: the small side heats 1.67 K at balance with a thermal time constant of about 5 ns (25 symbols), so runs of one level in the data move the threshold by about -1 to +1.8 mV against the bisection's figure.
+     - low
+     - Not simulated yet. The pattern bench with long runs of one level will show it.
+     - Not built yet (signoff/pending, pattern rows).
+
+The reviewer found no problem with the Vce of any device at fast and slow with inputs of ±150 mV at codes 0 and ±31 (1.098 V at most, against the 1.3 V rule), with the trim step and range in DC, with the off side of the sign pair, with the output common mode at code ±31 (62 mV lower at slow, no upset of the master), or with the offset arithmetic, whose terms it reproduced by hand within 3 %.
+
+Findings while building the preamplified comparators
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With 6 against 57 at 2 mA, R_P 113 ohm, the extracted cmp_hi kept 7.25 mV of hysteresis at slow (5.75 at cold_low, 0.5 at fast) and threshold_error was 13.9 mV at slow. The large side's output PP carries 52 to 57 collectors and 66 fF of wiring, about 260 fF, and settles with about 33 ps; after a preset that switches the preamplifier fully, the residue at the sampling edge 110 ps later depends on the previous decision. A schematic deck of the preamplifier alone with 70 fF of wiring gave 4.3 mV of this hysteresis at slow, 1.96 mV at 2.5 mA and 0.97 mV at 3 mA; the rest comes from the latch (cmp_mid, whose preamplifier is fast, kept 2.6 mV at slow).
+     - high
+     - The preamplifier runs at 2.5 mA with R_P for the same gain (93 ohm at typ), so its poles are a fifth shorter, and cmp_thr takes 6 against 52, which centres the measured thresholds. Extracted: hysteresis 1.5 mV at slow, threshold_error 9.91 mV (slow), 9.93 (fast), 8.38 (cold_low) and 3.22 (typ). The cost is 0.5 mA a comparator.
+     - ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` on the extracted cells of each variant (2026-12-21); see Attempts on the threshold row with the preamplifier.
+   * - P2
+     - The trim bench's servo check allowed 0.2 mV between the master's outputs, which through the preamplifier's gain is 2.7 times stricter at the input than before; at slow and cold_low codes with many bits turning over failed it (0.21 to 0.72 mV), and -16 to -15, which turns over every bit, was held only 1 ns.
+     - medium
+     - The check allows 0.5 mV, about 0.09 mV at the input as before, and -16 to -15 is held 2 ns like +15 to +16.
+     - tests/test_trim_bench.py holds the check just past 0.5 mV in both directions; the trim bench at every corner.
+   * - P3
+     - The planner drew a Metal2 stub whose pin lay at its track's height with 0.102 um², under M2.d's 0.144 um², in the trim array of cmp_zero.
+     - medium
+     - A stub shorter than Metal2's least area is lengthened about its middle.
+     - signoff's drc of both cells.
+   * - P4
+     - The clock-to-output prediction missed the bench by 1.7 to 2.5 times, because it timed only the slave's own output. At the CKP edge the slave is in track and follows the master as it regenerates, so the master's output time constant belongs in the delay too (design review L13).
+     - medium
+     - The prediction adds ln 2 R_M C_M of the master's outputs (its own pairs, the slave's sense pair and the neutralising junctions) and the transit time of the master's regenerative pair, with the wiring of both latches' outputs fitted to the extracted layouts. It now lies within 10 % of the extracted bench at every corner (19.8 against 20.8 ps for cmp_thr at typ, 37.8 against 40.8 ps for cmp_zero at slow).
+     - The comparator bench's delay_*_ps after extraction beside the sizing on the miss list of ``make check``; tests/test_delay_second_simulation.py holds the bench's typ schematic delay (14.52 ps) to a plain transient timed by .meas (14.53 ps).
+
+Attempts on the threshold row with the preamplifier
+---------------------------------------------------
+
+Each attempt is the extracted comparator bench without mismatch (``signoff sim signoff/dfe_slice.toml comparator --samples 0``, 2026-12-21). cmp_hi's thresholds after a low and after a high decision are in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Change
+     - Figures
+     - Result
+   * - 2 mA, 6 against 57, R_P 113 ohm, master 1 mA with 120 mV
+     - slow 80.61 / 73.36 (hysteresis 7.25), fast 58.12 / 57.62, cold_low 62.31 / 56.56, typ 65.10 / 62.85; threshold_error 13.91 (slow)
+     - missed at slow
+   * - 2.5 mA, 6 against 55, R_P 93 ohm
+     - slow 78.46 / 76.58 (1.88), fast 58.15 / 58.53, cold_low 61.35 / 59.48, typ 65.39 / 64.76; threshold_error 11.76 (slow)
+     - missed at slow by centring
+   * - 3 mA, master 80 mV swing, master 2 mA (each alone, on 6 against 57 at 2 mA except the first)
+     - each run at slow stopped when a latch did not hold the first preset (held 0.06 to 0.09 V against 0.1 V)
+     - not pursued
+   * - As built: 2.5 mA, 6 against 52, R_P 93 ohm
+     - slow 76.61 / 75.11 (1.5), fast 56.77 / 57.14, cold_low 59.95 / 58.32, typ 63.73 / 63.48; threshold_error 9.91 (slow), 9.93 (fast)
+     - met, 1.07 mV to spare
+
 Findings while building the latch comparators
 ---------------------------------------------
 
-These came from the comparator bench on the first built latches and are not in the design review.
+These came from the comparator bench on the first built latches, without a preamplifier, and are not in the design review.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +377,7 @@ Before it was built, a temperature-flatter threshold went, with the requirements
 Attempts on the offset rows
 ---------------------------
 
-The offset rows are not met. Each attempt below kept the threshold row in view; every figure is the sample sigma in mV of the clocked threshold, cmp_hi / cmp_mid / cmp_lo.
+These attempts were made on the comparators without a preamplifier, where the offset rows were not met. Each kept the threshold row in view; every figure is the sample sigma in mV of the clocked threshold, cmp_hi / cmp_mid / cmp_lo.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +412,7 @@ The trade is between two effects of the master's speed. A faster master keeps le
 Attempts on the trim rows
 -------------------------
 
-Each attempt below is the trim DAC of the cells as built, changed as stated; the figures are from the trim bench.
+Each attempt below is the clocked trim DAC of the comparators without a preamplifier, changed as stated; the figures are from the trim bench. The static DAC in the preamplifier's loads replaced it (finding 10).
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +434,7 @@ Each attempt below is the trim DAC of the cells as built, changed as stated; the
 Between the corners
 -------------------
 
-The cells as built were also run at four points between the specification's corners, on the extracted netlists, with ``signoff sim signoff/dfe_slice.toml comparator --corner C --at X --samples 0`` (2026-12-20). Each holds threshold_error and the Vce row; the slow process at the high supply and the fast process at the low supply come within 0.2 to 0.25 mV of the row, as the slow and fast corners do.
+The comparators without a preamplifier were also run at four points between the specification's corners, on the extracted netlists, with ``signoff sim signoff/dfe_slice.toml comparator --corner C --at X --samples 0`` (2026-12-20). Each holds threshold_error and the Vce row; the slow process at the high supply and the fast process at the low supply come within 0.2 to 0.25 mV of the row, as the slow and fast corners do.
 
 .. list-table::
    :header-rows: 1

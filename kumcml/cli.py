@@ -211,7 +211,7 @@ def characterise_command(args):
 def predictions_command(args):
     from kumcml.checks import predictions
 
-    return predictions.main(args.report, [Path(folder) for folder in args.cells])
+    return predictions.main(args.report, [Path(folder) for folder in args.cells], Path(args.preamp))
 
 
 def layout_check_command(args):
@@ -265,6 +265,8 @@ def parser():
     checks = check.add_subparsers(dest="check", required=True, parser_class=Parser)
     compare = checks.add_parser("predictions", help="sizing predictions against the sign-off figures")
     compare.add_argument("--report", required=True, help="signoff's report.json")
+    compare.add_argument("--preamp", required=True,
+                         help="run folder of python3 -m kumcml.benches.preamp, one sub-folder a corner")
     compare.add_argument("cells", nargs="+", help="folders of the sized cells")
     compare.set_defaults(run=predictions_command)
     layout = checks.add_parser("layout", help="matching of each match group in the drawn layout")

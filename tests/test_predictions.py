@@ -25,7 +25,7 @@ def sized(tmp_path_factory):
 
 
 def test_lists_each_miss(sized, capsys):
-    assert predictions.main(CASE / "report.json", sized) == 0
+    assert predictions.main(CASE / "report.json", sized, CASE / "preamp") == 0
     text = capsys.readouterr().out
     print(text)
     assert "threshold thr_hi_mv" in text and "offset sigma offset_sigma_lo" in text
@@ -42,7 +42,7 @@ def test_missing_delay_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     log = run / "spec/comparator/slow/post.log"
     log.write_text(log.read_text().replace("delay_mid_ps", "delay_ps"))
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "printed no delay_mid_ps" in capsys.readouterr().err
 
 
@@ -53,7 +53,7 @@ def test_cell_without_the_unloaded_delay_fails(sized, tmp_path, capsys):
     data = json.loads((CASE / "cmp_zero.cell.json").read_text())
     del data["predictions"]["fast"]["clock_to_output_unloaded_ps"]
     (folder / "cell.json").write_text(json.dumps(data))
-    assert predictions.main(CASE / "report.json", [sized[0], folder]) == 2
+    assert predictions.main(CASE / "report.json", [sized[0], folder], CASE / "preamp") == 2
     assert "size it again" in capsys.readouterr().err
 
 
@@ -61,7 +61,7 @@ def test_missing_trim_figure_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     log = run / "spec/trim/cold_low/post.log"
     log.write_text(log.read_text().replace("range_dc_mid_down_mv", "range_mid"))
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "range_dc_mid_down_mv" in capsys.readouterr().err
 
 
@@ -84,7 +84,7 @@ def _copy(tmp_path):
 def test_missing_log_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     (run / "spec/comparator/slow/post.log").unlink()
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "no bench log" in capsys.readouterr().err
 
 
@@ -92,14 +92,14 @@ def test_missing_figure_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     log = run / "spec/comparator/fast/post.log"
     log.write_text(log.read_text().replace("thr_lo_mv", "thr_low"))
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "thr_lo_mv" in capsys.readouterr().err
 
 
 def test_garbled_table_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     (run / "spec/values.csv").write_text("garbage;here\n1;2\n")
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "columns" in capsys.readouterr().err
 
 
@@ -107,23 +107,23 @@ def test_garbled_value_fails(sized, tmp_path, capsys):
     run = _copy(tmp_path)
     table = run / "spec/values.csv"
     table.write_text(table.read_text().replace("2.6,mV", "two,mV"))
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
 
 
 def test_missing_sigma_row_fails(sized, tmp_path):
     run = _copy(tmp_path)
     table = run / "spec/values.csv"
     table.write_text("\n".join(line for line in table.read_text().splitlines() if "offset_sigma_mid" not in line) + "\n")
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
 
 
 def test_missing_report_fails(sized, tmp_path):
-    assert predictions.main(tmp_path / "report.json", sized) == 2
+    assert predictions.main(tmp_path / "report.json", sized, CASE / "preamp") == 2
 
 
 def test_preamplifier_rows_are_listed(sized, capsys):
     print("preamplifier gain and tau_P beside the step bench")
-    assert predictions.main(CASE / "report.json", sized) == 0
+    assert predictions.main(CASE / "report.json", sized, CASE / "preamp") == 0
     text = capsys.readouterr().out
     assert "preamp pre_gain_hi" in text and "preamp pre_tau_mid_ps" in text
     assert "miss: preamp pre_tau_hi_ps at slow" in text
@@ -155,24 +155,24 @@ def test_preamplifier_rows_missing_at_a_corner_fail():
 def test_preamplifier_far_off_fails_the_check(sized, tmp_path, capsys):
     print("a step bench whose tau at cold_low is twice the prediction")
     run = _copy(tmp_path)
-    log = run / "spec/preamp/cold_low/run.log"
+    log = run / "preamp/cold_low/run.log"
     log.write_text(log.read_text().replace("pre_tau_hi_ps = 16.0", "pre_tau_hi_ps = 30.6"))
-    assert predictions.main(run / "report.json", sized) == 1
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 1
     assert "pre_tau_hi_ps at cold_low" in capsys.readouterr().err
 
 
 def test_missing_preamplifier_log_fails(sized, tmp_path, capsys):
     print("no step bench log at slow")
     run = _copy(tmp_path)
-    (run / "spec/preamp/slow/run.log").unlink()
-    assert predictions.main(run / "report.json", sized) == 2
+    (run / "preamp/slow/run.log").unlink()
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "no bench log" in capsys.readouterr().err
 
 
 def test_garbled_preamplifier_figure_fails(sized, tmp_path, capsys):
     print("a garbled gain in the step bench log")
     run = _copy(tmp_path)
-    log = run / "spec/preamp/typ/run.log"
+    log = run / "preamp/typ/run.log"
     log.write_text(log.read_text().replace("pre_gain_mid = 3.7", "pre_gain_mid = 3,7"))
-    assert predictions.main(run / "report.json", sized) == 2
+    assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "pre_gain_mid" in capsys.readouterr().err

@@ -646,10 +646,10 @@ def test_trim_unit_mirrors_the_tail_density(cmp_thr):
     pre_tail = cmp_thr.spec["pre_tail"]
     assert unit / tail * pre_tail == pytest.approx(cmp_thr.spec["trim_unit"], rel=1e-9)
 
-    # the end-code step at slow binds before full scale: 6.39 um of the tail's 400 um is 39.94 uA, whose 31 stay
-    # under half the tail, and 6.40 um would step more than 1.5 mV at slow
+    # the end-code step at slow binds before full scale: 5.81 um of the tail's 400 um is 36.3 uA, whose 31 stay
+    # under half the tail, and 5.82 um would step more than 1.3 mV at slow
     assert tail == pytest.approx(400e-6)
-    assert unit == pytest.approx(6.39e-6, abs=1e-12)
+    assert unit == pytest.approx(5.81e-6, abs=1e-12)
     assert 31 * cmp_thr.spec["trim_unit"] < pre_tail / 2
     spec = LatchSpec(0.3, 5e9, 0.067)
     wider = latch.trim_figures(spec, pdk.CORNERS["slow"], sized_counts(cmp_thr), (unit + 0.01e-6) / tail * pre_tail)
@@ -692,3 +692,22 @@ def test_trim_dac_devices_and_sign(cmp_thr):
     part = next(part for part in cmp_thr.parts if part.name == "preamplifier")
     assert {"QKP", "QKN", "MTG", "MTIN", "MTIP"} <= set(part.devices)
     assert not [name for name in part.devices if {"CKP", "CKN"} & set(cmp_thr.device(name).pins.values())]
+
+
+@pytest.mark.parametrize("name", ["typ", "slow", "fast", "cold_low"])
+def test_sign_pair_bases_sit_under_vdd(name, cmp_thr):
+    print(f"sign pair base levels at {name}, with RSC common to both sides")
+    assert cmp_thr.device("RSC").pins["1"] == "VDD" and cmp_thr.device("RSC").pins["2"] == "SGC"
+    assert cmp_thr.device("RSP").pins["1"] == "SGC" and cmp_thr.device("RSN").pins["1"] == "SGC"
+
+    # the conducting base sits a unit's current times RSC under VDD, so its collector, which falls by at most
+    # the preamplifier's tail and the full trim current times R_P, keeps the junction under 0.1 V forward
+    corner = pdk.CORNERS[name]
+    unit = cmp_thr.spec["trim_unit"]
+    rsc = cmp_thr.device("RSC").params
+    lift = unit * hand_rppd(rsc["w"] * 1e6, rsc["l"] * 1e6, SHEET["typ"], 27.0)
+    assert lift == pytest.approx(latch.TRIM_SIGN_LIFT, rel=0.05)
+    drop = (cmp_thr.spec["pre_tail"] + 31 * unit) * cmp_thr.predictions[name]["pre_load_ohm"]
+    print(f"base {lift * 1e3:.0f} mV and collector at most {drop * 1e3:.0f} mV under VDD")
+    assert drop - lift * hand_rppd(rsc["w"] * 1e6, rsc["l"] * 1e6, SHEET[corner.res], corner.temp) / \
+        hand_rppd(rsc["w"] * 1e6, rsc["l"] * 1e6, SHEET["typ"], 27.0) < 0.1

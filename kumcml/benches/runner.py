@@ -67,7 +67,7 @@ def run_one(folder: Path, text: str, init: Path) -> dict:
     with log.open("w") as out, errors.open("w") as err:
         try:
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=err,
-                                  env={**os.environ, "SPICE_USERINIT_DIR": str(init)}, timeout=RUN_MINUTES * 60)
+                                  env={**os.environ, "SPICE_USERINIT_DIR": str(Path(init).resolve())}, timeout=RUN_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise RunError(f"ngspice ran past {RUN_MINUTES} minutes in {folder}") from None
     output = log.read_text(errors="replace")

@@ -51,6 +51,7 @@ class LatchDevices:
     trim_switch_l: float = 0.5e-6
     trim_sign_w: float = 0.5e-6
     trim_sign_l: float = 0.0
+    trim_common_l: float = 0.0
     trim_sign_nx: int = 1
     trim_inverter_w: float = 1e-6
 
@@ -157,9 +158,11 @@ def _trim_dac(sizes):
     """The static offset-trim DAC of the preamplifier: sign and 5-bit magnitude.
 
     Binary-weighted unit sources on VBN, each bit switched by TR0 to TR4, sum at TRK. The sign steers that
-    current into the PP load through QKP or into the PN load through QKN, a pair whose bases sit at VDD or a
-    unit's current times RSP (or RSN) below it: TR5 low (a positive code) pulls SGN down, so PP is pulled down
-    and the threshold rises. Nothing in the DAC is clocked, so the clocked threshold moves with the static one.
+    current into the PP load through QKP or into the PN load through QKN, a pair whose bases sit a unit's
+    current times RSC below VDD, or times RSC and RSP (or RSN): TR5 low (a positive code) pulls SGN down, so PP
+    is pulled down and the threshold rises. RSC keeps the conducting side's base-collector junction reverse
+    biased however far its preamplifier output swings. Nothing in the DAC is clocked, so the clocked threshold
+    moves with the static one.
     """
     devices = []
     units = {bit: [_mos(f"MTU{bit}_{index + 1}", "sg13_hv_nmos", f"TRD{bit}", "VBN", "VSS", sizes.trim_unit_w,
@@ -179,8 +182,9 @@ def _trim_dac(sizes):
         # sign pair and its base levels
         _npn("QKP", "PP", "SGP", "TRK", sizes.trim_sign_nx),
         _npn("QKN", "PN", "SGN", "TRK", sizes.trim_sign_nx),
-        _rppd("RSP", "VDD", "SGP", sizes.trim_sign_w, sizes.trim_sign_l),
-        _rppd("RSN", "VDD", "SGN", sizes.trim_sign_w, sizes.trim_sign_l),
+        _rppd("RSC", "VDD", "SGC", sizes.trim_sign_w, sizes.trim_common_l),
+        _rppd("RSP", "SGC", "SGP", sizes.trim_sign_w, sizes.trim_sign_l),
+        _rppd("RSN", "SGC", "SGN", sizes.trim_sign_w, sizes.trim_sign_l),
         _mos("MTSP", "sg13_hv_nmos", "SGP", "TR5", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
         _mos("MTSN", "sg13_hv_nmos", "SGN", "TRB", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
         _mos("MTG", "sg13_hv_nmos", "TRG", "VBN", "VSS", sizes.trim_unit_w, sizes.trim_unit_l),
@@ -205,7 +209,7 @@ PREAMPLIFIER_PORTS = [
 def build(name: str, generator: str, sizes: LatchDevices, predictions: dict, spec: dict, bias: dict) -> Cell:
     """The comparator: a preamplifier with its trim DAC, then a master-slave latch. The master tracks while CKN
     is high, so the decision is taken at the CKP rising edge."""
-    if sizes.trim_unit_w <= 0 or sizes.trim_sign_l <= 0:
+    if sizes.trim_unit_w <= 0 or sizes.trim_sign_l <= 0 or sizes.trim_common_l <= 0:
         raise ValueError("the comparator needs the sizes of its trim DAC's unit source and sign resistors")
     preamplifier, pre_groups = _preamplifier(sizes)
     trim, trim_groups = _trim_dac(sizes)

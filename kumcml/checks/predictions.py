@@ -74,7 +74,7 @@ def compare(rows, tolerance=TOLERANCE):
     return marked
 
 
-def gather(spec_folder: Path, thr_cell, zero_cell):
+def gather(spec_folder: Path, thr_cell, zero_cell, preamp_folder: Path):
     """The rows to compare: thresholds, clock-to-output delay, trim step and range and supply current at every
     corner, offset sigma where mismatch was sampled."""
     rows = []
@@ -95,7 +95,7 @@ def gather(spec_folder: Path, thr_cell, zero_cell):
                          figures[name]))
     # preamplifier gain and tau_P from the step bench
     for corner in CORNERS:
-        figures = log_figures(spec_folder / "preamp" / corner / "run.log")
+        figures = log_figures(Path(preamp_folder) / corner / "run.log")
         for comparator, cell in (("hi", thr_cell), ("mid", zero_cell)):
             for name, key in ((f"pre_gain_{comparator}", "pre_gain"), (f"pre_tau_{comparator}_ps", "pre_tau_ps")):
                 if name not in figures:
@@ -158,7 +158,7 @@ def report(marked) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(report_path, folders) -> int:
+def main(report_path, folders, preamp_folder) -> int:
     try:
         report_path = Path(report_path)
         if not report_path.is_file():
@@ -169,7 +169,7 @@ def main(report_path, folders) -> int:
             by_name[cell.name] = cell
         if not {"cmp_thr", "cmp_zero"} <= set(by_name):
             raise PredictionError("the comparison needs the sized cmp_thr and cmp_zero")
-        rows = gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"])
+        rows = gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"], preamp_folder)
         marked = compare(rows)
         outliers = preamp_outliers(rows)
     except (PredictionError, cells.CellError) as error:

@@ -24,10 +24,11 @@ MASTER_FRACTION = 0.4     # master swing as a share of the output swing
 MASTER_COUNT = 2          # master sense pair instances a side
 TRIM_CODES = 31           # largest magnitude of the sign and 5-bit magnitude code
 TRIM_FULL_SCALE = 0.5     # full scale stays below this share of the preamplifier tail
-TRIM_STEP_TARGET = 1.5e-3 # end-code step at slow, under the 2 mV row by the sources' spread
+TRIM_STEP_TARGET = 1.3e-3 # end-code step at slow, under the 2 mV row by the clocked method's excess at the sign change
 TRIM_RANGE_ROW = 20e-3    # the specification's smallest range, each sign, at every corner
 TRIM_GRID = 0.01e-6       # unit source width grid
-TRIM_SIGN_DROP = 0.5      # the sign pair's idle base below VDD, at typ
+TRIM_SIGN_DROP = 0.5      # the sign pair's idle base below its conducting base, at typ
+TRIM_SIGN_LIFT = 0.35     # the conducting base below VDD, at typ, so that its Vbc stays reverse
 
 # preamplifier
 PRE_TAIL = 2.5e-3
@@ -433,8 +434,8 @@ def operating_points(spec, corner, sizes, counts):
                     nets["ERS"] = vdd - hbt.vbe(leak, models[sizes.regen_nx], temp)
 
                 # the trim DAC at one unit, where its common emitter TRK sits highest
-                nets["SGP"], nets["SGN"] = vdd, vdd - TRIM_SIGN_DROP
-                nets["TRK"] = vdd - hbt.vbe(unit, models[sizes.trim_sign_nx], temp)
+                nets["SGP"], nets["SGN"] = vdd - TRIM_SIGN_LIFT, vdd - TRIM_SIGN_LIFT - TRIM_SIGN_DROP
+                nets["TRK"] = nets["SGP"] - hbt.vbe(unit, models[sizes.trim_sign_nx], temp)
                 states.append((f"{phase} master{'+' if master > 0 else '-'} input{'+' if drive > 0 else '-'}", nets))
     return states
 
@@ -546,7 +547,9 @@ def size_latch(spec: LatchSpec, generator: str):
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "pre_load_r": load})
     unit_w, unit = trim_unit_width(spec, sizes, wired)
     sign_l = pdk.rppd_length(TRIM_SIGN_DROP / unit, sizes.trim_sign_w)
-    sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "trim_unit_w": unit_w, "trim_sign_l": sign_l})
+    common_l = pdk.rppd_length(TRIM_SIGN_LIFT / unit, sizes.trim_sign_w)
+    sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "trim_unit_w": unit_w, "trim_sign_l": sign_l,
+                                       "trim_common_l": common_l})
     name = spec.name or ("cmp_zero" if spec.threshold == 0 else "cmp_thr")
     reference_fingers = sizes.tail_ng // round(spec.tail / REFERENCE_CURRENT)
     bias = {"reference_current": REFERENCE_CURRENT, "reference_w": reference_fingers * TAIL_FINGER,
