@@ -100,7 +100,11 @@ let span = 8e-3
 let steps = 7
 let share = 1
 let settle = 1
-let warm = 7
+* The clocked transient starts from a new power-up, so it runs 70 cycles (14 ns, about three of the
+* instances' thermal time constants of 5 ns) before the first search. With 7, code 0, searched first, read
+* 0.5 to 0.7 mV above the DC walk at typ and fast, where the codes searched later did not, and the clocked
+* step from 0 to -1 grew by as much.
+let warm = 70
 let period = 200e-12
 let boundary = 115e-12 + warm * period
 let finish = boundary + (9 * (settle + 4 * steps) + 5) * period

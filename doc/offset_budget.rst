@@ -1,12 +1,12 @@
 Offset budget of the comparators
 ================================
 
-The offset sigma of each comparator is split by device group with the kit's own mismatch switch: every npn13G2, rppd and sg13_hv_nmos subcircuit of the kit takes ``mm_ok``, and the study sets ``mm_ok=0`` on every device outside the group under test, so that one group at a time draws its mismatch. The comparator bench, the same deck that sign-off runs, then bisects the clocked threshold of cmp_hi, cmp_mid and cmp_lo with the kit's mismatch sections and fixed seeds 1 to N. With the group ``all`` every device draws, dummies too, and the samples are sign-off's own. Run it as::
+The offset sigma of each comparator is split by device group with the kit's own mismatch switch: every npn13G2, rppd and sg13_hv MOS subcircuit of the kit takes ``mm_ok``, and the study sets ``mm_ok=0`` on every device outside the group under test, so that one group at a time draws its mismatch. The comparator bench, the same deck that sign-off runs, then bisects the clocked threshold of cmp_hi, cmp_mid and cmp_lo with the kit's mismatch sections and fixed seeds 1 to N. With the group ``all`` every device draws, dummies too, and the samples are sign-off's own. Run it as::
 
     python3 -m kumcml.benches.contributors --cells CELLS.spice --corner slow --samples N \
-        --groups all,sense,regen,slave,load+clock+balance+neutral+tail -o build/contributors
+        --groups all,pre_sense,pre_load,sense,regen,load+clock+neutral+tail+slave+trim -o build/contributors
 
-It classifies each device of the netlist by the nets on its pins (the sense pair by its emitter and input base, the regenerative pair by ERM, and so on), so it reads the extracted netlist as well as the schematic, and it stops on a device it cannot place in a group. The groups are:
+It classifies each device of the netlist by the nets on its pins (the preamplifier's pair by its emitter EP and input base, the master's sense pair by ESM and a base on PP or PN, the regenerative pair by ERM, and so on), so it reads the extracted netlist as well as the schematic, and it stops on a device it cannot place in a group. The groups of the preamplified comparators are:
 
 .. list-table::
    :header-rows: 1
@@ -14,32 +14,31 @@ It classifies each device of the netlist by the nets on its pins (the sense pair
    * - Group
      - Devices
      - Term of the sizing equations
+   * - pre_sense
+     - the preamplifier's sense pair
+     - 0.1 x (nF VT + I_c r_e + high injection) per instance, averaged over each side's instances
+   * - pre_load
+     - the preamplifier's rppd loads
+     - the rppd sigma times R_P I_pre / 2, over the preamplifier's gain
    * - sense
      - the master's sense pair
-     - sense pair: 0.1 x (nF VT + I_c r_e + high injection) per instance, averaged over each side's instances
+     - the same per instance, sqrt(2 / n) for n a side, over the preamplifier's gain
    * - regen
      - the master's regenerative pair
-     - regenerative pair: the same per instance, sqrt(2 / n) for n a side, times 1.1 (formerly divided by the track gain)
-   * - load
-     - the master's rppd loads
-     - loads: the rppd sigma times the master swing, over the track gain
-   * - clock, tail
-     - the master's clock pair, every sg13_hv_nmos
-     - none
-   * - balance, neutral
-     - the balancing devices, the neutralising junctions
-     - none
-   * - slave
-     - every device of the slave
-     - none
+     - the same per instance, sqrt(2 / n), times 1.3, over the preamplifier's gain
+   * - load, clock, neutral, tail, slave, trim
+     - the master's loads and clock pair, the neutralising junctions, every tail, the slave, the trim DAC
+     - 1.2 mV at the master's input, over the preamplifier's gain
    * - all
      - every device, as in sign-off
      - the root sum of the terms above
 
+The study's earlier groups for the comparators without a preamplifier, whose sense pair sat in the master, were sense, regen, load, clock, balance, neutral, tail and slave.
+
 A group's variance over the variance with every group drawing is its share. With 12 to 16 samples a sigma is known to about 20 %, so the shares below separate a large term from a small one and no finer.
 
-Cells of cdf513a, schematic, slow
----------------------------------
+Without a preamplifier: cells of cdf513a, schematic, slow
+---------------------------------------------------------
 
 3 against 24 (cmp_thr) and 6 against 6 (cmp_zero), 4 regenerative instances a side, 1 mA, balancing devices on the common emitter. 12 seeds a group; the last column is the sign-off figure of the extracted cells over 80 samples and, in brackets, the sizing of cdf513a.
 
@@ -93,8 +92,8 @@ The regenerative pair, not the sense pair, carries most of the offset: its share
 
 Run: a scratch driver, not kept in the repository, that applied this study's masks (``contributors.mask``) to the schematic netlists of cdf513a and ran the comparator bench of cdf513a at slow with the kit's mismatch sections, seeds 1 to 12, 2026-12-20. Its masks also switched the dummies off, so its samples are not sign-off's draws.
 
-Cells as built, extracted, slow
--------------------------------
+Without a preamplifier: 4 against 38, extracted, slow
+----------------------------------------------------
 
 cmp_thr 4 against 38 with 4 regenerative instances a side and cmp_zero 12 against 12 with 8 a side, both with a 2 mA master and the balancing devices on VDD, extracted by signoff. 16 seeds a group; the sizing column is ``size latch`` at slow for these cells (hi, mid). The last row is the sign-off figure over 40 samples.
 
@@ -141,6 +140,7 @@ The regenerative pair still carries most of cmp_thr's offset, 60 to 90 % of its 
 
 Run: ``python3 -m kumcml.benches.contributors --cells <extracted cells> --corner slow --samples 16 --groups all,sense,regen,slave,load+clock+balance+neutral+tail --jobs 6`` on the netlist that ``signoff run`` extracted, 2026-12-20. In that run the group "all" still switched the dummies' mismatch off and gave 4.36 / 2.89 / 5.23 mV, another draw of the same statistics. With every device drawing, the study's runs reproduce sign-off's own samples: seeds 1 to 3 at slow gave 82.022 / 7.529 / -82.198, 69.659 / 3.545 / -81.261 and 73.175 / 1.846 / -81.495 mV, equal to the thresholds of slow_sample_1 to 3 of ``signoff run`` to the printed digit. That is the second simulation that the study's figures are held to.
 
+@@PRESECTION@@
 Capacitance and current
 -----------------------
 

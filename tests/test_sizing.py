@@ -646,10 +646,10 @@ def test_trim_unit_mirrors_the_tail_density(cmp_thr):
     pre_tail = cmp_thr.spec["pre_tail"]
     assert unit / tail * pre_tail == pytest.approx(cmp_thr.spec["trim_unit"], rel=1e-9)
 
-    # the end-code step at slow binds before full scale: 5.81 um of the tail's 400 um is 36.3 uA, whose 31 stay
-    # under half the tail, and 5.82 um would step more than 1.3 mV at slow
+    # the end-code step at slow binds before full scale: 5.80 um of the tail's 400 um is 36.3 uA, whose 31 stay
+    # under half the tail, and 5.81 um would step more than 1.3 mV at slow
     assert tail == pytest.approx(400e-6)
-    assert unit == pytest.approx(5.81e-6, abs=1e-12)
+    assert unit == pytest.approx(5.80e-6, abs=1e-12)
     assert 31 * cmp_thr.spec["trim_unit"] < pre_tail / 2
     spec = LatchSpec(0.3, 5e9, 0.067)
     wider = latch.trim_figures(spec, pdk.CORNERS["slow"], sized_counts(cmp_thr), (unit + 0.01e-6) / tail * pre_tail)
@@ -700,12 +700,13 @@ def test_sign_pair_bases_sit_under_vdd(name, cmp_thr):
     assert cmp_thr.device("RSC").pins["1"] == "VDD" and cmp_thr.device("RSC").pins["2"] == "SGC"
     assert cmp_thr.device("RSP").pins["1"] == "SGC" and cmp_thr.device("RSN").pins["1"] == "SGC"
 
-    # the conducting base sits a unit's current times RSC under VDD, so its collector, which falls by at most
+    # the conducting base sits three units' current times RSC under VDD, so its collector, which falls by at most
     # the preamplifier's tail and the full trim current times R_P, keeps the junction under 0.1 V forward
     corner = pdk.CORNERS[name]
     unit = cmp_thr.spec["trim_unit"]
     rsc = cmp_thr.device("RSC").params
-    lift = unit * hand_rppd(rsc["w"] * 1e6, rsc["l"] * 1e6, SHEET["typ"], 27.0)
+    lift = 3 * unit * hand_rppd(rsc["w"] * 1e6, rsc["l"] * 1e6, SHEET["typ"], 27.0)
+    assert cmp_thr.device("MTG").params["w"] == pytest.approx(3 * cmp_thr.device("MTU0_1").params["w"])
     assert lift == pytest.approx(latch.TRIM_SIGN_LIFT, rel=0.05)
     drop = (cmp_thr.spec["pre_tail"] + 31 * unit) * cmp_thr.predictions[name]["pre_load_ohm"]
     print(f"base {lift * 1e3:.0f} mV and collector at most {drop * 1e3:.0f} mV under VDD")

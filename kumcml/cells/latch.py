@@ -14,6 +14,12 @@ PORTS = [
     Port("VDD", "supply"), Port("VSS", "ground"),
 ]
 TRIM_BITS = 5
+TRIM_BLEED = 8            # the sign pair's standing current is a unit over this
+
+# The sign pair's base levels carry three units, so that their resistors are small enough to follow a supply
+# that rises within 1 ns: with one unit the conducting base lagged VDD by 0.7 V at the end of the benches'
+# ramp, which put 1.7 V across the sign pair.
+TRIM_BASE_UNITS = 3
 
 
 @dataclass(frozen=True)
@@ -179,6 +185,11 @@ def _trim_dac(sizes):
         devices.append(_mos(f"MTB{bit}", "sg13_hv_nmos", "TRK", f"TR{bit}", f"TRD{bit}", sizes.trim_switch_w * weight,
                             sizes.trim_switch_l, weight))
     devices += [
+        # Keep an eighth of a unit in the sign pair at every code, so that TRK never floats: at code 0 it drifted
+        # down through the off bit switches, which put 1.6 V across the sign pair and moved the clocked
+        # threshold with the last code's history.
+        _mos("MTK", "sg13_hv_nmos", "TRK", "VBN", "VSS", sizes.trim_unit_w / TRIM_BLEED, sizes.trim_unit_l),
+
         # sign pair and its base levels
         _npn("QKP", "PP", "SGP", "TRK", sizes.trim_sign_nx),
         _npn("QKN", "PN", "SGN", "TRK", sizes.trim_sign_nx),
@@ -187,7 +198,7 @@ def _trim_dac(sizes):
         _rppd("RSN", "SGC", "SGN", sizes.trim_sign_w, sizes.trim_sign_l),
         _mos("MTSP", "sg13_hv_nmos", "SGP", "TR5", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
         _mos("MTSN", "sg13_hv_nmos", "SGN", "TRB", "TRG", sizes.trim_switch_w, sizes.trim_switch_l),
-        _mos("MTG", "sg13_hv_nmos", "TRG", "VBN", "VSS", sizes.trim_unit_w, sizes.trim_unit_l),
+        _mos("MTG", "sg13_hv_nmos", "TRG", "VBN", "VSS", sizes.trim_unit_w * TRIM_BASE_UNITS, sizes.trim_unit_l),
         _mos("MTIN", "sg13_hv_nmos", "TRB", "TR5", "VSS", sizes.trim_inverter_w, sizes.trim_switch_l),
         _mos("MTIP", "sg13_hv_pmos", "TRB", "TR5", "VDD", 2 * sizes.trim_inverter_w, sizes.trim_switch_l, b="VDD"),
     ]

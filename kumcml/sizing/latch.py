@@ -245,12 +245,14 @@ def trim_shift(spec, corner, wired, current, nx=1):
 
 
 def trim_figures(spec, corner, wired, unit):
-    """Predicted steps at the centre and end codes and the range of each sign, in V."""
+    """Predicted steps at the centre and end codes and the range of each sign, in V. Every code carries the
+    standing eighth of a unit of its sign, so code 0 (+0) sits that far up and the step from 0 to -1 is 1.25
+    units."""
     def shift(code):
-        return trim_shift(spec, corner, wired, code * unit)
+        return trim_shift(spec, corner, wired, (code + math.copysign(1 / latch_cell.TRIM_BLEED, code + 0.5)) * unit)
     return {"step_centre_up": shift(1) - shift(0), "step_end_up": shift(TRIM_CODES) - shift(TRIM_CODES - 1),
             "step_centre_down": shift(0) - shift(-1), "step_end_down": shift(1 - TRIM_CODES) - shift(-TRIM_CODES),
-            "range_up": shift(TRIM_CODES), "range_down": -shift(-TRIM_CODES)}
+            "range_up": shift(TRIM_CODES) - shift(0), "range_down": shift(0) - shift(-TRIM_CODES)}
 
 
 def trim_unit_width(spec, sizes, wired):
@@ -546,8 +548,9 @@ def size_latch(spec: LatchSpec, generator: str):
     load = pdk.rppd_resistance(sizes.pre_load_w, sizes.pre_load_l, "typ", 27.0) / sizes.pre_load_count
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "pre_load_r": load})
     unit_w, unit = trim_unit_width(spec, sizes, wired)
-    sign_l = pdk.rppd_length(TRIM_SIGN_DROP / unit, sizes.trim_sign_w)
-    common_l = pdk.rppd_length(TRIM_SIGN_LIFT / unit, sizes.trim_sign_w)
+    base = unit * latch_cell.TRIM_BASE_UNITS
+    sign_l = pdk.rppd_length(TRIM_SIGN_DROP / base, sizes.trim_sign_w)
+    common_l = pdk.rppd_length(TRIM_SIGN_LIFT / base, sizes.trim_sign_w)
     sizes = latch_cell.LatchDevices(**{**sizes.__dict__, "trim_unit_w": unit_w, "trim_sign_l": sign_l,
                                        "trim_common_l": common_l})
     name = spec.name or ("cmp_zero" if spec.threshold == 0 else "cmp_thr")
@@ -579,7 +582,9 @@ def size_latch(spec: LatchSpec, generator: str):
             raise SizingError(f"the preamplifier's gain at slow is {gain:.2f}, under {PRE_GAIN_LIMIT:g}")
         if corner.name == "slow" and tau > limit:
             raise SizingError(f"the preamplifier's tau_P at slow is {tau * 1e12:.1f} ps, over {limit * 1e12:.1f} ps")
-        supply = spec.pre_tail + spec.tail + master_current(spec)
+        # the trim DAC's base levels and standing current flow at every code
+        supply = spec.pre_tail + spec.tail + master_current(spec) + unit * (latch_cell.TRIM_BASE_UNITS
+                                                                            + 1 / latch_cell.TRIM_BLEED)
         budget = node_budget(spec, input_capacitance(spec, pdk.CORNERS["cold_low"], counts, load)["b_node"],
                              supply + unit * 15)
         predictions[corner.name] = {
