@@ -30,12 +30,12 @@ build/characterisation/npn13G2_typ.csv: build/.installed kumcml/characterise.py
 tables: build/.installed
 	$(CHARACTERISE) -o data/characterisation --plots doc/characterisation
 
-# Size the two comparators, then write each netlist and layout. cmp_thr takes 6 against 52 sense instances
+# Size the two comparators, then write each netlist and layout. cmp_thr takes 6 against 51 sense instances
 # where the sizing's static centring picks 6 against 55: after extraction the clocked thresholds read 0.4 to
-# 1.5 mV above the static prediction and cmp_hi keeps up to 1.9 mV of hysteresis at slow, and 6 against 52
-# centres what the comparator bench measures.
+# 1.5 mV above the static prediction and cmp_hi and cmp_lo keep up to 2.5 mV of hysteresis at slow, and 6
+# against 51 centres what the comparator bench measures.
 build/cmp_thr/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
-	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold +67m --sense 6:52 -o build/cmp_thr
+	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold +67m --sense 6:51 -o build/cmp_thr
 
 build/cmp_zero/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
 	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold 0 --regen 8 -o build/cmp_zero

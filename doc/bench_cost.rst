@@ -108,3 +108,23 @@ Run with ngspice outside signoff, on the extracted cells of 0b11cc1 at typ, both
      - 1.205 / 1.205
 
 Most figures move by one or two steps of the new search. At slow cmp_hi's thresholds rose by 0.3 to 0.4 mV: the new searches end about 3 ns sooner after power-up, and the instances' thermal time constant is about 5 ns, so the self-heating of the last trials differs (design review, finding L14).
+
+Preamplified comparators (2026-12-21)
+-------------------------------------
+
+The preamplified cells hold about as many devices as before (207 and 175 in cmp_thr and cmp_zero, dummies included, against 205 and 173 at 901ab53): the preamplifier's pair and loads take the place of the master's balancing devices and the trim DAC's clock devices. The comparator bench now settles 5 cycles after its supply ramp instead of 2, and the trim bench warms up for 14 ns before its first clocked search instead of 1.4 ns. The CPU time of one extracted run at typ, each deck run with ngspice outside signoff on one thread, on this machine, with other simulations beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Comparators without a preamplifier (901ab53)
+     - Preamplified comparators
+   * - comparator bench, typ
+     - 103 s
+     - @@CMPNEW@@
+   * - trim bench, typ
+     - 280 s
+     - @@TRIMNEW@@
+
+The comparator runs of the clean-clone CI run of c71050e took 146 to 258 s each with eight runs at a time, so the figures above, taken with fewer runs beside them, are not comparable with CI's wall times. @@COSTNOTE@@

@@ -646,10 +646,10 @@ def test_trim_unit_mirrors_the_tail_density(cmp_thr):
     pre_tail = cmp_thr.spec["pre_tail"]
     assert unit / tail * pre_tail == pytest.approx(cmp_thr.spec["trim_unit"], rel=1e-9)
 
-    # the end-code step at slow binds before full scale: 5.80 um of the tail's 400 um is 36.3 uA, whose 31 stay
-    # under half the tail, and 5.81 um would step more than 1.3 mV at slow
+    # the end-code step at slow binds before full scale: 5.48 um of the tail's 400 um is 34.3 uA, whose 31 stay
+    # under half the tail, and 5.49 um would step more than 1.2 mV at slow
     assert tail == pytest.approx(400e-6)
-    assert unit == pytest.approx(5.80e-6, abs=1e-12)
+    assert unit == pytest.approx(5.48e-6, abs=1e-12)
     assert 31 * cmp_thr.spec["trim_unit"] < pre_tail / 2
     spec = LatchSpec(0.3, 5e9, 0.067)
     wider = latch.trim_figures(spec, pdk.CORNERS["slow"], sized_counts(cmp_thr), (unit + 0.01e-6) / tail * pre_tail)

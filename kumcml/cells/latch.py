@@ -14,7 +14,7 @@ PORTS = [
     Port("VDD", "supply"), Port("VSS", "ground"),
 ]
 TRIM_BITS = 5
-TRIM_BLEED = 8            # the sign pair's standing current is a unit over this
+TRIM_BLEED = 16           # the sign pair's standing current is a unit over this
 
 # The sign pair's base levels carry three units, so that their resistors are small enough to follow a supply
 # that rises within 1 ns: with one unit the conducting base lagged VDD by 0.7 V at the end of the benches'
@@ -185,10 +185,10 @@ def _trim_dac(sizes):
         devices.append(_mos(f"MTB{bit}", "sg13_hv_nmos", "TRK", f"TR{bit}", f"TRD{bit}", sizes.trim_switch_w * weight,
                             sizes.trim_switch_l, weight))
     devices += [
-        # Keep an eighth of a unit in the sign pair at every code, so that TRK never floats: at code 0 it drifted
+        # Keep a sixteenth of a unit in the sign pair at every code, so that TRK never floats: at code 0 it drifted
         # down through the off bit switches, which put 1.6 V across the sign pair and moved the clocked
         # threshold with the last code's history.
-        _mos("MTK", "sg13_hv_nmos", "TRK", "VBN", "VSS", sizes.trim_unit_w / TRIM_BLEED, sizes.trim_unit_l),
+        _mos("MTK", "sg13_hv_nmos", "TRK", "VBN", "VSS", sizes.trim_unit_w * 2 / TRIM_BLEED, 2 * sizes.trim_unit_l),
 
         # sign pair and its base levels
         _npn("QKP", "PP", "SGP", "TRK", sizes.trim_sign_nx),

@@ -24,7 +24,7 @@ MASTER_FRACTION = 0.4     # master swing as a share of the output swing
 MASTER_COUNT = 2          # master sense pair instances a side
 TRIM_CODES = 31           # largest magnitude of the sign and 5-bit magnitude code
 TRIM_FULL_SCALE = 0.5     # full scale stays below this share of the preamplifier tail
-TRIM_STEP_TARGET = 1.3e-3 # end-code step at slow, under the 2 mV row by the clocked method's excess at the sign change
+TRIM_STEP_TARGET = 1.2e-3 # end-code step at slow, under the 2 mV row by the clocked method's excess
 TRIM_RANGE_ROW = 20e-3    # the specification's smallest range, each sign, at every corner
 TRIM_GRID = 0.01e-6       # unit source width grid
 TRIM_SIGN_DROP = 0.5      # the sign pair's idle base below its conducting base, at typ
@@ -246,8 +246,8 @@ def trim_shift(spec, corner, wired, current, nx=1):
 
 def trim_figures(spec, corner, wired, unit):
     """Predicted steps at the centre and end codes and the range of each sign, in V. Every code carries the
-    standing eighth of a unit of its sign, so code 0 (+0) sits that far up and the step from 0 to -1 is 1.25
-    units."""
+    standing sixteenth of a unit of its sign, so code 0 (+0) sits that far up and the step from 0 to -1 is
+    1.125 units."""
     def shift(code):
         return trim_shift(spec, corner, wired, (code + math.copysign(1 / latch_cell.TRIM_BLEED, code + 0.5)) * unit)
     return {"step_centre_up": shift(1) - shift(0), "step_end_up": shift(TRIM_CODES) - shift(TRIM_CODES - 1),
