@@ -122,9 +122,9 @@ The preamplified cells hold about as many devices as before (207 and 175 in cmp_
      - Preamplified comparators
    * - comparator bench, typ
      - 103 s
-     - @@CMPNEW@@
+     - 94 s
    * - trim bench, typ
      - 280 s
-     - @@TRIMNEW@@
+     - 374 s
 
-The comparator runs of the clean-clone CI run of c71050e took 146 to 258 s each with eight runs at a time, so the figures above, taken with fewer runs beside them, are not comparable with CI's wall times. @@COSTNOTE@@
+The comparator runs of the clean-clone CI run of c71050e took 146 to 258 s each with eight runs at a time, so the figures above, taken with fewer runs beside them, are not comparable with CI's wall times. Each deck is the one that signoff generated at typ, run again under ``/usr/bin/time`` on 2026-12-21: the old decks from a build of 901ab53 (``signoff sim`` of each bench), the new ones from the ``signoff run`` of this change. The comparator run stays under the old one, as the issue asked. The trim run is a third longer: its DC walk holds two codes 2 ns instead of one, and its clocked transient warms up for 63 more cycles (design review, P2 and P7). In that ``signoff run`` on eight cores the spec step took 1314 s for the 84 comparator runs and the four trim runs, about 22 minutes. Bringing the benches within the two-core budget is the bench-cost issue that follows this one.

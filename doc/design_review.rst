@@ -28,17 +28,17 @@ Findings of the design review
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
-     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. Since the preamplifier change the preamplifier's pair (6 against 52 in cmp_thr, 8 against 8 in cmp_zero) carries the threshold, and the latch's terms are divided by the preamplifier's gain (findings 10 and 12). The rows are met (finding 12).
+     - The sizing uses the per-instance sensitivity 0.1 x (nF VT + I_c r_e + high-injection term) at every corner, separate Nx = 1 instances and 40 samples at typ and slow. Since the preamplifier change the preamplifier's pair (6 against 51 in cmp_thr, 8 against 8 in cmp_zero) carries the threshold, and the latch's terms are divided by the preamplifier's gain (findings 10 and 12). The rows are met (finding 12).
      - tests/test_sizing.py holds the per-instance sensitivity and each offset term against hand calculations at 27 and 85 C. The comparator bench's Monte Carlo after extraction gives offset_sigma_hi, _mid and _lo in ``signoff run``; ``python3 -m kumcml.benches.contributors`` splits the sigma by device group (Offset budget of the comparators).
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner to the preamplifier's pair, and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least. The preamplifier is not clocked, so its static threshold is the clocked one, but the extracted comparator bench reads 0.4 to 1.5 mV above the static prediction and keeps up to 1.5 mV of hysteresis at slow; the Makefile therefore sizes cmp_thr with ``--sense 6:52`` (N = 8.67), which centres the measured thresholds, where the sizing alone picks 6 against 55. The row is met after extraction with about 1.1 mV to spare (P1 and the attempts on the threshold row).
-     - tests/test_sizing.py (nF VT ln N and the r_e term at 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (@@THRESHOLD@@), and ``make check`` prints the sizing prediction beside each figure. On the comparators without a preamplifier: 10.51 mV at slow, 10.24 at fast, 6.99 at cold_low and 3.28 at typ in the clean-clone CI run of c71050e.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner to the preamplifier's pair, and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least. The preamplifier is not clocked, so its static threshold is the clocked one, but the extracted comparator bench reads 0.4 to 1.5 mV above the static prediction and keeps up to 1.5 mV of hysteresis at slow; the Makefile therefore sizes cmp_thr with ``--sense 6:51`` (N = 8.5), which centres the measured thresholds, where the sizing alone picks 6 against 55. The row is met after extraction with 0.35 mV to spare (P1, P8 and the attempts on the threshold row).
+     - tests/test_sizing.py (nF VT ln N and the r_e term at 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (3.74 mV at typ, 10.05 at slow, 10.65 at fast and 8.73 at cold_low in ``signoff run`` on the cells of this change, 2026-12-21), and ``make check`` prints the sizing prediction beside each figure. On the comparators without a preamplifier: 10.51 mV at slow, 10.24 at fast, 6.99 at cold_low and 3.28 at typ in the clean-clone CI run of c71050e.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
-     - The trim DAC injects a static current into one preamplifier load (finding 10), so no latch ever holds against it and no node of it is clocked. The unit current is the largest whose end-code step at slow stays under the target, with full scale under half the preamplifier tail: @@TRIMUNIT@@. Both methods meet both rows at every corner (@@TRIMFIG@@). On the comparators without a preamplifier the clocked method missed both rows (findings L10 and L12).
+     - The trim DAC injects a static current into one preamplifier load (finding 10), so no latch ever holds against it and no node of it is clocked. The unit current is the largest whose end-code step at slow stays under the target, with full scale under half the preamplifier tail: 34.3 uA in cmp_thr, 1.06 mA at code 31, under a 1.2 mV end-step target at slow (P7). Both methods meet both rows at every corner (trim_step 1.33 (typ), 1.93 (slow), 1.29 (fast) and 1.23 mV (cold_low), trim_range 26.5, 31.7, 23.7 and 25.1 mV, in ``signoff run`` on the cells of this change, 2026-12-21). On the comparators without a preamplifier the clocked method missed both rows (findings L10 and L12).
      - The trim bench at every corner after extraction in ``signoff run``: the DC walk over all 63 codes and clocked bisection at 0, ±1, ±16, ±30 and ±31, each search failing unless both decisions occur, on cmp_hi and cmp_mid. Figures in Offset-trim DAC, Figures.
    * - 6
      - Kickback at track entry leaves a residue of 3 to 7 mV on the summing node.
@@ -78,23 +78,23 @@ The review of the measured comparators found that the bare master-slave latch on
    * - 10
      - After extraction the bare latches measured offset sigma 3.1 to 5.3 mV at slow, a clocked trim step of 2.1 to 2.7 mV at the sign change and a clocked range of 15 to 22 mV, with threshold_error passing by 0.5 mV (L6, L7, L12).
      - high
-     - The preamplifier holds the threshold ratio (6 against 52 in cmp_thr, 8 against 8 in cmp_zero), divides every latch term by its gain, and takes the static trim DAC into its loads.
-     - ``signoff run`` after extraction: offset rows @@OFFSET@@; trim rows @@TRIMFIG@@; threshold_error @@THRESHOLD@@. The contributor study on the new cells is in Offset budget of the comparators.
+     - The preamplifier holds the threshold ratio (6 against 51 in cmp_thr, 8 against 8 in cmp_zero), divides every latch term by its gain, and takes the static trim DAC into its loads.
+     - ``signoff run`` after extraction: offset rows typ 1.59 / 2.08 / 2.05 mV and slow 2.16 / 2.58 / 2.69 mV (cmp_hi / cmp_mid / cmp_lo, 40 samples each); trim rows trim_step 1.33 (typ), 1.93 (slow), 1.29 (fast) and 1.23 mV (cold_low), trim_range 26.5, 31.7, 23.7 and 25.1 mV, in ``signoff run`` on the cells of this change, 2026-12-21; threshold_error 3.74 mV at typ, 10.05 at slow, 10.65 at fast and 8.73 at cold_low in ``signoff run`` on the cells of this change, 2026-12-21. The contributor study on the new cells is in Offset budget of the comparators.
    * - 11
      - A 1 mA preamplifier is a 41 to 56 ps pole inside the first-tap loop.
      - high
      - The sizing chooses R_P for a gain of 3.5 at slow and refuses tau_P over 25 ps at slow (scaled with the rate) or a gain under 3.4. At 2.5 mA the loads are 93 ohm at typ (103 ohm at slow).
-     - The preamp step bench (benches/preamp.sp) on the extracted cells at every corner: tau_P of cmp_hi 20.9 ps at slow and 20.7 ps at cold_low, of cmp_mid 10.1 and 9.8 ps, against 25 ps (``signoff sim signoff/dfe_slice.toml preamp``, 2026-12-21, cells of 2 mA and 6 against 57 before the change to 2.5 mA: see P1; @@PREAMP@@). ``make check`` fails when the sizing's gain or tau_P at slow or cold_low lies more than 1.5 times from the bench, and lists every corner on the miss list. The margin at the decision point in the pattern bench is not built yet (signoff/pending, kumcml:checks:decision_margin).
+     - The preamp step bench (benches/preamp.sp) on the extracted cells at every corner: tau_P of cmp_hi 20.9 ps at slow and 20.7 ps at cold_low, of cmp_mid 10.1 and 9.8 ps, against 25 ps (``signoff sim signoff/dfe_slice.toml preamp``, 2026-12-21, cells of 2 mA and 6 against 57 before the change to 2.5 mA: see P1; on the cells as built, the step bench that ``make check`` runs on signoff's extracted netlists gives tau_P of cmp_hi 19.7 ps at slow and 20.2 ps at cold_low with gains of 3.62 and 4.68, and of cmp_mid 9.8 and 9.6 ps with 3.41 and 4.27). ``make check`` fails when the sizing's gain or tau_P at slow or cold_low lies more than 1.5 times from the bench, and lists every corner on the miss list. The margin at the decision point in the pattern bench is not built yet (signoff/pending, kumcml:checks:decision_margin).
    * - 12
      - At 1 mA no preamplifier gain meets both the loop and the 2.5 mV offset target.
      - high
-     - 2.5 mA with a gain of 3.5 at slow; the latch term uses a referral of 1.3 for the regenerative pair (the middle of the measured 1.1 to 1.5). The sizing predicts @@SIGMAPRED@@ at slow.
-     - The 40-sample offset rows at typ and slow in ``signoff run`` (@@OFFSET@@); a fresh draw at slow with seed 1001 (@@FRESH@@); the contributor study at slow on the extracted cells (Offset budget of the comparators).
+     - 2.5 mA with a gain of 3.5 at slow; the latch term uses a referral of 1.3 for the regenerative pair (the middle of the measured 1.1 to 1.5). The sizing predicts 2.38 mV for cmp_thr and 2.42 mV for cmp_zero at slow.
+     - The 40-sample offset rows at typ and slow in ``signoff run`` (typ 1.59 / 2.08 / 2.05 mV and slow 2.16 / 2.58 / 2.69 mV (cmp_hi / cmp_mid / cmp_lo, 40 samples each)); a fresh draw at slow with seed 1001 (2.30 / 2.25 / 2.36 mV over 40 other samples, ``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001``, a review run and not a CI gate); the contributor study at slow on the extracted cells (Offset budget of the comparators).
    * - 13
      - The CI budget was set before the benches were measured.
      - medium
      - The cost of one extracted comparator run and one trim run at typ is measured before and after the change (Comparator bench cost); bringing CI within 90 minutes on two cores is the bench-cost issue, which follows this one.
-     - @@COST@@
+     - One extracted comparator run at typ took 94 s of CPU against 103 s for the comparators of 901ab53, and one trim run 374 s against 280 s, each deck run under ``/usr/bin/time`` with other simulations beside it (Comparator bench cost, Preamplified comparators). CI on two cores is not yet within 90 minutes (finding 8).
 
 Independent review of the preamplifier sizing
 ---------------------------------------------
@@ -113,7 +113,7 @@ Before the cells were laid out, the requirements and the sizing of the change (6
    * - V1
      - The static threshold of cmp_thr at slow is 77.55 mV on the schematic (+10.85 mV) and the clocked one 77.75 to 78.05 mV, against the 11 mV row; the spread over the corners is 20.24 mV, centred at 67.43 mV. nF VT ln N alone moves 16.8 mV from 0 to 85 C. The sizing measured its error against the command line's 67 mV rather than 66.7 mV.
      - high
-     - Met by P1's change: 2.5 mA and 6 against 52 put the extracted clocked thresholds at 75.9 mV (slow) and 57.0 mV (fast), threshold_error 9.9 mV at both. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
+     - Met by P1's and P8's changes: 2.5 mA and 6 against 51 put the extracted clocked thresholds of cmp_hi at 75.3 mV (slow) and 56.4 mV (fast), threshold_error 10.05 and 10.65 mV. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
      - The reviewer's DC sweep and clocked transient on the schematic at slow; the comparator bench after extraction (P1).
    * - V2
      - The large side of cmp_thr loads the summing node with 485 fF and 12.4 mS at 6 GHz at cold_low (431 fF and 10.8 mS at slow). A node deck with two cmp_thr, a cmp_zero and 100 fF a side gave 4.68 GHz with the 42.4 ohm that the sizing implied at cold_low, and needs about 33.5 ohm for 6 GHz, some 99 mW for the slice at fast against the 80 mW row. The sizing dropped the Miller conductance and counted no trim current in the slice.
@@ -158,7 +158,7 @@ Findings while building the preamplified comparators
    * - P1
      - With 6 against 57 at 2 mA, R_P 113 ohm, the extracted cmp_hi kept 7.25 mV of hysteresis at slow (5.75 at cold_low, 0.5 at fast) and threshold_error was 13.9 mV at slow. The large side's output PP carries 52 to 57 collectors and 66 fF of wiring, about 260 fF, and settles with about 33 ps; after a preset that switches the preamplifier fully, the residue at the sampling edge 110 ps later depends on the previous decision. A schematic deck of the preamplifier alone with 70 fF of wiring gave 4.3 mV of this hysteresis at slow, 1.96 mV at 2.5 mA and 0.97 mV at 3 mA; the rest comes from the latch (cmp_mid, whose preamplifier is fast, kept 2.6 mV at slow).
      - high
-     - The preamplifier runs at 2.5 mA with R_P for the same gain (93 ohm at typ), so its poles are a fifth shorter, and cmp_thr takes 6 against 52, which centres the measured thresholds. Extracted: hysteresis 1.5 mV at slow, threshold_error 9.91 mV (slow), 9.93 (fast), 8.38 (cold_low) and 3.22 (typ). The cost is 0.5 mA a comparator.
+     - The preamplifier runs at 2.5 mA with R_P for the same gain (93 ohm at typ), so its poles are a fifth shorter, and cmp_thr took 6 against 52, which centred the measured thresholds. Extracted: hysteresis 1.5 mV at slow, threshold_error 9.91 mV (slow), 9.93 (fast), 8.38 (cold_low) and 3.22 (typ); the later changes of the trim DAC moved cmp_lo (P8), and cmp_thr now takes 6 against 51. The cost is 0.5 mA a comparator.
      - ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` on the extracted cells of each variant (2026-12-21); see Attempts on the threshold row with the preamplifier.
    * - P2
      - The trim bench's servo check allowed 0.2 mV between the master's outputs, which through the preamplifier's gain is 2.7 times stricter at the input than before; at slow and cold_low codes with many bits turning over failed it (0.21 to 0.72 mV), and -16 to -15, which turns over every bit, was held only 1 ns.
@@ -175,6 +175,26 @@ Findings while building the preamplified comparators
      - medium
      - The prediction adds ln 2 R_M C_M of the master's outputs (its own pairs, the slave's sense pair and the neutralising junctions) and the transit time of the master's regenerative pair, with the wiring of both latches' outputs fitted to the extracted layouts. It now lies within 10 % of the extracted bench at every corner (19.8 against 20.8 ps for cmp_thr at typ, 37.8 against 40.8 ps for cmp_zero at slow).
      - The comparator bench's delay_*_ps after extraction beside the sizing on the miss list of ``make check``; tests/test_delay_second_simulation.py holds the bench's typ schematic delay (14.52 ps) to a plain transient timed by .meas (14.53 ps).
+   * - P5
+     - At code 0 no bit of the trim DAC conducts, so the sign pair's common emitter TRK floated. With the sign pair's bases lowered (P6) it drifted down during the benches' 1 ns supply ramp, and the sign pair saw 1.51 to 1.60 V in the comparator bench and up to 1.58 V in the trim bench, against the 1.5 V row; the threshold at code 0 also depended on the last code's history.
+     - high
+     - MTK keeps a sixteenth of a unit in the conducting side at every code, and the base levels carry three units, so that their resistors follow the ramp (with one unit the conducting base lagged VDD by 0.7 V at the end of the ramp). Every code then carries a sixteenth of a unit of its sign, and the step from 0 to -1 is 1.125 units.
+     - soa_comparator and soa_trim in ``signoff run`` (1.22 V at most in the comparator bench and 1.38 V in the trim bench, cold_low); ``signoff sim`` of both benches on the variants (2026-12-21).
+   * - P6
+     - With the sign pair's bases on VDD, the conducting side's base-collector junction was forward biased by up to 0.3 V whenever its preamplifier output swung low, and the clocked trim step from 0 to -1 of cmp_hi at fast was 2.10 mV against 0.85 mV in DC.
+     - high
+     - A common rppd RSC puts both bases 0.35 V below VDD. The clocked step at fast fell to 1.02 mV (short trim bench, codes 0 and ±1, extracted).
+     - The trim bench in ``signoff run`` (step_clocked_*).
+   * - P7
+     - The clocked trim moves the threshold 5 to 8 % further than the DC walk at slow, and code 0, searched first in a transient that starts from a new power-up, read 0.5 to 0.7 mV above the DC walk at typ and fast while the codes searched later did not (the instances' thermal time constant is about 5 ns). With a 1.3 mV end-step target the clocked step from 0 to -1 at slow was 1.98 mV.
+     - medium
+     - The trim bench warms up 14 ns before its first search, and the end-step target at slow is 1.2 mV, which leaves 0.8 mV of the 2 mV row for the clocked method.
+     - The trim bench in ``signoff run`` (trim_step 1.33 (typ), 1.93 (slow), 1.29 (fast) and 1.23 mV (cold_low), trim_range 26.5, 31.7, 23.7 and 25.1 mV, in ``signoff run`` on the cells of this change, 2026-12-21).
+   * - P8
+     - The mirrored threshold comparators differ at slow: cmp_lo, which is cmp_thr with its inputs and outputs swapped, kept 2.25 to 2.5 mV of hysteresis where cmp_hi kept 1.4 to 1.6 mV, and with 6 against 52 its threshold after a high decision, -77.76 mV, missed the row by 0.06 mV. Without mismatch the two see the same inputs in the cell's own frame, two cycles apart in the bench's interleaved search; the cause was not found.
+     - medium
+     - cmp_thr takes 6 against 51, which balances the worst errors at slow and fast as measured.
+     - The comparator bench after extraction (threshold_error); see Attempts on the threshold row with the preamplifier.
 
 Attempts on the threshold row with the preamplifier
 ---------------------------------------------------
@@ -197,9 +217,15 @@ Each attempt is the extracted comparator bench without mismatch (``signoff sim s
    * - 3 mA, master 80 mV swing, master 2 mA (each alone, on 6 against 57 at 2 mA except the first)
      - each run at slow stopped when a latch did not hold the first preset (held 0.06 to 0.09 V against 0.1 V)
      - not pursued
-   * - As built: 2.5 mA, 6 against 52, R_P 93 ohm
+   * - 2.5 mA, 6 against 52, R_P 93 ohm, the trim DAC's sign pair with its bases on VDD
      - slow 76.61 / 75.11 (1.5), fast 56.77 / 57.14, cold_low 59.95 / 58.32, typ 63.73 / 63.48; threshold_error 9.91 (slow), 9.93 (fast)
-     - met, 1.07 mV to spare
+     - met, 1.07 mV to spare; the trim bench then missed trim_step (P6, P7)
+   * - The same with the sign pair's bases 0.35 V under VDD and its standing current (P5, P6)
+     - cmp_hi slow 76.63 / 75.26 (1.38), fast 56.59 / 57.34; cmp_lo slow -75.26 / -77.76 (2.5); threshold_error 11.06 (slow, cmp_lo), 10.11 (fast), 8.32 (cold_low), 3.17 (typ)
+     - missed at slow by 0.06 mV (P8)
+   * - As built: 6 against 51
+     - cmp_hi slow 76.00 / 74.62 (1.38), fast 56.05 / 56.80, cold_low 59.48 / 58.10, typ 63.21 / 62.96; cmp_lo slow -74.62 / -76.75 (2.13); threshold_error 10.05 (slow), 10.65 (fast), 8.73 (cold_low), 3.74 (typ)
+     - met, 0.35 mV to spare at fast
 
 Findings while building the latch comparators
 ---------------------------------------------

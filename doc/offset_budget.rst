@@ -93,7 +93,7 @@ The regenerative pair, not the sense pair, carries most of the offset: its share
 Run: a scratch driver, not kept in the repository, that applied this study's masks (``contributors.mask``) to the schematic netlists of cdf513a and ran the comparator bench of cdf513a at slow with the kit's mismatch sections, seeds 1 to 12, 2026-12-20. Its masks also switched the dummies off, so its samples are not sign-off's draws.
 
 Without a preamplifier: 4 against 38, extracted, slow
-----------------------------------------------------
+-----------------------------------------------------
 
 cmp_thr 4 against 38 with 4 regenerative instances a side and cmp_zero 12 against 12 with 8 a side, both with a 2 mA master and the balancing devices on VDD, extracted by signoff. 16 seeds a group; the sizing column is ``size latch`` at slow for these cells (hi, mid). The last row is the sign-off figure over 40 samples.
 
@@ -140,7 +140,64 @@ The regenerative pair still carries most of cmp_thr's offset, 60 to 90 % of its 
 
 Run: ``python3 -m kumcml.benches.contributors --cells <extracted cells> --corner slow --samples 16 --groups all,sense,regen,slave,load+clock+balance+neutral+tail --jobs 6`` on the netlist that ``signoff run`` extracted, 2026-12-20. In that run the group "all" still switched the dummies' mismatch off and gave 4.36 / 2.89 / 5.23 mV, another draw of the same statistics. With every device drawing, the study's runs reproduce sign-off's own samples: seeds 1 to 3 at slow gave 82.022 / 7.529 / -82.198, 69.659 / 3.545 / -81.261 and 73.175 / 1.846 / -81.495 mV, equal to the thresholds of slow_sample_1 to 3 of ``signoff run`` to the printed digit. That is the second simulation that the study's figures are held to.
 
-@@PRESECTION@@
+Preamplified comparators, extracted, slow
+-----------------------------------------
+
+cmp_thr with 6 against 51 in its preamplifier and 4 regenerative instances a side, cmp_zero with 8 against 8 and 8 a side, both with a 2.5 mA preamplifier and a 1 mA master and slave, extracted by ``signoff run`` on the cells of this change. 12 seeds a group; the sizing column is ``size latch`` at slow for these cells (cmp_thr, cmp_zero), with the latch's terms divided by the preamplifier's gain of 3.5. The last rows are the sign-off figure over 40 samples and the fresh draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - cmp_hi
+     - cmp_mid
+     - cmp_lo
+     - Sizing (thr, zero)
+   * - pre_sense
+     - 2.11
+     - 1.89
+     - 1.45
+     - 1.74, 1.94
+   * - pre_load
+     - 0.17
+     - 0.17
+     - 0.13
+     - 0.24, 0.25
+   * - sense (master)
+     - 1.34
+     - 0.97
+     - 0.88
+     - 1.22, 1.22
+   * - regen (master)
+     - 1.52
+     - 0.63
+     - 1.22
+     - 0.98, 0.64
+   * - load, clock, neutral, tail, slave, trim
+     - 0.41
+     - 0.28
+     - 0.53
+     - 0.34, 0.34
+   * - all (12 seeds)
+     - 2.04
+     - 2.13
+     - 3.00
+     - 2.38, 2.42
+   * - sign-off, 40 samples
+     - 2.16
+     - 2.58
+     - 2.69
+     - 2.38, 2.42
+   * - fresh draw, seed 1001, 40 samples
+     - 2.30
+     - 2.25
+     - 2.36
+     - 2.38, 2.42
+
+The preamplifier's pair is now the largest term in every comparator, and the latch's terms come in at about the size the sizing gives them after the division by the gain: the master's sense pair at 0.9 to 1.3 mV against 1.22 mV, the regenerative pair at 0.6 to 1.5 mV against 0.64 to 0.98 mV. The regenerative pair of cmp_thr reaches the master's input at 1.7 (cmp_lo) to 2.1 (cmp_hi) times its own sigma of 2.65 mV, taking the gain of 3.6 that the step bench measures, against 1.3 in the sizing; cmp_zero's 8 instances a side halve its share. The loads and the other devices together stay under 0.6 mV. With 12 seeds each figure is known to about 20 %, so the shares of the variance that the study prints (their sum 210 % for cmp_hi and 51 % for cmp_lo) separate the large terms from the small ones and no finer. The fresh draw at slow, 40 samples that CI does not use, gives 2.30 / 2.25 / 2.36 mV against CI's 2.16 / 2.58 / 2.69 mV. The fresh draw lies under the 2.5 mV design target for all three, CI's draw over it for cmp_mid and cmp_lo, and both under the 3 mV row.
+
+Run: ``python3 -m kumcml.benches.contributors --cells <signoff's extracted cmp_thr and cmp_zero> --corner slow --samples 12 --groups all,pre_sense,pre_load,sense,regen,load+clock+neutral+tail+slave+trim --jobs 6``, 2026-12-21, beside the fresh draw ``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001``. The 40-sample figures are from ``signoff run`` on the same cells.
+
 Capacitance and current
 -----------------------
 

@@ -60,4 +60,52 @@ kumcml/benches/trim.py prints step_mv, the largest change between adjacent codes
 Figures
 -------
 
-@@TRIMTABLE@@
+After extraction, from ``signoff run signoff/dfe_slice.toml`` on the cells of this change (2026-12-21). DC and clocked figures are the worse of cmp_hi and cmp_mid; the ranges are the smaller of the two signs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC step (mV)
+     - DC range (mV)
+     - clocked step (mV)
+     - clocked range (mV)
+     - step_mv
+     - range_mv
+     - vce_max_v
+   * - typ
+     - 1.04
+     - 26.53
+     - 1.33
+     - 27.59
+     - 1.33
+     - 26.53
+     - 1.313
+   * - slow
+     - 1.20
+     - 31.65
+     - 1.93
+     - 33.18
+     - 1.93
+     - 31.65
+     - 1.341
+   * - fast
+     - 0.96
+     - 23.70
+     - 1.29
+     - 24.26
+     - 1.29
+     - 23.70
+     - 1.280
+   * - cold_low
+     - 1.00
+     - 25.12
+     - 1.23
+     - 26.30
+     - 1.23
+     - 25.12
+     - 1.382
+
+Both methods meet both rows at every corner, and the Vce row is met. The clocked method moves the threshold 2 to 8 % further than the DC walk, most at slow, so its shifts at the end codes lie up to 2.5 mV beyond the DC ones and its largest step, cmp_hi's from 0 to -1 at slow, is 1.93 mV against 1.15 mV in DC; that step spans 1.125 units (MTK). With 14 ns of warm-up, code 0 reads with the codes about it at typ and fast; at slow it still sits 0.3 to 0.7 mV above the line through ±1. The margin of trim_step at slow is 0.07 mV.
+
+Each cell draws 4.63 to 4.74 mA at code +0 over the corners, against 4.60 mA predicted (the preamplifier, master and slave tails, the base levels and the standing current).

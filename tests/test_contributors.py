@@ -12,7 +12,8 @@ X1 pn INP ep VSS npn13g2 nx=1
 X2 pp INN ep VSS npn13g2 nx=1
 X3 VDD pp VSS rppd l=2.6u w=4u b=0
 X4 pp SGP trk VSS npn13g2 nx=1
-X5 VDD SGN VSS rppd l=30u w=0.5u b=0
+X5 SGC SGN VSS rppd l=30u w=0.5u b=0
+X5A VDD SGC VSS rppd l=6u w=0.5u b=0
 X6 TRB TR5 VDD VDD sg13_hv_pmos w=2u l=0.5u
 X7 trk TR0 TRD0 VSS sg13_hv_nmos w=2u l=0.5u
 X8 mn pp esm VSS npn13g2 nx=1
@@ -31,7 +32,7 @@ Rfloat0 net_0 0 1e15
 .ends cmp_thr
 """
 
-ROLES = {"X1": "pre_sense", "X2": "pre_sense", "X3": "pre_load", "X4": "trim", "X5": "trim", "X6": "trim",
+ROLES = {"X1": "pre_sense", "X2": "pre_sense", "X3": "pre_load", "X4": "trim", "X5": "trim", "X5A": "trim", "X6": "trim",
          "X7": "trim", "X8": "sense", "X9": "sense", "X10": "regen", "X11": "clock", "X12": "neutral", "X13": "slave",
          "X14": "dummy", "X15": "load", "X16": "slave", "X17": "tail", "X18": "tail"}
 

@@ -50,7 +50,7 @@ def _role(model, nets):
             return "load"
         if ends in ({"vdd", "outp"}, {"vdd", "outn"}):
             return "slave"
-        if ends in ({"vdd", "sgp"}, {"vdd", "sgn"}):
+        if ends in ({"vdd", "sgc"}, {"sgc", "sgp"}, {"sgc", "sgn"}):
             return "trim"
     elif model == "sg13_hv_nmos" and nets[0] in TAILS:
         return "tail"

@@ -66,8 +66,10 @@ def run_one(folder: Path, text: str, init: Path) -> dict:
     # keep stderr apart, or a message can land in the middle of a printed line
     with log.open("w") as out, errors.open("w") as err:
         try:
+            # the start-up folder is given whole, since ngspice runs in the sample's folder
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=err,
-                                  env={**os.environ, "SPICE_USERINIT_DIR": str(Path(init).resolve())}, timeout=RUN_MINUTES * 60)
+                                  env={**os.environ, "SPICE_USERINIT_DIR": str(Path(init).resolve())},
+                                  timeout=RUN_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise RunError(f"ngspice ran past {RUN_MINUTES} minutes in {folder}") from None
     output = log.read_text(errors="replace")
