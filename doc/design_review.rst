@@ -99,7 +99,7 @@ The review of the measured comparators found that the bare master-slave latch on
 Independent review of the preamplifier sizing
 ---------------------------------------------
 
-Before the cells were laid out, the requirements and the sizing of the change (6 against 57 at 2 mA, R_P 113 ohm, 40 fF of wiring a output, the predictions of ``size latch``) went to a reviewer that had no part in the design, to break them at the worst corner. It ran its own decks on the schematic netlists with the kit's models, DC sweeps, AC runs and a clocked transient at slow, and checked the offset terms by hand. Its findings, and what became of each:
+Before the cells were laid out, the requirements and the sizing of the change (6 against 57 at 2 mA, R_P 113 ohm, 40 fF of wiring a output, the predictions of ``size latch``) went to an independent review by a helper that had no part in the design, to break them at the worst corner. The helper ran its own decks on the schematic netlists with the kit's models, DC sweeps, AC runs and a clocked transient at slow, and checked the offset terms by hand calculation. Its findings, and what became of each:
 
 .. list-table::
    :header-rows: 1
@@ -114,12 +114,12 @@ Before the cells were laid out, the requirements and the sizing of the change (6
      - The static threshold of cmp_thr at slow is 77.55 mV on the schematic (+10.85 mV) and the clocked one 77.75 to 78.05 mV, against the 11 mV row; the spread over the corners is 20.24 mV, centred at 67.43 mV. nF VT ln N alone moves 16.8 mV from 0 to 85 C. The sizing measured its error against the command line's 67 mV rather than 66.7 mV.
      - high
      - Met by P1's and P8's changes: 2.5 mA and 6 against 51 put the extracted clocked thresholds of cmp_hi at 75.3 mV (slow) and 56.4 mV (fast), threshold_error 10.05 and 10.65 mV. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
-     - The reviewer's DC sweep and clocked transient on the schematic at slow; the comparator bench after extraction (P1).
+     - The review's DC sweep and clocked transient on the schematic at slow; the comparator bench after extraction (P1).
    * - V2
      - The large side of cmp_thr loads the summing node with 485 fF and 12.4 mS at 6 GHz at cold_low (431 fF and 10.8 mS at slow). A node deck with two cmp_thr, a cmp_zero and 100 fF a side gave 4.68 GHz with the 42.4 ohm that the sizing implied at cold_low, and needs about 33.5 ohm for 6 GHz, some 99 mW for the slice at fast against the 80 mW row. The sizing dropped the Miller conductance and counted no trim current in the slice.
      - high
      - Not fixed: it belongs to the summer issue, which chooses R_S and the node budget. ``size latch`` prints the large side's capacitance at 6 GHz, the R_S it implies and the slice power it costs (97 mW at fast for the cells as built), so the conflict is visible. A cascode on the preamplifier's large side (headroom to be checked), a Cbc neutralisation of the large side, or a lower gain with a faster latch are the candidates.
-     - The reviewer's AC run of the schematic and its node deck at cold_low; the summing_f3db row and the power row stay in signoff/pending.
+     - The review's AC run of the schematic and its node deck at cold_low; the summing_f3db row and the power row stay in signoff/pending.
    * - V3
      - tau_P at slow is 23.4 ps on the schematic with 40 fF a output, against 19.9 ps predicted, and the large side's own pole R_P C_large is 29.4 ps, which the differential figure hides.
      - medium
@@ -134,14 +134,14 @@ Before the cells were laid out, the requirements and the sizing of the change (6
      - The trim moves the preamplifier's pair off balance, so its gain falls to 2.73 at slow at code ±31 (3.33 at ±16), and the latch term referred to the input rises from 1.60 to 2.06 mV at the large codes.
      - low
      - No row fails, since the offset rows are untrimmed. Recorded for the trimmed slice thresholds, which the pattern bench will sample with mismatch.
-     - The reviewer's DC sweeps at codes 0, ±16, ±30 and ±31.
+     - The review's DC sweeps at codes 0, ±16, ±30 and ±31.
    * - V6
      - Estimate only: the small side heats 1.67 K at balance with a thermal time constant of about 5 ns (25 symbols), so runs of one level in the data move the threshold by about -1 to +1.8 mV against the bisection's figure.
      - low
      - Not simulated yet. The pattern bench with long runs of one level will show it.
      - Not built yet (signoff/pending, pattern rows).
 
-The reviewer found no problem with the Vce of any device at fast and slow with inputs of ±150 mV at codes 0 and ±31 (1.098 V at most, against the 1.3 V rule), with the trim step and range in DC, with the off side of the sign pair, with the output common mode at code ±31 (62 mV lower at slow, no upset of the master), or with the offset arithmetic, whose terms it reproduced by hand within 3 %.
+The review found no problem with the Vce of any device at fast and slow with inputs of ±150 mV at codes 0 and ±31 (1.098 V at most, against the 1.3 V rule), with the trim step and range in DC, with the off side of the sign pair, with the output common mode at code ±31 (62 mV lower at slow, no upset of the master), or with the offset arithmetic, whose terms its hand calculation reproduced within 3 %.
 
 Findings while building the preamplified comparators
 ----------------------------------------------------
