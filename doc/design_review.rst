@@ -54,7 +54,7 @@ Findings of the design review
      - CI does not fit 60 minutes on two cores.
      - medium
      - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (Comparator bench cost): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints. Since 2026-12-21 both benches search about static thresholds (finding L14): the comparator bench ±16 mV in 8 steps about a servo's threshold, the trim bench ±8 mV in 7 steps about brackets from its DC walk, at codes 0, ±1, ±16, ±30 and ±31, with cmp_hi and cmp_mid only.
-     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach.
+     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
