@@ -47,27 +47,8 @@ def figures(text: str) -> dict:
 
 def run_corner(folder: Path, corner, cells: str, body: str, init: Path) -> dict:
     """One corner in its own folder, on one thread."""
-    import os
-    import subprocess
-
-    folder.mkdir(parents=True, exist_ok=True)
     text = runner.deck(f"preamplifier step bench at {corner.name}", corner, None, cells, body)
-    (folder / "run.sp").write_text(text)
-    log = folder / "run.log"
-    with log.open("w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())},
-                                  timeout=runner.RUN_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise StepError(f"ngspice ran past {runner.RUN_MINUTES} minutes in {folder}") from None
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output):
-        raise StepError(f"ngspice failed at {corner.name}; see {log}")
-    try:
-        return figures(output)
-    except StepError as error:
-        raise StepError(f"{log}: {error}") from None
+    return runner.run_one(folder, text, init, read=figures)
 
 
 def main(argv=None) -> int:

@@ -57,8 +57,13 @@ def deck(title: str, corner, seed, cells: str, body: str) -> str:
     return f"* {title}\n{header(corner, seed)}{cells}{body}.param vdd={corner.vdd:g}\n.end\n"
 
 
-def run_one(folder: Path, text: str, init: Path) -> dict:
-    """Run one sample in its own folder and return its figures."""
+def _comparator_figures(output: str) -> dict:
+    return comparator.figures(comparator.parse(output))
+
+
+def run_one(folder: Path, text: str, init: Path, read=_comparator_figures) -> dict:
+    """Run one deck in its own folder and return the figures that read takes from its log (the comparator
+    bench's by default)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     log, errors = folder / "run.log", folder / "run.err"
@@ -77,8 +82,8 @@ def run_one(folder: Path, text: str, init: Path) -> dict:
     if done.returncode != 0 or re.search(failed, output + errors.read_text(errors="replace")):
         raise RunError(f"ngspice failed in {folder}; see {log}")
     try:
-        return comparator.figures(comparator.parse(output))
-    except comparator.BenchError as error:
+        return read(output)
+    except ValueError as error:
         raise RunError(f"{folder}: {error}") from None
 
 

@@ -75,8 +75,8 @@ def compare(rows, tolerance=TOLERANCE):
 
 
 def gather(spec_folder: Path, thr_cell, zero_cell, preamp_folder: Path):
-    """The rows to compare: thresholds, clock-to-output delay, trim step and range and supply current at every
-    corner, offset sigma where mismatch was sampled."""
+    """The rows to compare: thresholds, clock-to-output delay, the preamplifiers' gain and tau_P, trim step and
+    range and supply current at every corner, offset sigma where mismatch was sampled."""
     rows = []
     for corner in CORNERS:
         figures = log_figures(spec_folder / "comparator" / corner / "post.log")
