@@ -5,6 +5,10 @@ Comparator threshold bench
 .include build/cmp_thr/cmp_thr.spice
 .include build/cmp_zero/cmp_zero.spice
 
+* ngspice's KLU solver: on the extracted cells it gives the default solver's figures, and the comparator
+* bench in about half of its CPU time (design review, finding 8).
+.options klu
+
 * Every source ramps up from zero within 1 ns, so the operating point is the trivial one near zero.
 * The bistable latches made the operating point at full supply fail at some corners and samples.
 
@@ -23,29 +27,57 @@ VHOLD hold 0 dc 0
 BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
 BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
-* summing-node common mode, the preset and one trial source a comparator. While the clock is held, a servo
-* adds to each trial source the input that balances the master's outputs: it integrates the outputs'
-* difference on 1 pF (about 0.2 ns with the master's track gain of 2) and is shorted out otherwise. 1 Gohm
-* gives each integrator's node a DC path: without it the clocked transient's operating point failed at slow.
+* The clocked search runs inside one transient, without stopping it: each stop and resume of ngspice sets
+* up every compact-model instance again (about 0.6 s of CPU on these cells), which cost a third of the run.
+* The search is a bisection of 8 steps over centre +- span after a low and after a high preset decision in
+* turn, four cycles a step: preset n (-0.25 V), trial n, preset p (+0.25 V), trial p. Cycle c (from 1) of the
+* search spans x = c - 1 to c, with x counted in clock periods from SEG, the search's start, which the
+* control sets; at its default of 1 s every schedule holds its start. Each input changes in 5 ps at the start
+* of a cycle, before the master tracks.
+.param span=16m
+VSPAN spanv 0 dc {span}
+VSEG seg 0 dc 1
+BX x 0 V = max((time - v(seg)) / 200p, -1)
+* the phase within a step (0 to 4) of the 32 search cycles, and 0 before them
+BQ q 0 V = min(max(v(x), 0), 31.99) - 4 * floor(min(max(v(x), 0), 31.99) / 4)
+* the preset level: in the search, and in three presets after it that time the clock-to-output delay
+BPRE preset 0 V = -0.25 * (ramp(v(q), 0) - ramp(v(q), 1)) + 0.25 * (ramp(v(q), 2) - ramp(v(q), 3))
++ - 0.25 * (ramp(v(x), 32) - ramp(v(x), 33)) + 0.25 * (ramp(v(x), 33) - ramp(v(x), 34)) - 0.25 * (ramp(v(x), 34) - ramp(v(x), 35))
+* the n side's trial in its two cycles of a step, the p side's otherwise
+BSELN seln 0 V = ramp(v(q), 0) - ramp(v(q), 2)
+
+.include $ROOT/benches/bisect.spice
+
+* summing-node common mode and, for each comparator, its input: the preset level and its trial, or the target
+* and a servo. While the clock is held, the servo adds the input that balances the master's outputs: it
+* integrates the outputs' difference on 1 pF (about 0.2 ns with the master's track gain of 2) and is shorted
+* out otherwise. 1 Gohm gives each integrator's node a DC path: without it the clocked transient's operating
+* point failed at slow. Each centre source holds the comparator's target for the servo and is then set to the
+* static threshold that the servo found.
 VCM cm 0 pwl(0 0 1n {vdd-0.2})
 VSERVO servo 0 dc 0
-VPRESET preset 0 dc 0
-VTHI dhi_t preset dc 66.7m
-BSHI dhi dhi_t V = v(servo) * v(fbhi)
+VCENHI cen_hi 0 dc 66.7m
+XBNHI x cop_hi con_hi cen_hi tn_hi bisect off=1 sense=1 span={span}
+XBPHI x cop_hi con_hi cen_hi tp_hi bisect off=3 sense=1 span={span}
+BDHI dhi 0 V = v(preset) + v(seln) * v(tn_hi) + (1 - v(seln)) * v(tp_hi) + v(servo) * v(fbhi)
 BFBHI 0 fbhi I = -2.5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
 CFBHI fbhi 0 1p
 RFBHI fbhi 0 1g
 EHIP inp_hi cm dhi 0 0.5
 EHIN inn_hi cm dhi 0 -0.5
-VTMID dmid_t preset dc 0
-BSMID dmid dmid_t V = v(servo) * v(fbmid)
+VCENMID cen_mid 0 dc 0
+XBNMID x cop_mid con_mid cen_mid tn_mid bisect off=1 sense=1 span={span}
+XBPMID x cop_mid con_mid cen_mid tp_mid bisect off=3 sense=1 span={span}
+BDMID dmid 0 V = v(preset) + v(seln) * v(tn_mid) + (1 - v(seln)) * v(tp_mid) + v(servo) * v(fbmid)
 BFBMID 0 fbmid I = -2.5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
 CFBMID fbmid 0 1p
 RFBMID fbmid 0 1g
 EMIDP inp_mid cm dmid 0 0.5
 EMIDN inn_mid cm dmid 0 -0.5
-VTLO dlo_t preset dc -66.7m
-BSLO dlo dlo_t V = v(servo) * v(fblo)
+VCENLO cen_lo 0 dc -66.7m
+XBNLO x cop_lo con_lo cen_lo tn_lo bisect off=1 sense=-1 span={span}
+XBPLO x cop_lo con_lo cen_lo tp_lo bisect off=3 sense=-1 span={span}
+BDLO dlo 0 V = v(preset) + v(seln) * v(tn_lo) + (1 - v(seln)) * v(tp_lo) + v(servo) * v(fblo)
 BFBLO 0 fblo I = 2.5m * v(servo) * (v(xlo.mp) - v(xlo.mn))
 CFBLO fblo 0 1p
 RFBLO fblo 0 1g
@@ -62,22 +94,24 @@ XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn 0 0 0 0 0 0 vdd 0 cmp_thr
 .control
 set comparators = ( hi mid lo )
 
-* bisection set-up, made here in the constants plot so that both transients read it
+* the search's set-up, made here in the constants plot so that both transients read it; the circuit's
+* bisection has 8 steps
 let target_hi = 66.7e-3
 let target_mid = 0
 let target_lo = -66.7e-3
 let sense_hi = 1
 let sense_mid = 1
 let sense_lo = -1
-let span = 16e-3
 let steps = 8
 let warm = 10
 let period = 200e-12
 let boundary = 115e-12 + warm * period
-let trials = 2 * steps * 2
-let finish = boundary + (trials + 4) * period
+let finish = boundary + (4 * steps + 3) * period + 2e-12
+let span = 0
 let cycle = 0
-let next = 0
+let tc = 0
+let i = 0
+let w = 0
 let value = 0
 let held = 0
 let decision = 0
@@ -87,95 +121,78 @@ let dd = 0
 let k = 0
 let crossing = 0
 let delay = 0
-foreach c $comparators
-  let trial_$c = 0
-  let centre_$c = 0
-end
 
 * static threshold of each comparator: the clock held in track and the servo on, 1 ns of ramp and 2 ns to
 * settle, at a 50 ps largest step
 alter vhold dc = 1
 alter vservo dc = 1
-save fbhi fbmid fblo
+save fbhi fbmid fblo spanv
 tran 1p 3n 0 50p
 let last = length(time) - 1
-let centre_hi = target_hi + v(fbhi)[last]
-let centre_mid = target_mid + v(fbmid)[last]
-let centre_lo = target_lo + v(fblo)[last]
+let span = v(spanv)[0]
 foreach c $comparators
-  let value = centre_$c * 1000
+  let value = target_$c + v(fb$c)[last]
+  alter vcen$c dc = $&value
+  let value = value * 1000
   echo bench_centre $c $&value
 end
 echo bench_bisect span_v $&span steps $&steps
 alter vservo dc = 0
 alter vhold dc = 0
+alter vseg dc = $&boundary
 
-* clocked transient: ramp up over the first 5 clock cycles and settle for 5 more. The preamplifiers' tails
-* and trim units put about 14 pF of gate on VBN, a time constant of about 0.8 ns with the reference mirror:
-* with 2 cycles to settle, 12 of 40 samples at slow had a latch that did not hold the first preset.
+* clocked transient: ramp up over the first 5 clock cycles, settle for 5 more, and search. The preamplifiers'
+* tails and trim units put about 14 pF of gate on VBN, a time constant of about 0.8 ns with the reference
+* mirror: with 2 cycles to settle, 12 of 40 samples at slow had a latch that did not hold the first preset.
 * Keep the maximum step at 5 ps: it moves no threshold by more than one bisection step from 2 ps and,
 * with the clock's breakpoints gone, reads the largest Vce about 4 mV low; at 10 ps a latch lost its preset
 * (and, on the cells with the trim DAC, the time step fell too small at typ).
-delete all
-save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo
+save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo tn_hi tp_hi tn_mid tp_mid tn_lo tp_lo
 foreach c $comparators
+  save xbn{$c}.b0 xbn{$c}.b1 xbn{$c}.b2 xbn{$c}.b3 xbn{$c}.b4 xbn{$c}.b5 xbn{$c}.b6 xbn{$c}.b7
+  save xbp{$c}.b0 xbp{$c}.b1 xbp{$c}.b2 xbp{$c}.b3 xbp{$c}.b4 xbp{$c}.b5 xbp{$c}.b6 xbp{$c}.b7
   save x{$c}.mn x{$c}.mp x{$c}.pp x{$c}.pn x{$c}.ep x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trk
 end
-stop when time > $&boundary
 tran 1p $&finish 0 5p
 
-* Bisect after a low and after a high decision, step by step in turn, so that both searches see the
-* same self-heating history (the thermal time constant of an instance is about 5 ns).
+* Read each cycle's end, interpolated between the time points about it: a preset's held decision, and a trial's
+* value; and each trial's decision from its track and hold. Cycle 4 k + 1 is the preset and 4 k + 2 the trial after a low decision of step k,
+* 4 k + 3 and 4 k + 4 those after a high one.
 let level_n = -0.25
 let level_p = 0.25
-foreach side n p
-  foreach c $comparators
-    let low_{$side}_{$c} = centre_$c - span
-    let high_{$side}_{$c} = centre_$c + span
-  end
-end
 let step = 0
 while step lt steps
   foreach side n p
-    * preset cycle, with the trial value already in place
     let value = level_$side
-    alter vpreset dc = $&value
     set word = low
     if value gt 0
       set word = high
     end
-    foreach c $comparators
-      let trial_$c = (low_{$side}_{$c} + high_{$side}_{$c}) / 2
-      let value = trial_$c
-      alter vt$c dc = $&value
-    end
     let cycle = cycle + 1
-    let next = boundary + cycle * period
-    delete all
-    stop when time > $&next
-    resume
+    let tc = boundary + cycle * period
+    let i = floor(mean(time lt tc) * length(time) + 0.5)
+    if i lt 1 or i gt length(time) - 1
+      echo bench_fault no time points about the end of cycle $&cycle
+    end
+    let w = (tc - time[i - 1]) / (time[i] - time[i - 1])
     foreach c $comparators
-      let held = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
-      let value = level_$side
+      let dd = sense_$c * (v(cop_$c) - v(con_$c))
+      let held = dd[i - 1] + w * (dd[i] - dd[i - 1])
       echo bench_preset $c $&cycle $&value $&held
     end
-
-    * trial cycle
-    alter vpreset dc = 0
     let cycle = cycle + 1
-    let next = boundary + cycle * period
-    delete all
-    stop when time > $&next
-    resume
+    let tc = boundary + cycle * period
+    let i = floor(mean(time lt tc) * length(time) + 0.5)
+    if i lt 1 or i gt length(time) - 1
+      echo bench_fault no time points about the end of cycle $&cycle
+    end
+    let w = (tc - time[i - 1]) / (time[i] - time[i - 1])
     foreach c $comparators
-      let decision = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
-      let value = trial_$c * 1000
+      let dd = v(xb{$side}{$c}.b{$&step})
+      let decision = dd[length(dd) - 1]
+      let dd = v(t{$side}_$c)
+      let value = (dd[i - 1] + w * (dd[i] - dd[i - 1])) * 1000
       echo bench_trial $c $&cycle $word $&step $&value $&decision
-      if decision gt 0
-        let high_{$side}_{$c} = trial_$c
-      else
-        let low_{$side}_{$c} = trial_$c
-      end
     end
   end
   let step = step + 1
@@ -184,25 +201,26 @@ end
 * Clock to output: three presets of alternating sign, so that the second and the third each turn a full
 * decision over. Each is measured from the clock pair's crossing as CKP rises, 110 ps into the cycle, to the
 * outputs' crossing, interpolated between the time points about it, found by walking back from the cycle's
-* end (meas fails on a transient that was stopped and resumed). A trial's decision is too weak to start from:
-* near the threshold it reads 0.05 to 0.2 V at the end of its cycle.
+* end. A trial's decision is too weak to start from: near the threshold it reads 0.05 to 0.2 V at the end of
+* its cycle.
 let turn = 0
 foreach level -0.25 0.25 -0.25
   let value = $level
-  alter vpreset dc = $&value
   let cycle = cycle + 1
-  let next = boundary + cycle * period
-  delete all
-  stop when time > $&next
-  resume
+  let tc = boundary + cycle * period
+  let i = floor(mean(time lt tc) * length(time) + 0.5)
+  if i lt 1 or i gt length(time) - 1
+    echo bench_fault no time points about the end of cycle $&cycle
+  end
+  let w = (tc - time[i - 1]) / (time[i] - time[i - 1])
   let turn = turn + 1
   foreach c $comparators
-    let held = sense_$c * (v(cop_$c)[length(time) - 1] - v(con_$c)[length(time) - 1])
+    let dd = sense_$c * (v(cop_$c) - v(con_$c))
+    let held = dd[i - 1] + w * (dd[i] - dd[i - 1])
     echo bench_preset $c $&cycle $&value $&held
     if turn gt 1
-      let edge = boundary + (cycle - 1) * period + 110e-12
-      let dd = sense_$c * (v(cop_$c) - v(con_$c))
-      let k = length(time) - 1
+      let edge = tc - period + 110e-12
+      let k = i
       while dd[k] * value gt 0 and time[k] gt edge
         let k = k - 1
       end

@@ -208,6 +208,14 @@ def test_garbled_line_fails(start, words):
     print(error.value)
 
 
+def test_fault_line_fails():
+    print("the deck found no time points about a cycle's end")
+    lines = bench_log(BASE).splitlines()
+    lines.insert(len(lines) // 2, "bench_fault no time points about the end of cycle 7")
+    with pytest.raises(BenchError, match="the bench reports: no time points about the end of cycle 7"):
+        parse("\n".join(lines) + "\n")
+
+
 def test_nan_fails():
     text = bench_log(BASE).replace("bench_vce hi qsma 1.05", "bench_vce hi qsma nan")
     with pytest.raises(BenchError, match="not finite"):
@@ -279,7 +287,7 @@ def deck_text():
 
 
 def test_deck_prints_lines_the_parser_reads():
-    fields = {"centre": 3, "bisect": 5, "delay": 4, "preset": 5, "trial": 7, "vce": 4, "end": 3}
+    fields = {"centre": 3, "bisect": 5, "delay": 4, "preset": 5, "trial": 7, "vce": 4, "end": 3, "fault": 10}
     printed = re.findall(r"^\s*echo (bench_(\w+).*)$", deck_text(), flags=re.M)
     print("printed", [kind for _, kind in printed])
     assert {kind for _, kind in printed} == set(fields)

@@ -78,6 +78,22 @@ def test_bench_body_drops_title_and_includes():
         runner.bench_body("Title\nV1 a 0 1\n.end\n")
 
 
+def test_bench_body_writes_in_a_file_from_the_root(tmp_path):
+    print("a deck that includes a subcircuit from the project's root, as the comparator bench does")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "part.spice").write_text(".subckt part a b\nR1 a b 1k\n.ends\n")
+    deck = "Title\n.include build/a.spice\n.include $ROOT/benches/part.spice\n.control\necho hi\n.endc\n.end\n"
+    body = runner.bench_body(deck, tmp_path)
+    assert ".subckt part a b" in body and "R1 a b 1k" in body and ".include" not in body
+    with pytest.raises(runner.RunError, match="missing"):
+        runner.bench_body(deck.replace("part.spice", "gone.spice"), tmp_path)
+
+
+def test_comparator_deck_body_holds_its_bisection():
+    body = runner.bench_body((runner.ROOT / "benches" / "comparator.sp").read_text())
+    assert ".subckt bisect" in body and ".func ramp" in body
+
+
 def _samples(values):
     return [{"thr_hi_mv": value, "thr_mid_mv": 2 * value, "thr_lo_mv": -value} for value in values]
 

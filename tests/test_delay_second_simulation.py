@@ -15,7 +15,7 @@ from conftest import ROOT
 
 # delay_hi_ps of `signoff sim signoff/dfe_slice.toml comparator --schematic --corner typ --samples 0` on the
 # cells of this commit (2026-12-21), measured by the bench's walk back from the end of its last two presets
-BENCH_TYP_SCHEMATIC_PS = 14.518
+BENCH_TYP_SCHEMATIC_PS = 14.473
 
 DECK = """* cmp_thr clock to output by .meas
 {header}.include {netlist}

@@ -159,6 +159,15 @@ def test_garbled_staircase_fails():
         trim.parse("\n".join(lines + ["bench_end cycles 0"]))
 
 
+def test_fault_line_fails():
+    print("the deck found no time points about a state's end")
+    dc, _ = _curves()
+    lines = _staircase(dc)
+    lines.insert(20, "bench_fault no time points about the end of state 19")
+    with pytest.raises(BenchError, match="the bench reports: no time points about the end of state 19"):
+        trim.parse("\n".join(lines + ["bench_end cycles 0"]))
+
+
 def test_unsettled_servo_fails():
     print("a servo that had not settled")
     dc, _ = _curves()

@@ -66,6 +66,8 @@ def parse(text: str) -> dict:
         if found["end"] is not None:
             raise BenchError(f"a bench line after the end line: {line.strip()}")
         kind = words[0].removeprefix("bench_")
+        if kind == "fault":
+            raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
         if kind == "centre":
             if len(words) != 3 or words[1] not in TARGETS_MV or words[1] in found["centre_mv"]:
                 raise BenchError(f"garbled or repeated centre line: {line.strip()}")

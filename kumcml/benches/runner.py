@@ -29,11 +29,23 @@ def header(corner: pdk.Corner, seed=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def bench_body(deck: str) -> str:
-    """The bench deck without its title, includes and .end."""
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def bench_body(deck: str, root: Path = ROOT) -> str:
+    """The bench deck without its title, its includes of models and cells and .end; a file that it includes
+    from the project's root ($ROOT, as signoff reads it) is written in its place."""
     lines = deck.splitlines()[1:]
-    kept = [line for line in lines if not re.match(r"\s*\.(include|lib|end)\b", line, re.I)
-            or re.match(r"\s*\.endc\b", line, re.I)]
+    kept = []
+    for line in lines:
+        shared = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if shared:
+            path = root / shared.group(1)
+            if not path.is_file():
+                raise RunError(f"the bench deck includes {path}, which is missing")
+            kept += path.read_text().splitlines()
+        elif not re.match(r"\s*\.(include|lib|end)\b", line, re.I) or re.match(r"\s*\.endc\b", line, re.I):
+            kept.append(line)
     if not any(line.strip().lower() == ".control" for line in kept):
         raise RunError("the bench deck has no .control section")
     return "\n".join(kept) + "\n"

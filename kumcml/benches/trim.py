@@ -63,6 +63,8 @@ def parse(text: str) -> dict:
         if found["end"] is not None:
             raise BenchError(f"a bench line after the end line: {line.strip()}")
         kind = words[0].removeprefix("bench_")
+        if kind == "fault":
+            raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
         if kind == "dc":
             if len(words) != 3 + len(TARGETS_MV):
                 raise BenchError(f"garbled staircase line: {line.strip()}")
