@@ -1,6 +1,10 @@
 * Bisection subcircuit of the comparator and trim benches, included by both.
 
-.func ramp(s, a) {min(max((s - a) * 40, 0), 1)}
+* 0 before x = a and 1 from a two-hundredth of a clock period (1 ps) after it, linear between: each input's
+* change, which the decks' VBRK brackets with a time point at each end, as a stop of the transient did before.
+* Changes of 5 ps without those time points stopped 8 of 40 samples at slow at a 0.5 V change of the delay
+* presets, time step too small in the preamplifier's pair (design review, finding 8).
+.func ramp(s, a) {min(max((s - a) * 200, 0), 1)}
 
 * One side of a bisection: the trial value t, from the centre cen and the decisions of the trials before it.
 * The trial of step k ends at x = off + 1 + 4 k. Its decision, the comparator's output difference, is tracked

@@ -28,15 +28,18 @@ BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 
 BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
 * The clocked search runs inside one transient, without stopping it: each stop and resume of ngspice sets
-* up every compact-model instance again (about 0.6 s of CPU on these cells), which cost a third of the run.
+* up every compact-model instance again (0.6 to 1.1 s of CPU on these cells), which cost a third of the run.
 * The search is a bisection of 8 steps over centre +- span after a low and after a high preset decision in
 * turn, four cycles a step: preset n (-0.25 V), trial n, preset p (+0.25 V), trial p. Cycle c (from 1) of the
 * search spans x = c - 1 to c, with x counted in clock periods from SEG, the search's start, which the
-* control sets; at its default of 1 s every schedule holds its start. Each input changes in 5 ps at the start
-* of a cycle, before the master tracks.
+* control sets; at its default of 1 s every schedule holds its start. Each input changes in 1 ps at the start
+* of a cycle, before the master tracks, between two time points (VBRK).
 .param span=16m
 VSPAN spanv 0 dc {span}
 VSEG seg 0 dc 1
+* VBRK's corners, at each cycle's start and 1 ps either side of it, are time points of the clocked
+* transient; the control sets them from the search's first cycle (at its default of 1 s there are none)
+VBRK brk 0 pulse(0 1 1 1p 1p 198p 200p)
 BX x 0 V = max((time - v(seg)) / 200p, -1)
 * the phase within a step (0 to 4) of the 32 search cycles, and 0 before them
 BQ q 0 V = min(max(v(x), 0), 31.99) - 4 * floor(min(max(v(x), 0), 31.99) / 4)
@@ -140,6 +143,7 @@ echo bench_bisect span_v $&span steps $&steps
 alter vservo dc = 0
 alter vhold dc = 0
 alter vseg dc = $&boundary
+alter @vbrk[pulse] = [ 0 1 $&boundary 1p 1p 198p 200p ]
 
 * clocked transient: ramp up over the first 5 clock cycles, settle for 5 more, and search. The preamplifiers'
 * tails and trim units put about 14 pF of gate on VBN, a time constant of about 0.8 ns with the reference

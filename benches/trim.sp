@@ -66,16 +66,19 @@ RTR5 tr5_set tr5 1k
 CTR5 tr5 0 50f
 
 * The clocked searches run inside the transient, one resume a code: each stop and resume of ngspice sets up
-* every compact-model instance again (about 0.6 s of CPU on these cells). A search is a bisection of 7 steps
+* every compact-model instance again (0.6 to 1.1 s of CPU on these cells). A search is a bisection of 7 steps
 * over centre +- span after a low and after a high preset decision in turn, four cycles a step: preset n
 * (-0.25 V), trial n, preset p (+0.25 V), trial p. Cycle c (from 1) of a search spans x = c - 1 to c, with x
 * counted in clock periods from SEG, the search's start, which the control sets for each code; at its default
-* of 1 s every schedule holds its start. Each input changes in 5 ps at the start of a cycle, before the
-* master tracks.
+* of 1 s every schedule holds its start. Each input changes in 1 ps at the start of a cycle, before the
+* master tracks, between two time points (VBRK).
 .include $ROOT/benches/bisect.spice
 .param span=8m
 VSPAN spanv 0 dc {span}
 VSEG seg 0 dc 1
+* VBRK's corners, at each cycle's start and 1 ps either side of it, are time points of the clocked
+* transient; the control sets them from the search's first cycle (at its default of 1 s there are none)
+VBRK brk 0 pulse(0 1 1 1p 1p 198p 200p)
 BX x 0 V = max((time - v(seg)) / 200p, -1)
 * the phase within a step (0 to 4) of the 28 search cycles, and 0 before them
 BQ q 0 V = min(max(v(x), 0), 27.99) - 4 * floor(min(max(v(x), 0), 27.99) / 4)
@@ -208,6 +211,7 @@ foreach c $comparators
   save xbn{$c}.b0 xbn{$c}.b1 xbn{$c}.b2 xbn{$c}.b3 xbn{$c}.b4 xbn{$c}.b5 xbn{$c}.b6
   save xbp{$c}.b0 xbp{$c}.b1 xbp{$c}.b2 xbp{$c}.b3 xbp{$c}.b4 xbp{$c}.b5 xbp{$c}.b6
 end
+alter @vbrk[pulse] = [ 0 1 $&boundary 1p 1p 198p 200p ]
 stop when time > $&boundary
 tran 1p $&finish 0 5p
 
