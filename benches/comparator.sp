@@ -5,8 +5,8 @@ Comparator threshold bench
 .include build/cmp_thr/cmp_thr.spice
 .include build/cmp_zero/cmp_zero.spice
 
-* ngspice's KLU solver: on the extracted cells it gives the default solver's figures, and the comparator
-* bench in about half of its CPU time (design review, finding 8).
+* ngspice's KLU solver: on the extracted cells at typ it gives the default solver's figures in about three
+* quarters of its CPU time (Comparator bench cost, One transient a search).
 .options klu
 
 * Every source ramps up from zero within 1 ns, so the operating point is the trivial one near zero.

@@ -128,3 +128,310 @@ The preamplified cells hold about as many devices as before (207 and 175 in cmp_
      - 374 s
 
 The comparator runs of the clean-clone CI run of c71050e took 146 to 258 s each with eight runs at a time, so the figures above, taken with fewer runs beside them, are not comparable with CI's wall times. Each deck is the one that signoff generated at typ, run again under ``/usr/bin/time`` on 2026-12-21: the old decks from a build of 901ab53 (``signoff sim`` of each bench), the new ones from the ``signoff run`` of this change. The comparator run stays under the old one, as the issue asked. The trim run is a third longer: its DC walk holds two codes 2 ns instead of one, and its clocked transient warms up for 63 more cycles (design review, P2 and P7). In that ``signoff run`` on eight cores the spec step took 1314 s for the 84 comparator runs and the four trim runs, about 22 minutes. Bringing the benches within the two-core budget is the bench-cost issue that follows this one.
+
+
+One transient a search (2026-12-21)
+-----------------------------------
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+Each deck below is the one that signoff generates at typ (its header), on the extracted cells of this change (the ``cells.spice`` of ``signoff sim signoff/dfe_slice.toml comparator --corner typ --samples 0``), run with ngspice outside signoff, one thread each, two runs at a time, each held to a core of its own with ``taskset``, nothing else running. A ``shell`` line in the deck printed ngspice's CPU time (from ``/proc``) at the end of each phase; the totals are ``/usr/bin/time``'s user seconds. The old decks are those of 7b331ee; the new ones those of 56be3cd.
+
+.. list-table:: Comparator bench at typ, CPU seconds by phase
+   :header-rows: 1
+
+   * - Phase
+     - Old deck, default solver
+     - New deck, KLU (as committed)
+     - New deck, default solver
+   * - reading the deck and setting it up
+     - 1.2
+     - 1.2
+     - 1.8
+   * - servo transient (operating point, 3 ns at 50 ps)
+     - 3.1
+     - 1.4
+     - 4.1
+   * - clocked transient: operating point and 10 warm-up cycles
+     - 10.6
+     - 41.1 (the whole clocked transient without a stop: warm-up, 32 search cycles, 3 delay presets)
+     - 51.0 (the same)
+   * - 32 search cycles, a stop and resume each
+     - 53.0
+     -
+     -
+   * - 3 delay presets, a stop and resume each
+     - 5.3
+     -
+     -
+   * - reading the cycles' ends and the Vce
+     - 0.0
+     - 0.1
+     - 0.1
+   * - total
+     - 73.1
+     - 43.7
+     - 56.9
+
+.. list-table:: Trim bench at typ, CPU seconds by phase
+   :header-rows: 1
+
+   * - Phase
+     - Old deck, default solver
+     - New deck, KLU (as committed)
+     - New deck, default solver
+   * - reading the deck and setting it up
+     - 1.0
+     - 1.2
+     - 0.8
+   * - servo staircase (operating point, 68 ns at 50 ps, 64 codes)
+     - 40.3 (a stop and resume a code)
+     - 17.5 (one transient)
+     - 21.0
+   * - clocked transient: operating point and 70 warm-up cycles
+     - 35.5
+     - 30.1
+     - 37.7
+   * - 9 codes' searches, 29 cycles each
+     - 219.8 (a stop and resume a cycle)
+     - 149.0 (a stop and resume a code)
+     - 212.9
+   * - total
+     - 296.2
+     - 197.5
+     - 272.0
+
+The same decks vary with what else runs on the machine: in an earlier pair of batches, with ``signoff sim`` runs on other cores, the old trim deck took 401.4 s, the old comparator deck 69.4 s with the default solver and 71.0 s with KLU, and a first form of the new comparator deck (below) 32.4 s with KLU against 62.7 s with the default solver.
+
+Most of the old decks' time went into their stops. Each ``resume`` of a stopped transient sets up every compact-model instance again: twenty resumes of 0.5 ps each after the comparator bench's warm-up took 22.4 s of CPU, about 1.1 s a resume (0.6 s in a quieter run on the cells of an earlier build of this session), and ``perf record`` of that run found 30 % of its samples in psp103's ``setup_model`` and ``setup_instance`` and 13 % more in ``pow``, which the set-up calls. In a ``perf record`` of the whole old comparator deck the two set-up functions hold 17 % of the samples; in one of the new deck's first form (ee1af56) psp103's ``eval`` leads (35 %) and neither set-up function is among the first eight. The old comparator deck stopped 36 times, the old trim deck 326 times (64 codes of the staircase, then a settling cycle and 28 search cycles at each of nine codes).
+
+What changed
+~~~~~~~~~~~~
+
+- **The bisection runs in the circuit** (benches/bisect.spice, which both decks include). For each comparator and each previous decision, a behavioural subcircuit tracks the comparator's output difference onto a 1 pF node with a 5 ps time constant over the last 50 ps of each trial cycle and holds it from the cycle's end; from the start of that side's next preset, each held decision moves the trial down by span / 2^(k+1) after a high decision and up after a low one. Presets, the side in turn and the trial's steps follow a schedule in clock periods from the search's start. Every trial is still a clocked decision after a preset cycle: the same four cycles a step, the same spans, steps, codes and settling cycle. The control script reads each cycle's end after the transient, between the time points about it: a preset's held decision and a trial's value. Each trial's decision is read from its hold, so the decision logged is the one that moved the trial, and the post-processing's check that every trial is its bracket's midpoint within 2 uV holds the circuit's bisection to the log. A deck that finds no time points about a cycle's end prints a ``bench_fault`` line, which fails the run.
+- **Each input changes in 1 ps at the start of a cycle**, and the pulse source VBRK puts a time point at the cycle's start and 1 ps either side of it, as each stop of the transient did before. The control sets VBRK from the search's first cycle (``alter @vbrk[pulse]``), so the servo transients have none. (A pulse whose width is 0 sets its corners in its first period only, in this ngspice.)
+- **The comparator bench** runs its servo transient, sets each comparator's centre source, and then one clocked transient without a stop: 10 warm-up cycles, 32 search cycles and the 3 delay presets.
+- **The trim bench** walks the 64 codes of its servo staircase in one transient (the code's state follows time, each change within 1 ps, and each code is read at its last time point, at most 50 ps before its end), and stops its clocked transient once a code: nine resumes in all.
+- **KLU.** Both decks set ``.options klu``: it saves about a quarter of the new decks' time (23 % of the comparator run, 27 % of the trim run at typ), with the same figures to the printed digit on both decks at typ, and no operating point failed with it in 88 runs at the four corners and the 80 samples (the spec run below, and the CI runs of finding 8 in Design review findings). The earlier failure with a 2 mA master tail was on the cells of cdf513a.
+
+Settings tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each on the new comparator deck; "within a step" means within one bisection step (0.125 mV) of the old deck's figure.
+
+- **Input changes of 5 ps from each cycle's start, without time points** (ee1af56, 32.4 s at typ): the four corners within a step at typ and slow, but in the clean-clone CI run of ee1af56 on two cores 8 of the 40 samples at slow stopped at a 0.5 V change of the delay presets, time step too small in the preamplifier's pair (X193 of cmp_thr and others). With VBRK's time points at the delay presets only, one of the eight failed samples stopped at a 0.25 V change of a search; with a smooth (C1) 5 ps change and no time points, 3 of 9.
+- **Changes of 10 ps from each cycle's start, without time points**: no run stopped in 84 runs and 8 more of the failed samples, but the hysteresis of cmp_hi and cmp_lo rose by 0.35 mV on average over the 84 runs and thr_lo_after_low_mv at slow by 0.375 mV, since the inputs still moved as the master began to track. Centred on the cycle's start, 10 ps changes moved thr_hi_after_high_mv by 0.25 mV at typ and slow.
+- **Changes of 5 ps between time points**: none of the nine failed samples stopped; two thresholds at slow moved by 0.25 mV.
+- **A 10 ps largest step**: the transient stopped at 3.03 ns, time step too small in one npn13G2 of cmp_hi, as on the old deck.
+- **Skipping the operating points** (``tran ... uic``): 35.1 s against 32.4 s (the operating points cost little with KLU), and the thresholds moved by up to 0.69 mV: the reference node starts at 0 V instead of the operating point's 0.53 V, and the comparators' thermal history changes with it.
+- **The old deck with each stop at the cycle's start** (``stop when time ge``, instead of the first time point after it): at slow thr_hi_after_high_mv and thr_lo_after_high_mv moved by 0.125 mV and threshold_error by -0.125 mV; at typ no threshold moved. The old deck's figures depend on where its stops fell to about a step.
+
+Side by side
+~~~~~~~~~~~~
+
+The old deck's figures are those of the clean-clone CI run of 9647f58, whose cells are this change's; the new deck's are those of ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd (2026-12-21, eight runs at a time), 88 runs, none of which stopped.
+
+- **Comparator, four corners**: every threshold within a step except thr_mid_after_low_mv at slow, 0.25 mV higher (two steps); threshold_error within a step (the same at typ, slow and fast, 0.125 mV lower at cold_low); the largest Vce within 1.5 mV; the delays within 0.07 ps.
+- **Comparator, 80 samples**: each comparator's threshold (thr_hi_mv, thr_mid_mv, thr_lo_mv, the midpoint of both searches) within a step in 80, 80 and 79 samples (the last 0.31 mV); cmp_mid's threshold after a low decision rose by 0.14 mV and after a high one fell by 0.15 mV on average (its hysteresis by 0.29 mV), so 45 and 47 of the 80 lie within 0.2 mV of the old deck's; cmp_hi's and cmp_lo's after-decision thresholds moved by 0.02 mV or less on average, within 0.2 mV in 77 to 79 of the 80. The offset rows, which take the midpoints: sigma 1.590 / 2.084 / 2.046 mV at typ and 2.158 / 2.579 / 2.670 mV at slow (cmp_hi / cmp_mid / cmp_lo) against 1.592 / 2.084 / 2.048 and 2.164 / 2.582 / 2.686 mV.
+- **Trim, four corners**: the ranges within 0.13 mV; the DC steps within 0.03 mV; the clocked steps within 0.19 mV (step_clocked_mid_mv at typ, 1.138 against 1.325 mV, each end of the step within a step); trim_step 1.148 / 1.863 / 1.231 / 1.293 mV against 1.325 / 1.933 / 1.291 / 1.233 mV (typ / slow / fast / cold_low). At slow the DC walk's largest step of cmp_hi moved from code 31 (1.150 mV) to code 1 (1.155 mV), two steps that differ by 5 uV. The supply currents are 0.5 % higher at fast (4.766 against 4.744 mA), read at most 50 ps before the end of code +0 instead of at most 50 ps after it.
+
+thr_mid_after_low_mv at slow and cmp_mid's after-decision thresholds in about half the samples therefore lie outside the 0.2 mV that the bench-cost issue asked of the threshold figures, by one step; every other threshold figure at typ and slow lies within it.
+
+.. list-table:: Comparator bench at the four corners, old / new (new - old)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold_low
+   * - thr_hi_mv
+     - 63.09 / 63.09 (+0)
+     - 75.31 / 75.31 (+0)
+     - 56.42 / 56.42 (+0)
+     - 58.79 / 58.79 (+0)
+   * - thr_hi_after_low_mv
+     - 63.21 / 63.21 (+0)
+     - 76 / 76 (+0)
+     - 56.05 / 56.05 (+0)
+     - 59.47 / 59.47 (+0)
+   * - thr_hi_after_high_mv
+     - 62.96 / 62.96 (+0)
+     - 74.62 / 74.62 (+0)
+     - 56.8 / 56.8 (+0)
+     - 58.1 / 58.1 (+0)
+   * - hyst_hi_mv
+     - 0.25 / 0.25 (+0)
+     - 1.375 / 1.375 (+0)
+     - -0.75 / -0.75 (+0)
+     - 1.375 / 1.375 (+0)
+   * - thr_mid_mv
+     - 0.1298 / 0.1298 (+0)
+     - 0.1235 / 0.186 (+0.0625)
+     - 0.1937 / 0.1937 (+0)
+     - 0.1921 / 0.1921 (+0)
+   * - thr_mid_after_low_mv
+     - 0.1923 / 0.1923 (+0)
+     - 1.311 / 1.561 (+0.25)
+     - -0.05629 / -0.05629 (+0)
+     - 0.5671 / 0.5671 (+0)
+   * - thr_mid_after_high_mv
+     - 0.06732 / 0.06732 (+0)
+     - -1.064 / -1.189 (-0.125)
+     - 0.4437 / 0.4437 (+0)
+     - -0.1829 / -0.1829 (+0)
+   * - hyst_mid_mv
+     - 0.125 / 0.125 (+0)
+     - 2.375 / 2.75 (+0.375)
+     - -0.5 / -0.5 (+0)
+     - 0.75 / 0.75 (+0)
+   * - thr_lo_mv
+     - -63.03 / -63.09 (-0.0625)
+     - -75.68 / -75.68 (+0)
+     - -56.42 / -56.42 (+0)
+     - -58.91 / -58.97 (-0.0625)
+   * - thr_lo_after_low_mv
+     - -62.96 / -62.96 (+0)
+     - -74.62 / -74.62 (+0)
+     - -56.8 / -56.8 (+0)
+     - -57.97 / -58.1 (-0.125)
+   * - thr_lo_after_high_mv
+     - -63.09 / -63.21 (-0.125)
+     - -76.75 / -76.75 (+0)
+     - -56.05 / -56.05 (+0)
+     - -59.85 / -59.85 (+0)
+   * - hyst_lo_mv
+     - 0.125 / 0.25 (+0.125)
+     - 2.125 / 2.125 (+0)
+     - -0.75 / -0.75 (+0)
+     - 1.875 / 1.75 (-0.125)
+   * - threshold_error_mv
+     - 3.736 / 3.736 (+0)
+     - 10.05 / 10.05 (+0)
+     - 10.65 / 10.65 (+0)
+     - 8.725 / 8.6 (-0.125)
+   * - vce_max_v
+     - 1.153 / 1.152 (-0.0008)
+     - 1.136 / 1.135 (-0.0015)
+     - 1.177 / 1.177 (-1e-05)
+     - 1.222 / 1.221 (-0.00068)
+   * - delay_hi_ps
+     - 20.7 / 20.74 (+0.0419)
+     - 26.31 / 26.28 (-0.0286)
+     - 16.95 / 16.95 (+0.0017)
+     - 22.84 / 22.9 (+0.0629)
+   * - delay_mid_ps
+     - 31.53 / 31.53 (-0.0044)
+     - 40.85 / 40.84 (-0.0087)
+     - 25.03 / 25.03 (+0.0013)
+     - 35.78 / 35.76 (-0.0178)
+   * - delay_lo_ps
+     - 20.68 / 20.74 (+0.0624)
+     - 26.3 / 26.28 (-0.0226)
+     - 16.95 / 16.95 (+0.0017)
+     - 22.87 / 22.9 (+0.0214)
+
+.. list-table:: Trim bench at the four corners, old / new (new - old)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold_low
+   * - step_dc_hi_mv
+     - 0.9736 / 0.9709 (-0.0027)
+     - 1.15 / 1.155 (+0.0049)
+     - 0.8791 / 0.8744 (-0.0047)
+     - 0.916 / 0.9163 (+0.0003)
+   * - step_dc_hi_at
+     - 31 / 31 (+0)
+     - 31 / 1 (-30)
+     - 31 / 31 (+0)
+     - 31 / 31 (+0)
+   * - step_clocked_hi_mv
+     - 1.085 / 1.148 (+0.0638)
+     - 1.933 / 1.863 (-0.0696)
+     - 0.8791 / 0.9369 (+0.0578)
+     - 0.9687 / 0.9924 (+0.0237)
+   * - range_dc_hi_up_mv
+     - 26.89 / 26.89 (-0.0021)
+     - 32.11 / 32.12 (+0.0065)
+     - 24.05 / 24.04 (-0.0047)
+     - 25.46 / 25.45 (-0.0117)
+   * - range_dc_hi_down_mv
+     - 26.53 / 26.52 (-0.003)
+     - 31.65 / 31.64 (-0.0156)
+     - 23.7 / 23.7 (-0.0002)
+     - 25.12 / 25.12 (+0.007)
+   * - range_clocked_hi_up_mv
+     - 27.76 / 27.64 (-0.127)
+     - 33.18 / 33.12 (-0.056)
+     - 24.67 / 24.67 (-0.0046)
+     - 26.96 / 26.88 (-0.0743)
+   * - range_clocked_hi_down_mv
+     - 27.59 / 27.59 (-0.003)
+     - 34.03 / 33.95 (-0.0781)
+     - 24.26 / 24.26 (-0.0002)
+     - 26.3 / 26.31 (+0.007)
+   * - step_dc_mid_mv
+     - 1.042 / 1.042 (-0.0009)
+     - 1.204 / 1.227 (+0.0229)
+     - 0.9557 / 0.9554 (-0.0003)
+     - 0.9962 / 0.9959 (-0.0003)
+   * - step_dc_mid_at
+     - -29 / -29 (+0)
+     - 1 / 1 (+0)
+     - -29 / -29 (+0)
+     - -29 / -29 (+0)
+   * - step_clocked_mid_mv
+     - 1.325 / 1.138 (-0.187)
+     - 1.472 / 1.462 (-0.00957)
+     - 1.291 / 1.231 (-0.0598)
+     - 1.233 / 1.293 (+0.0601)
+   * - range_dc_mid_up_mv
+     - 27.17 / 27.17 (-0.0008)
+     - 32.47 / 32.48 (+0.0094)
+     - 24.15 / 24.15 (-0.0032)
+     - 26.07 / 26.06 (-0.009)
+   * - range_dc_mid_down_mv
+     - 28.2 / 28.2 (-0.0063)
+     - 33.15 / 33.12 (-0.0272)
+     - 25.33 / 25.33 (-0.001)
+     - 27.07 / 27.07 (+0.0016)
+   * - range_clocked_mid_up_mv
+     - 27.73 / 27.73 (-0.0008)
+     - 33.29 / 33.36 (+0.0719)
+     - 24.53 / 24.46 (-0.0657)
+     - 26.82 / 26.75 (-0.0715)
+   * - range_clocked_mid_down_mv
+     - 28.08 / 28.07 (-0.0063)
+     - 33.59 / 33.56 (-0.0272)
+     - 24.96 / 24.96 (-0.001)
+     - 27.07 / 27.13 (+0.0641)
+   * - step_mv
+     - 1.325 / 1.148 (-0.177)
+     - 1.933 / 1.863 (-0.0696)
+     - 1.291 / 1.231 (-0.0598)
+     - 1.233 / 1.293 (+0.0601)
+   * - range_mv
+     - 26.53 / 26.52 (-0.003)
+     - 31.65 / 31.64 (-0.0156)
+     - 23.7 / 23.7 (-0.0002)
+     - 25.12 / 25.12 (+0.007)
+   * - supply_hi_ma
+     - 4.698 / 4.699 (+0.00124)
+     - 4.658 / 4.657 (-0.00116)
+     - 4.744 / 4.766 (+0.0217)
+     - 4.638 / 4.644 (+0.00614)
+   * - supply_mid_ma
+     - 4.692 / 4.693 (+0.00072)
+     - 4.651 / 4.65 (-0.0009)
+     - 4.738 / 4.759 (+0.0212)
+     - 4.632 / 4.638 (+0.00605)
+   * - vce_max_v
+     - 1.313 / 1.312 (-0.00057)
+     - 1.341 / 1.34 (-0.00063)
+     - 1.28 / 1.28 (+1e-05)
+     - 1.382 / 1.382 (-0.00064)

@@ -254,7 +254,7 @@ These came from the comparator bench on the first built latches, without a pream
    * - L3
      - The operating point of three bistable latches at full supply failed at some corners and samples, and a search that ran all trials after a low decision before those after a high one saw a different self-heating history in each half.
      - medium
-     - The bench ramps every source from zero, keeps one transient for the whole search (stop, alter, resume), and takes the trials after a low and after a high decision in turn.
+     - The bench ramps every source from zero, keeps one transient for the whole search, and takes the trials after a low and after a high decision in turn. Since the bench-cost change the bisection runs in the circuit and the transient is not stopped (Comparator bench cost, One transient a search); before it, each trial was set at a stop of the transient (stop, alter, resume).
      - The comparator bench at every corner and sample in ``signoff run``.
    * - L4
      - After extraction the wiring on the master outputs raises the hysteresis of cmp_thr at slow to 5.7 mV, and the threshold spread over the corners (VT ln N rises 31 % from 0 to 85 C) leaves no room for it: threshold_error is 11.7 mV at fast and cold_low against the 11 mV row.

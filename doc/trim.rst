@@ -51,9 +51,9 @@ Trim bench
 
 benches/trim.sp instantiates cmp_hi (cmp_thr) and cmp_mid (cmp_zero), each on its own supply source, with one code on both. cmp_lo, which the comparator bench runs as cmp_thr with its inputs and outputs swapped, is left out: without mismatch its trim is cmp_hi's mirrored, and a third cell made the bench, the longest of the sign-off, half as slow again.
 
-The DC method holds the clock static with the master tracking and walks the code through -31 .. -0 and +0 .. +31 in a transient, 1 ns a code and 2 ns for the changes from -16 to -15 and from +15 to +16, which turn over every bit at once. A servo integrates the difference of the master's outputs into each comparator's input on 1 pF at 5 mA/V, so the input at the end of each code is that comparator's threshold in track; each value is checked settled, with at most 0.5 mV left between the master's outputs (about 0.09 mV at the input through the preamplifier and the master). 1 Gohm gives each servo node a DC path, so that the clocked transient's operating point needs no fallback. Each bit reaches the cells through 50 ps of RC. ngspice's DC analysis of the cells failed at most corners (design review, L11), so the transient replaces it. The bench also prints each cell's supply current at code +0.
+The DC method holds the clock static with the master tracking and walks the code through -31 .. -0 and +0 .. +31 in a transient, 1 ns a code and 2 ns for the changes from -16 to -15 and from +15 to +16, which turn over every bit at once. A servo integrates the difference of the master's outputs into each comparator's input on 1 pF at 5 mA/V, so the input at the end of each code is that comparator's threshold in track; each value is checked settled, with at most 0.5 mV left between the master's outputs (about 0.09 mV at the input through the preamplifier and the master). 1 Gohm gives each servo node a DC path, so that the clocked transient's operating point needs no fallback. The code follows time in that transient, each change within 1 ps, and each code is read at its last time point, at most 50 ps before its end. Each bit reaches the cells through 50 ps of RC. ngspice's DC analysis of the cells failed at most corners (design review, L11), so the transient replaces it. The bench also prints each cell's supply current at code +0.
 
-The clocked method bisects each comparator's threshold at codes 0, ±1, ±16, ±30 and ±31 with the 5 GHz clock, after a low and after a high decision in turn, as the comparator bench does, and takes the midpoint. Its transient starts from a new power-up and runs 14 ns, about three of the instances' thermal time constants, before the first search; with 1.4 ns, code 0, searched first, read 0.5 to 0.7 mV above the DC walk at typ and fast, where the codes searched later did not. Each search spans ±8 mV in 7 steps (0.125 mV): code 0 about its threshold in the DC walk, which runs first, and every other code about code 0's clocked threshold moved by that code's DC shift, one clock cycle after the code changes. A search that never toggles is an error, so each clocked point shows that both decisions are still reached at that code.
+The clocked method bisects each comparator's threshold at codes 0, ±1, ±16, ±30 and ±31 with the 5 GHz clock, after a low and after a high decision in turn, as the comparator bench does, and takes the midpoint. Its transient starts from a new power-up and runs 14 ns, about three of the instances' thermal time constants, before the first search; with 1.4 ns, code 0, searched first, read 0.5 to 0.7 mV above the DC walk at typ and fast, where the codes searched later did not. Each search spans ±8 mV in 7 steps (0.125 mV): code 0 about its threshold in the DC walk, which runs first, and every other code about code 0's clocked threshold moved by that code's DC shift, one clock cycle after the code changes. The bisection runs in the circuit (benches/bisect.spice; Comparator bench cost, One transient a search), and the transient stops once a code, to set the next code and its bracket centres. A search that never toggles is an error, so each clocked point shows that both decisions are still reached at that code.
 
 kumcml/benches/trim.py prints step_mv, the largest change between adjacent codes of the DC walk and between the clocked pairs 0/±1 and ±30/±31; range_mv, the smaller of the two ranges from code 0 to code ±31, each counted in the direction in which the positive codes move the threshold, by both methods; and vce_max_v, the largest collector-emitter voltage of every npn13G2 group in the clocked transient.
 

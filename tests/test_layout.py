@@ -227,6 +227,35 @@ def test_emit_gds_reports_a_failed_run(tmp_path_factory):
     assert not (folder / f"{sized['name']}.gds").exists()
 
 
+def test_each_klayout_run_has_a_temporary_folder_of_its_own(tmp_path_factory, monkeypatch):
+    print("the kit's PCell library writes NAME_pre.py to TMPDIR and deletes it, so two runs must not share one")
+    import subprocess
+
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir() and env["KLAYOUT_PATH"]
+        return subprocess.CompletedProcess(command, 1, "", "stopped by the test")
+
+    monkeypatch.setattr("kumcml.layout.subprocess.run", fake_run)
+    for _ in range(2):
+        with pytest.raises(LayoutError, match="exit 1"):
+            emit_gds(_case_folder(tmp_path_factory, "cmp_zero"))
+    print("TMPDIR of each run:", seen)
+    assert len(set(seen)) == 2 and all(not Path(folder).exists() for folder in seen)
+
+
+def test_two_klayout_runs_at_once(tmp_path_factory):
+    print("two cells drawn at the same time, as two fault builds of a sign-off may be")
+    from concurrent.futures import ThreadPoolExecutor
+
+    folders = [_case_folder(tmp_path_factory, name) for name in ("cmp_thr", "cmp_zero")]
+    with ThreadPoolExecutor(2) as pool:
+        paths = list(pool.map(emit_gds, folders))
+    assert all(path.is_file() for path in paths)
+
+
 # arrays
 
 @pytest.mark.parametrize("count_a, count_b, dummies", [(3, 28, 14), (6, 6, 4), (2, 2, 2), (4, 26, 10)])

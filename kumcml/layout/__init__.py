@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from kumcml.layout.plan import PlanError, arrange, dummies_needed
@@ -54,10 +55,15 @@ def emit_gds(cell_dir: Path) -> Path:
     target.unlink(missing_ok=True)
     script = Path(__file__).with_name(GENERATORS[kind])
     command = [klayout, "-zz", "-r", str(script), "-rd", f"cell={source.resolve()}", "-rd", f"gds={target.resolve()}"]
-    try:
-        run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"klayout did not finish {name} within {MINUTES} minutes") from None
+    # The kit's PCell library writes some of its modules to TMPDIR as NAME_pre.py, imports and deletes them, so
+    # two klayout runs that share a TMPDIR can delete each other's (a fault build in a two-core CI run failed so,
+    # with via_stack_code.py reported missing): each run gets a temporary folder of its own.
+    with tempfile.TemporaryDirectory(prefix="kumcml-klayout-") as own:
+        try:
+            run = subprocess.run(command, env=dict(environment, TMPDIR=own), capture_output=True, text=True,
+                                 timeout=MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"klayout did not finish {name} within {MINUTES} minutes") from None
     output = (run.stdout + run.stderr).strip()
     if run.returncode != 0 or "ERROR:" in output:
         tail = "\n".join(output.splitlines()[-12:])

@@ -37,7 +37,7 @@ The project needs the machine's own tools: `signoff` (the sign-off command), ngs
 | folder | contents |
 | --- | --- |
 | kumcml/ | the package: command line, units, kit data, typed cells, sizing, netlist and layout writers, checks |
-| benches/ | ngspice decks that signoff runs |
+| benches/ | ngspice decks that signoff runs, and the bisection subcircuit that the comparator and trim decks include |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest tests, with test inputs in tests/cases/ and planted faults in tests/faults/ |
 | data/ | the committed npn13G2 characterisation tables, which the sizing reads |
