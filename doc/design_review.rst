@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
+The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. The bench-cost change found B1 to B6. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
 
 Findings of the design review
 -----------------------------
@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
-     - .ci/run prints each step's wall time. The comparator bench costs 0.46 of its former CPU time at equal figures (Comparator bench cost): 7 warm-up cycles instead of 10, a 5 ps maximum step, clock phases without breakpoints. Since 2026-12-21 both benches search about static thresholds (finding L14): the comparator bench ±16 mV in 8 steps about a servo's threshold, the trim bench ±8 mV in 7 steps about brackets from its DC walk, at codes 0, ±1, ±16, ±30 and ±31, with cmp_hi and cmp_mid only.
-     - A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
+     - .ci/run prints each step's wall time. Since the bench-cost change (2026-12-21) both benches search inside the transient: the bisection runs in the circuit (benches/bisect.spice), the comparator bench's clocked transient runs without a stop and the trim bench's stops once a code, each input changes in 1 ps between two time points, and ngspice uses its KLU solver. One extracted comparator run at typ takes 43.7 s of CPU against 73.1 s for the deck before, one trim run 197.5 s against 296.2 s (Comparator bench cost, One transient a search). Before it the comparator bench had been cut to 0.46 of its CPU time by a 5 ps largest step and clock phases without breakpoints, and both benches had come to search about static thresholds (finding L14).
+     - The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -93,8 +93,8 @@ The review of the measured comparators found that the bare master-slave latch on
    * - 13
      - The CI budget was set before the benches were measured.
      - medium
-     - The cost of one extracted comparator run and one trim run at typ is measured before and after the change (Comparator bench cost); bringing CI within 90 minutes on two cores is the bench-cost issue, which follows this one.
-     - One extracted comparator run at typ took 94 s of CPU against 103 s for the comparators of 901ab53, and one trim run 374 s against 280 s, each deck run under ``/usr/bin/time`` with other simulations beside it (Comparator bench cost, Preamplified comparators). CI on two cores is not yet within 90 minutes (finding 8).
+     - The cost of one extracted comparator run and one trim run at typ is measured by phase before and after each change (Comparator bench cost), and the bench-cost change brought CI within 90 minutes on two cores (finding 8).
+     - One extracted comparator run at typ took 94 s of CPU against 103 s for the comparators of 901ab53, and one trim run 374 s against 280 s, each deck run under ``/usr/bin/time`` with other simulations beside it (Comparator bench cost, Preamplified comparators). After the bench-cost change, 43.7 s and 197.5 s, two runs at a time each on a core of its own and nothing else running (Comparator bench cost, One transient a search); the clean-clone CI run of b6d51a9 on two cores took 53 min 14 s and 101.2 CPU-minutes (finding 8). Sampled comparator runs cost more than the corner run (B6).
 
 Independent review of the preamplifier sizing
 ---------------------------------------------
@@ -142,6 +142,51 @@ Before the cells were laid out, the requirements and the sizing of the change (6
      - Not built yet (signoff/pending, pattern rows).
 
 The review found no problem with the Vce of any device at fast and slow with inputs of ±150 mV at codes 0 and ±31 (1.098 V at most, against the 1.3 V rule), with the trim step and range in DC, with the off side of the sign pair, with the output common mode at code ±31 (62 mV lower at slow, no upset of the master), or with the offset arithmetic, whose terms its hand calculation reproduced within 3 %.
+
+Findings of the bench-cost change
+---------------------------------
+
+The bench-cost change (finding 8) measured the comparator and trim benches by phase and moved their searches inside the transient. Building it found B1 to B6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Each ``resume`` of a stopped ngspice transient sets up every compact-model instance again, 0.6 to 1.1 s of CPU on these cells; the old comparator deck stopped 36 times and the old trim deck 326 times.
+     - medium
+     - The bisection runs in the circuit (benches/bisect.spice): the comparator bench's clocked transient runs without a stop, the trim bench's stops once a code, and its staircase runs in one transient.
+     - Twenty resumes of 0.5 ps took 22.4 s, and ``perf record`` put 30 % of that run's samples in psp103's set-up (Comparator bench cost, One transient a search); the phase tables there.
+   * - B2
+     - Input changes of 5 ps inside the transient, without time points at their ends, stopped 8 of the 40 samples at slow at a 0.5 V change of the delay presets (time step too small in the preamplifier's pair); with time points at those presets only, one of the eight stopped at a 0.25 V change of a search.
+     - high
+     - Each input changes in 1 ps between time points that VBRK sets at each cycle's start, as a stop of the transient did before.
+     - The clean-clone CI run of ee1af56 on two cores (SIGNOFF FAIL); none of the 88 runs of ``signoff run --only spec`` with the benches of 56be3cd stopped, nor of the CI runs of 56be3cd and b6d51a9 (finding 8).
+   * - B3
+     - A pulse source whose width is 0 sets its corners in its first period only, in this ngspice, so such a VBRK put no time points after the search's first cycle.
+     - low
+     - VBRK has a width of 198 ps and 1 ps edges, and the control sets its delay before the clocked transient.
+     - A deck of a pulse source and one resistor, whose time points were listed with widths of 0 and of 50 ps (2026-12-21); not kept as a test.
+   * - B4
+     - The kit's PCell library writes some of its modules to TMPDIR as NAME_pre.py, imports and deletes them, so two klayout runs at once can delete each other's: in the clean-clone CI run of 56be3cd on two cores the dummy_removed fault's build failed with via_stack_code.py reported missing.
+     - medium
+     - ``emit gds`` runs klayout with a temporary folder of its own.
+     - tests/test_layout.py (each run's TMPDIR its own and removed after it; two cells drawn at once). Six pairs of concurrent runs without the fix all passed, so the race was found by reading the library's source, not reproduced.
+   * - B5
+     - After the change cmp_mid's thresholds after a low and after a high decision lie 0.14 and 0.15 mV further apart on average over the 80 samples (its hysteresis 0.29 mV larger), and thr_mid_after_low_mv at slow reads 0.25 mV above the old deck, beyond the 0.2 mV that the bench-cost issue asked; every other threshold figure at typ and slow lies within one bisection step.
+     - low
+     - None: the thresholds that the rows take (the midpoints of both searches) stay within a step in every run, and the offset sigmas within 0.016 mV. Changes of 5 ps and of 10 ps, with and without time points, moved other figures by as much or more (Comparator bench cost, Settings tried and dropped).
+     - ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd against the clean-clone CI run of 9647f58, on the same cells (Comparator bench cost, Side by side).
+   * - B6
+     - The sampled comparator runs cost more than the corner run at the same number of time points: in the two-core CI run of b6d51a9 they took 35 to 107 s each (median 53 s), and the four slowest, run again two at a time on cores of their own, took 62 to 99 s of CPU (typ samples 6, 19, 8 and 9), against 43.7 s for the typ corner and the 60 s that the bench-cost issue asked of a run; typ sample 6 took 2335 time points against 2329 for the corner.
+     - low
+     - None yet; not analysed. The whole CI stays within its two-core budget (finding 8).
+     - The two-core CI run of b6d51a9 and the runs again of its four slowest samples (2026-12-21).
 
 Findings while building the preamplified comparators
 ----------------------------------------------------
