@@ -236,7 +236,7 @@ The old deck's figures are those of the clean-clone CI run of 9647f58, whose cel
 - **Comparator, 80 samples**: each comparator's threshold (thr_hi_mv, thr_mid_mv, thr_lo_mv, the midpoint of both searches) within a step in 80, 80 and 79 samples (the last 0.31 mV); cmp_mid's threshold after a low decision rose by 0.14 mV and after a high one fell by 0.15 mV on average (its hysteresis by 0.29 mV), so 45 and 47 of the 80 lie within 0.2 mV of the old deck's; cmp_hi's and cmp_lo's after-decision thresholds moved by 0.02 mV or less on average, within 0.2 mV in 77 to 79 of the 80. The offset rows, which take the midpoints: sigma 1.590 / 2.084 / 2.046 mV at typ and 2.158 / 2.579 / 2.670 mV at slow (cmp_hi / cmp_mid / cmp_lo) against 1.592 / 2.084 / 2.048 and 2.164 / 2.582 / 2.686 mV.
 - **Trim, four corners**: the ranges within 0.13 mV; the DC steps within 0.03 mV; the clocked steps within 0.19 mV (step_clocked_mid_mv at typ, 1.138 against 1.325 mV, each end of the step within a step); trim_step 1.148 / 1.863 / 1.231 / 1.293 mV against 1.325 / 1.933 / 1.291 / 1.233 mV (typ / slow / fast / cold_low). At slow the DC walk's largest step of cmp_hi moved from code 31 (1.150 mV) to code 1 (1.155 mV), two steps that differ by 5 uV. The supply currents are 0.5 % higher at fast (4.766 against 4.744 mA), read at most 50 ps before the end of code +0 instead of at most 50 ps after it.
 
-The sampled runs cost more than the corner runs: in the clean-clone CI run of b6d51a9 on two cores they took 35 to 107 s each (median 53 s, two at a time), and its four slowest samples, run again two at a time on cores of their own, took 62 to 99 s of CPU at the same number of time points as the typ corner (design review, B6).
+The sampled runs cost more than the corner runs: in the clean-clone CI run of b6d51a9 on two cores they took 35 to 107 s each (median 53 s, two at a time), and its four slowest samples, run again two at a time on cores of their own, took 62 to 99 s of CPU at the same number of time points as the typ corner; in typ sample 6 the clocked transient's operating point took 18.5 s against 2.2 s at the corner (design review, B6).
 
 thr_mid_after_low_mv at slow and cmp_mid's after-decision thresholds in about half the samples therefore lie outside the 0.2 mV that the bench-cost issue asked of the threshold figures, by one step; every other threshold figure at typ and slow lies within it.
 

@@ -185,8 +185,8 @@ The bench-cost change (finding 8) measured the comparator and trim benches by ph
    * - B6
      - The sampled comparator runs cost more than the corner run at the same number of time points: in the two-core CI run of b6d51a9 they took 35 to 107 s each (median 53 s), and the four slowest, run again two at a time on cores of their own, took 62 to 99 s of CPU (typ samples 6, 19, 8 and 9), against 43.7 s for the typ corner and the 60 s that the bench-cost issue asked of a run; typ sample 6 took 2335 time points against 2329 for the corner.
      - low
-     - None yet; not analysed. The whole CI stays within its two-core budget (finding 8).
-     - The two-core CI run of b6d51a9 and the runs again of its four slowest samples (2026-12-21).
+     - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV, so a cheaper operating point is still open. The whole CI stays within its two-core budget (finding 8).
+     - The two-core CI run of b6d51a9, the runs again of its four slowest samples, and ``rusage all`` of typ sample 6 and of the typ corner (2026-12-21).
 
 Findings while building the preamplified comparators
 ----------------------------------------------------
