@@ -28,7 +28,7 @@ BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 
 BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
 * The clocked search runs inside one transient, without stopping it: each stop and resume of ngspice sets
-* up every compact-model instance again (0.6 to 1.1 s of CPU on these cells), which cost a third of the run.
+* up every compact-model instance again (0.6 to 1.1 s of CPU on these cells), and the deck before stopped 36 times.
 * The search is a bisection of 8 steps over centre +- span after a low and after a high preset decision in
 * turn, four cycles a step: preset n (-0.25 V), trial n, preset p (+0.25 V), trial p. Cycle c (from 1) of the
 * search spans x = c - 1 to c, with x counted in clock periods from SEG, the search's start, which the
