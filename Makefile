@@ -16,7 +16,8 @@ build/.installed: pyproject.toml $(SOURCES)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
 	mkdir -p build && touch $@
 
-views: build/cmp_thr/cmp_thr.gds build/cmp_zero/cmp_zero.gds
+CELLS = cmp_thr cmp_zero summer xor tap_unit
+views: $(foreach cell,$(CELLS),build/dfe/$(cell)/$(cell).gds)
 
 # npn13G2 tables at every corner, which the sizing reads from data/characterisation; signoff holds the
 # committed tables to these. `make tables` writes the committed tables and the plots in doc/characterisation.
@@ -30,24 +31,23 @@ build/characterisation/npn13G2_typ.csv: build/.installed kumcml/characterise.py
 tables: build/.installed
 	$(CHARACTERISE) -o data/characterisation --plots doc/characterisation
 
-# Size the two comparators, then write each netlist and layout. cmp_thr takes 6 against 51 sense instances
-# where the sizing's static centring picks 6 against 55: after extraction the clocked thresholds read 0.4 to
-# 1.5 mV above the static prediction and cmp_hi and cmp_lo keep up to 2.5 mV of hysteresis at slow, and 6
-# against 51 centres what the comparator bench measures.
-build/cmp_thr/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
-	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold +67m --sense 6:51 -o build/cmp_thr
+# Size the slice's cells. The threshold comparators take 6 against 51 sense instances where the sizing's static
+# centring picks 6 against 55: after extraction the clocked thresholds read 0.4 to 1.5 mV above the static
+# prediction and cmp_hi and cmp_lo keep up to 2.5 mV of hysteresis at slow, and 6 against 51 centres what the
+# comparator bench measures.
+SIZED = $(foreach cell,$(CELLS),build/dfe/$(cell)/cell.json)
 
-build/cmp_zero/cell.json: build/.installed $(wildcard data/characterisation/*.csv)
-	$(KUMCML) size latch --swing $(SWING) --rate $(RATE) --threshold 0 --regen 8 -o build/cmp_zero
+$(SIZED) &: build/.installed $(wildcard data/characterisation/*.csv)
+	$(KUMCML) size dfe --levels 4 --taps 1 --isi 0.5 --swing $(SWING) --rate $(RATE) --sense 6:51 -o build/dfe
 
 define views_of
-build/$(1)/$(1).spice: build/$(1)/cell.json
-	$$(KUMCML) emit spice build/$(1)
+build/dfe/$(1)/$(1).spice: build/dfe/$(1)/cell.json
+	$$(KUMCML) emit spice build/dfe/$(1)
 
-build/$(1)/$(1).gds: build/$(1)/cell.json build/$(1)/$(1).spice $$(wildcard kumcml/layout/*.py)
-	$$(KUMCML) emit gds build/$(1)
+build/dfe/$(1)/$(1).gds: build/dfe/$(1)/cell.json build/dfe/$(1)/$(1).spice $$(wildcard kumcml/layout/*.py)
+	$$(KUMCML) emit gds build/dfe/$(1)
 endef
-$(foreach cell,cmp_thr cmp_zero,$(eval $(call views_of,$(cell))))
+$(foreach cell,$(CELLS),$(eval $(call views_of,$(cell))))
 
 check: test check-layout signoff predictions
 
@@ -63,11 +63,11 @@ NETLISTS = build/signoff/dfe_slice/netlists
 
 predictions:
 	$(PYTHON) -m kumcml.benches.preamp --cells $(NETLISTS)/cmp_thr.spice $(NETLISTS)/cmp_zero.spice -o build/preamp
-	$(KUMCML) check predictions --report build/signoff/dfe_slice/report.json --preamp build/preamp build/cmp_thr build/cmp_zero
+	$(KUMCML) check predictions --report build/signoff/dfe_slice/report.json --preamp build/preamp $(foreach cell,cmp_thr cmp_zero summer tap_unit,build/dfe/$(cell))
 
 .PHONY: check-layout
 check-layout: views
-	$(KUMCML) check layout build/cmp_thr build/cmp_zero
+	$(KUMCML) check layout $(foreach cell,$(CELLS),build/dfe/$(cell))
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@ Comparator threshold bench
 
 * The corner's .param vdd comes after this one and wins.
 .param vdd=2.5
-.include build/cmp_thr/cmp_thr.spice
-.include build/cmp_zero/cmp_zero.spice
+.include build/dfe/cmp_thr/cmp_thr.spice
+.include build/dfe/cmp_zero/cmp_zero.spice
 
 * ngspice's KLU solver: on the extracted cells at typ it gives the default solver's figures in about three
 * quarters of its CPU time (Comparator bench cost, One transient a search).

@@ -2,8 +2,8 @@ Preamplifier step bench
 
 * The corner's .param vdd comes after this one and wins.
 .param vdd=2.5
-.include build/cmp_thr/cmp_thr.spice
-.include build/cmp_zero/cmp_zero.spice
+.include build/dfe/cmp_thr/cmp_thr.spice
+.include build/dfe/cmp_zero/cmp_zero.spice
 
 * supply and reference, ramped from zero as in the comparator bench
 VDD vdd 0 pwl(0 0 1n {vdd})

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. The bench-cost change found B1 to B6. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
+The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. The bench-cost change found B1 to B6, and building the summing node S1 to S6. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
 
 Findings of the design review
 -----------------------------
@@ -18,13 +18,13 @@ Findings of the design review
    * - 1
      - The summing-node capacitance left out the Miller term of the threshold comparators' large side, so f-3dB fell to 2.7 to 4.8 GHz.
      - high
-     - ``size latch`` prints the input capacitance at balance with Cbc times (1 + the preamplifier's gain) for each side, the large side's at 6 GHz, where the preamplifier's own pole cuts the Miller term, and the R_S that it implies for 6 GHz at cold_low with the slice current and power at fast that R_S costs. Choosing R_S belongs to the summer, which is not built yet; with the preamplifier the node is heavier than the plan's budget (V2).
-     - Not built yet: the ac bench and the hand check of f-3dB come with the summer (signoff/pending, summing_f3db).
+     - ``size dfe`` builds the node's admittance from the sized comparators: each side's Cbc times 1 + A / (1 + j omega tau), with A the preamplifier's gain at the node level and tau the pole of the output that side's collectors drive, and the Cbe share that the input swing crosses, with the summer's and tap units' collectors and a 30 fF wiring allowance. Each side's Cbe counts 2 (1 - s) for its share s of the tail, and a fitted 205 fF a side stands for the cells' own wiring and what the model leaves out (S1). It chooses R_S for 6 GHz at the worst corner and level (28.2 ohm at typ, from a worst 6.01 GHz at cold_low and +66.7 mV) and prints C_S at 6 GHz on each side (904 and 518 fF at typ), the Miller conductance, 1 / (2 pi R_S C_S) and the f-3dB that the admittance gives (Summing node, summer and tap). The slice costs 91 to 101 mW at that R_S, over the 80 mW row (V2, S2).
+     - tests/test_dfe_sizing.py holds the bandwidth of a plain node to 1 / (2 pi R C) (10.1 GHz for 45 ohm and 350 fF), a balanced comparator side to Cbc (1 + A) + Cbe / 2 from the tables by hand at cold_low, and the predicted f-3dB between 0.7 and 1 times 1 / (2 pi R_S C_S). The ac bench on the extracted cells at every corner gives summing_f3db (7.55, 6.58, 8.96 and 6.14 GHz at typ, slow, fast and cold_low in ``signoff sim signoff/dfe_slice.toml ac`` on the extracted cells of this change, 2026-12-21), and ``make check`` lists the sizing's f-3dB beside it at every corner.
    * - 2
      - The ac bench measured only the lightest operating point (node at 0 mV).
      - high
-     - None yet; the ac bench is not built.
-     - Not built yet (signoff/pending, summing_f3db).
+     - The ac bench (benches/ac.sp) biases the node at 0, ±33.3 and ±66.7 mV, with TAP = 0 and at the nominal code 15, the clock held with every master in track and each slave holding the decision that the level gives; f3db_ghz is the lowest of the ten responses.
+     - tests/test_ac_bench.py (the lowest response first in one case and last in another, a single pole found within 1 %, a response that never falls 3 dB and a level off target fail); the ac bench in ``signoff run`` at every corner (7.55, 6.58, 8.96 and 6.14 GHz at typ, slow, fast and cold_low in ``signoff sim signoff/dfe_slice.toml ac`` on the extracted cells of this change, 2026-12-21).
    * - 3
      - Offset sigma left out r_e, high injection and the hot corner, and a 30-sample estimate of a true 2.8 mV reads above 3 mV about one time in four.
      - high
@@ -48,8 +48,8 @@ Findings of the design review
    * - 7
      - Vce of the XOR's unused pair and of the summer reaches 1.40 to 1.52 V at fast.
      - medium
-     - For the comparators, the sizing lists the operating-point Vce of every npn13G2 against the 1.3 V design rule at every corner, the preamplifier's pair and the trim sign pair included, and the comparator and trim benches measure the largest Vce in their transients. The XOR bleed and the summer's input common mode come with those cells.
-     - The operating-point listing of ``size latch`` (tests/test_sizing.py holds it under 1.3 V) and soa_comparator from the comparator bench at every corner. The XOR and summer cases are not built yet.
+     - The XOR sinks a 20 uA bleed from each upper common emitter, so the idle pair's emitter sits a Vbe at 20 uA below the decision's high level, and the summer's input common mode is VDD - 0.40 V in every bench. ``size dfe`` lists the operating-point Vce of every npn13G2 of the comparators, the summer, the XOR and the tap unit at every corner against the 1.3 V design rule: the XOR's lower pair reaches 0.98 V at cold_low (its idle side, in either sign state), the summer 1.221 V at fast at the input extremes, the largest of all 1.221 V. For the comparators the comparator and trim benches measure the largest Vce in their transients.
+     - tests/test_dfe_sizing.py (the listing holds every device of the three cells, the idle upper emitter lies a bleed Vbe below VDD, every corner under 1.3 V, the largest picked in either order); soa_comparator and soa_trim from the benches at every corner. A transient Vce of the new cells comes with the slice's pattern bench (signoff/pending, soa_pattern and the safe-operating check).
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
@@ -187,6 +187,51 @@ The bench-cost change (finding 8) measured the comparator and trim benches by ph
      - low
      - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV, so a cheaper operating point is still open. The whole CI stays within its two-core budget (finding 8).
      - The two-core CI run of b6d51a9, the runs again of its four slowest samples, and ``rusage all`` of typ sample 6 and of the typ corner (2026-12-21).
+
+Findings while building the summing node
+----------------------------------------
+
+Building the summer, the XOR, the tap unit, ``size dfe`` and the ac and tap benches found S1 to S6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The first node model read 7.57 GHz at typ for R_S = 44.7 ohm where the ac bench read 5.74 GHz on the schematic cells and 4.73 GHz on the extracted ones (3.86 GHz at cold_low, under the 5 GHz row at three corners). It counted each comparator side's Cbe at half where the pair's common emitter leaves a balanced side all of its node's swing and an idle side twice it, counted the summer's Cbc once where its base moves opposite to its collector, and had no term for the cells' own wiring.
+     - high
+     - The model counts Cbe times 2 (1 - s) and the summer's Cbc twice, which leaves 77 fF a side unexplained on the schematic at typ, and a fitted 205 fF a side (191 to 212 fF at the four corners on the extracted cells at 44.7 ohm) stands for that and the cells' wiring. R_S fell to 28.2 ohm at typ, the summer to 12.8 mA and 14 instances a side, the tap LSB rose to 39.4 uA.
+     - The ac bench on the extracted cells of the 44.7 ohm sizing (``signoff sim signoff/dfe_slice.toml ac``, four corners, 2026-12-21) gave the fit; on the cells of this change the same bench reads 7.55, 6.58, 8.96 and 6.14 GHz against the sizing's 7.28, 6.24, 8.86 and 6.01 GHz. ``make check`` lists the sizing's f-3dB beside the bench at every corner.
+   * - S2
+     - At R_S = 28.2 ohm the sized slice draws 38.3 mA, 95.8 mW at typ and 100.6 mW at fast, over the 80 mW row, of which the summer takes 12.8 mA and the taps 1.8 mA.
+     - high
+     - None yet. The power row stays open with the slice; the candidates of V2 (a cascode or neutralisation of the preamplifier's large side, which carries most of the node's load) stand, and a node sized for the 5 GHz row rather than 6 GHz would save about a sixth of the summer's current.
+     - The slice power in ``size dfe`` at every corner; the power row in signoff/pending.
+   * - S3
+     - The operating point of the cells at full supply fails in ngspice: plain Newton, gmin stepping, source stepping and the transient operating point failed or converged at random over corners and node levels (NaN in the npn13G2 self-heating, singular matrices at shorted dummies), and where it converged the slave latches sat metastable.
+     - medium
+     - The tap bench ramps the supply within a DC sweep and walks every point from the one before; the ac bench powers up in a transient, holds each slave's decision with a push that is off once the decision is held (under 1 nA), and measures the node's response to a 1 mV input step, transformed to magnitude against frequency. On the schematic at typ it agreed with ngspice's AC analysis within 1 % at the three points where that converged.
+     - The ac and tap benches at every corner; tests/test_ac_bench.py and tests/test_tap_bench.py.
+   * - S4
+     - Every tap shift reads above the DAC's equation by the same share: 5.2 % at typ and 7.8 % at fast with the 3.98 um unit of the first sizing, 2.4 % and 4.2 % with the 6.31 um unit now. A narrow single-finger unit carries more current than the width ratio to the two 8 um fingers of the reference predicts (1.5 to 3.9 % for 3.98 um, measured on one unit), and the unit drains sit 0.2 to 0.6 V above VBN.
+     - low
+     - None: the tap code is set for the ISI in any case, and the tap_weight row keeps 5.8 points of margin at fast.
+     - The tap bench on the extracted cells of both sizings (``signoff sim signoff/dfe_slice.toml tap``, four corners, 2026-12-21): 2.36, 0.32, 4.23 and 1.24 % now (typ, slow, fast, cold_low).
+   * - S5
+     - Wires are drawn at signal width (0.28 to 0.5 um) whatever they carry, up to the summer's 12.8 mA tail and 6.4 mA a load side, and signoff extracts no wire resistance ("c"), so neither the current density nor the drop along those wires is checked.
+     - medium
+     - None yet; the floorplan draws every net at one width. It is no row, cell, view or fault, so it stands here and in the closing note rather than in signoff/pending.
+     - None.
+   * - S6
+     - A sizing that refused a design whose trim range fell short of its threshold error and offsets made the ratio_one fault's build fail, which signoff counts as no catch.
+     - low
+     - ``size dfe`` notes a shortfall and writes the cells, so that the comparator bench judges the threshold.
+     - The ratio_one fault in ``signoff run``; tests/test_dfe_sizing.py.
 
 Findings while building the preamplified comparators
 ----------------------------------------------------
@@ -377,13 +422,13 @@ Cases of the second review
    * - 2
      - No bench uses the second tap sign or the top tap bit, so a fault in either passes every row.
      - high
-     - The pattern bench will also run with 1 - 0.5 z^-1 and the other TAPSGN state and report the worse figures, and the tap bench will check the node shift at each TAP bit and at code 31.
-     - Not built yet (signoff/pending, pattern rows and the tap unit).
+     - The tap bench (benches/tap.sp) shifts the node by each TAP bit alone and by code 31 of each tap unit, in both TAPSGN states and both decisions, 72 shifts against the DAC's equation (code times I_lsb times R_S measured in the same run, with the sign the XOR gives), and the project's row tap_weight holds the largest departure under 10 %. A TAP4 of 8 units reads 50 % off, a sign that works in one state only 200 %. The pattern bench will still run with 1 - 0.5 z^-1 and the other TAPSGN state.
+     - tests/test_tap_bench.py (a TAP4 of half weight and a sign flipped in one state only each read far over 10 %, just past and just under the limit, the largest in either order); the tap bench on the extracted cells at every corner: 2.36, 0.32, 4.23 and 1.24 % (typ, slow, fast, cold_low), each a uniform excess of every shift (S4). The tap_halved fault fails tap_weight. The pattern runs are not built yet (signoff/pending, pattern rows).
    * - 3
      - The trim budget leaves nothing for the summer's offset, and no row samples it.
      - high
-     - The summer pair will be built from separate matched instances, its offset counted in the trim range, the calibration referred to INP/INN, and the trimmed slice thresholds sampled with mismatch at typ and slow.
-     - Not built yet (signoff/pending, summer and pattern rows).
+     - The summer's pair is 14 separate Nx = 1 instances a side in a common-centroid array, whose input offset sigma the sizing puts at 2.29 mV at typ and 2.64 mV at slow with the degeneration and load mismatch. ``size dfe`` prints the trim range that each comparator's threshold error and three sigmas of its own and the summer's offsets need (at most 19.9 mV, cmp_thr at fast) beside the range its trim DAC has (24.6 mV there), and adds a note for one that falls short; a shortfall does not stop the sizing, so that the ratio_one fault still builds and the threshold row judges it. Calibration from INP/INN and the sampled trimmed thresholds of the slice come with the pattern bench.
+     - tests/test_dfe_sizing.py (the need as error plus three sigmas by hand, a shortfall just past the range refused, the summer pair's sigma by hand at slow). Not built yet: the slice's sampled thresholds (signoff/pending, pattern rows and the slice).
    * - 4
      - The threshold depends on the previous decision, and a bisection that always follows one decision reads the easier side.
      - medium

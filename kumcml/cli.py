@@ -160,6 +160,96 @@ def size_latch_command(args):
     return 0
 
 
+DFE_TABLE = [
+    ("R_S (ohm)", "rs_ohm", "{:.1f}"),
+    ("summer tail (mA)", "summer_tail_ma", "{:.2f}"),
+    ("summer instances a side", "summer_count", "{:.0f}"),
+    ("R_E, degeneration (ohm)", "degen_ohm", "{:.1f}"),
+    ("summer gain", "summer_gain", "{:.3f}"),
+    ("worst node level (mV)", "node_level_mv", "{:+.1f}"),
+    ("  tap at its code there (0 or 1)", "node_tap_on", "{:.0f}"),
+    ("  C_S at 6 GHz, SUMP (fF)", "node_cap_p_ff", "{:.0f}"),
+    ("  C_S at 6 GHz, SUMN (fF)", "node_cap_n_ff", "{:.0f}"),
+    ("  C_S at 6 GHz, mean of the sides (fF)", "node_cap_ff", "{:.0f}"),
+    ("  Miller conductance at 6 GHz (mS)", "node_g_ms", "{:.2f}"),
+    ("  1 / (2 pi R_S C_S) (GHz)", "f3db_rc_ghz", "{:.2f}"),
+    ("f-3dB, worst level (GHz)", "f3db_ghz", "{:.2f}"),
+    ("f-3dB at 0 mV, tap off (GHz)", "f3db_zero_ghz", "{:.2f}"),
+    ("tap LSB (uA)", "tap_lsb_ua", "{:.2f}"),
+    ("tap code", "tap_code", "{:.0f}"),
+    ("I_tap (uA)", "tap_current_ua", "{:.1f}"),
+    ("I_tap R_S (mV)", "tap_step_mv", "{:.2f}"),
+    ("summer offset sigma (mV)", "summer_sigma_mv", "{:.2f}"),
+    ("  input pair (mV)", "summer_sigma_pair_mv", "{:.2f}"),
+    ("  degeneration and loads (mV)", "summer_sigma_res_mv", "{:.2f}"),
+    ("cmp_thr with summer, sigma (mV)", "sigma_thr_mv", "{:.2f}"),
+    ("cmp_thr trim needed (mV)", "trim_need_thr_mv", "{:.2f}"),
+    ("cmp_thr trim range (mV)", "trim_have_thr_mv", "{:.2f}"),
+    ("cmp_zero with summer, sigma (mV)", "sigma_zero_mv", "{:.2f}"),
+    ("cmp_zero trim needed (mV)", "trim_need_zero_mv", "{:.2f}"),
+    ("cmp_zero trim range (mV)", "trim_have_zero_mv", "{:.2f}"),
+    ("slice current (mA)", "slice_ma", "{:.1f}"),
+    ("slice power (mW)", "slice_mw", "{:.1f}"),
+    ("largest Vce (V)", "vce_max_v", "{:.3f}"),
+]
+
+
+def dfe_table(predictions, listing, notes=()) -> str:
+    columns = [name for name in CORNER_ORDER if name in predictions]
+    width = max(len(label) for label, _, _ in DFE_TABLE) + 2
+    lines = ["".ljust(width) + "".join(name.rjust(11) for name in columns)]
+    for label, key, form in DFE_TABLE:
+        lines.append(label.ljust(width) + "".join(form.format(predictions[name][key]).rjust(11) for name in columns))
+
+    # group devices of a cell that share collector and emitter nets
+    lines += ["", f"operating-point Vce of every npn13G2 against the {VCE_RULE:.1f} V design rule", ""]
+    lines.append("devices".ljust(34) + "".join(name.rjust(11) for name in columns) + "  worst state")
+    groups = {}
+    for name in columns:
+        for device, vce, state in listing[name]:
+            groups.setdefault(device.rstrip("0123456789"), {}).setdefault(name, []).append((device, vce, state))
+    for stem, by_corner in groups.items():
+        names = [device for device, _, _ in by_corner[columns[0]]]
+        shown = names[0] if len(names) == 1 else f"{names[0]}..{names[-1]} ({len(names)})"
+        values = [max(vce for _, vce, _ in by_corner[name]) for name in columns]
+        worst = max(((value, max(by_corner[name], key=lambda each: each[1])[2]) for value, name in zip(values, columns)))
+        flag = "  OVER RULE" if max(values) > VCE_RULE else ""
+        lines.append(shown.ljust(34) + "".join(f"{value:.3f}".rjust(11) for value in values) + f"  {worst[1]}{flag}")
+    if notes:
+        lines += [""] + [f"note: {note}" for note in notes]
+    return "\n".join(lines) + "\n"
+
+
+def size_dfe_command(args):
+    from kumcml.sizing.dfe import DfeSpec, size_dfe
+    from kumcml.sizing.latch import SizingError
+    from kumcml import cells
+
+    pdk.check_kit(args.kit)
+    pdk.model_folder()
+    levels = _value(args.levels, "--levels")
+    taps = _value(args.taps, "--taps")
+    spec = DfeSpec(levels=levels, taps=taps, isi=_value(args.isi, "--isi"), swing=_value(args.swing, "--swing"),
+                   rate=_value(args.rate, "--rate"), sense=_counts(args.sense),
+                   zero_regen=_whole(args.zero_regen, "--zero-regen"))
+    output = Path(args.output)
+    _writable(output)
+    generator = "kumcml size dfe " + " ".join(shlex.quote(word) for word in args.words)
+    try:
+        sized, predictions, listing, notes = size_dfe(spec, generator)
+    except SizingError as error:
+        raise UsageError(str(error)) from None
+    text = dfe_table(predictions, listing, notes)
+
+    # write every cell, then the table, each whole
+    for name, cell in sized.items():
+        cells.write(cell, output / name)
+    (output / "predictions.txt").write_text(f"# written by {generator}\n" + text)
+    sys.stdout.write(text)
+    print(f"wrote {', '.join(str(output / name / 'cell.json') for name in sized)}")
+    return 0
+
+
 def emit_command(args):
     from kumcml import cells, netlist
 
@@ -241,6 +331,19 @@ def parser():
     latch.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
     latch.add_argument("-o", "--output", default="build/latch", help="output folder (default build/latch)")
     latch.set_defaults(run=size_latch_command)
+
+    dfe = kinds.add_parser("dfe", help="the DFE slice's comparators, summer, sign XOR and tap unit")
+    dfe.add_argument("--levels", required=True, help="signal levels, 4 (4PAM)")
+    dfe.add_argument("--taps", required=True, help="feedback taps, 1")
+    dfe.add_argument("--isi", required=True, help="post-cursor ISI that the tap cancels, 0 to 1, such as 0.5")
+    dfe.add_argument("--swing", default="300m", help="comparator output swing (default 300m)")
+    dfe.add_argument("--rate", default="5G", help="symbol rate (default 5G)")
+    dfe.add_argument("--sense", default="",
+                     help="threshold comparators' preamplifier pair, small:large (default chosen by sizing)")
+    dfe.add_argument("--zero-regen", default="8", help="cmp_zero's regenerative pair instances a side (default 8)")
+    dfe.add_argument("--kit", default=pdk.KIT, help=f"process kit (only {pdk.KIT})")
+    dfe.add_argument("-o", "--output", default="build/dfe", help="output folder, a sub-folder a cell (default build/dfe)")
+    dfe.set_defaults(run=size_dfe_command)
 
     character = commands.add_parser("characterise", help="fT, gm, Vbe, beta, Cbe and Cbc of a device in ngspice")
     character.add_argument("device", help="the device, npn13G2")

@@ -176,3 +176,38 @@ def test_garbled_preamplifier_figure_fails(sized, tmp_path, capsys):
     log.write_text(log.read_text().replace("pre_gain_mid = 3.7", "pre_gain_mid = 3,7"))
     assert predictions.main(run / "report.json", sized, run / "preamp") == 2
     assert "pre_gain_mid" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def slice_cells(sized, tmp_path_factory):
+    folders = list(sized)
+    for name in ("summer", "tap_unit"):
+        folder = tmp_path_factory.mktemp(name)
+        shutil.copy(CASE / f"{name}.cell.json", folder / "cell.json")
+        folders.append(folder)
+    return folders
+
+
+def test_summing_node_and_tap_rows_are_listed(slice_cells, capsys):
+    assert predictions.main(CASE / "report.json", slice_cells, CASE / "preamp") == 0
+    text = capsys.readouterr().out
+    print(text)
+    # 7.568 GHz predicted against 5.9 measured at typ is 28 % off; 6.009 against 5.6 at cold_low is 7 %
+    assert "miss: summing node f3db_ghz at typ" in text
+    assert "summing node f3db_ghz" in text and "miss: summing node f3db_ghz at cold_low" not in text
+    assert "tap rs_ohm" in text and "tap lsb_mv" in text and "miss: tap" not in text
+
+
+def test_missing_bandwidth_fails(slice_cells, tmp_path, capsys):
+    run = _copy(tmp_path)
+    log = run / "spec/ac/fast/post.log"
+    log.write_text(log.read_text().replace("f3db_ghz", "f3db"))
+    assert predictions.main(run / "report.json", slice_cells, run / "preamp") == 2
+    assert "printed no f3db_ghz" in capsys.readouterr().err
+
+
+def test_missing_tap_log_fails(slice_cells, tmp_path, capsys):
+    run = _copy(tmp_path)
+    (run / "spec/tap/slow/post.log").unlink()
+    assert predictions.main(run / "report.json", slice_cells, run / "preamp") == 2
+    assert "no bench log" in capsys.readouterr().err

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from kumcml.cells.base import Cell, Device, MatchGroup, Part, Port
-from kumcml.layout.plan import dummies_needed
+from kumcml.cells.base import Cell, Device, Part, Port
+from kumcml.cells.devices import dummy_npn as _dummy_npn, mos as _mos, npn as _npn, pair_group as _pair_group, \
+    rppd as _rppd
 
 PORTS = [
     Port("INP", "diff_in", "INN"), Port("INN", "diff_in", "INP"),
@@ -62,36 +63,11 @@ class LatchDevices:
     trim_inverter_w: float = 1e-6
 
 
-def _npn(name, c, b, e, nx):
-    return Device(name, "npn13G2", {"Nx": nx}, {"c": c, "b": b, "e": e, "bn": "VSS"})
-
-
-def _dummy_npn(name, nx):
-    return _npn(name, "VSS", "VSS", "VSS", nx)
-
-
-def _rppd(name, top, bottom, w, l):
-    return Device(name, "rppd", {"w": w, "l": l}, {"1": top, "2": bottom, "bn": "VSS"})
-
-
-def _mos(name, model, d, g, s, w, l, ng=1, b="VSS"):
-    return Device(name, model, {"w": w, "l": l, "ng": ng, "m": 1}, {"d": d, "g": g, "s": s, "b": b})
-
-
 def _tail(name, drain, sizes, master=False):
     width, fingers = (sizes.master_tail_w, sizes.master_tail_ng) if master and sizes.master_tail_ng else \
         (sizes.tail_w, sizes.tail_ng)
     return Device(name, "sg13_hv_nmos", {"w": width, "l": sizes.tail_l, "ng": fingers, "m": 1},
                   {"d": drain, "g": "VBN", "s": "VSS", "b": "VSS"})
-
-
-def _pair_group(name, side_a, side_b, dummy_prefix, make_dummy):
-    # a dummy at each end of every row of the common-centroid array
-    count = dummies_needed(len(side_a), len(side_b))
-    dummies = [make_dummy(f"{dummy_prefix}{index + 1}") for index in range(count)]
-    group = MatchGroup(name, [[device.name for device in side_a], [device.name for device in side_b]],
-                       [device.name for device in dummies])
-    return group, dummies
 
 
 def _stage(prefix, sizes, inputs, outputs, clocks, sense_counts, sense_nx, load_l):

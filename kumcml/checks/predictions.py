@@ -74,6 +74,24 @@ def compare(rows, tolerance=TOLERANCE):
     return marked
 
 
+def node_rows(spec_folder: Path, summer_cell, tap_cell):
+    """The summing node's f-3dB at the worst level from the ac bench, and R_S and the tap LSB's node step from the
+    tap bench, at every corner."""
+    rows = []
+    for corner in CORNERS:
+        figures = log_figures(spec_folder / "ac" / corner / "post.log")
+        if "f3db_ghz" not in figures:
+            raise PredictionError(f"the ac bench at {corner} printed no f3db_ghz")
+        rows.append(("summing node f3db_ghz", corner, summer_cell.predictions[corner]["f3db_ghz"], figures["f3db_ghz"]))
+        figures = log_figures(spec_folder / "tap" / corner / "post.log")
+        predicted = summer_cell.predictions[corner]["rs_ohm"]
+        for name, value in (("rs_ohm", predicted), ("lsb_mv", tap_cell.predictions[corner]["tap_lsb_ua"] * predicted * 1e-3)):
+            if name not in figures:
+                raise PredictionError(f"the tap bench at {corner} printed no {name}")
+            rows.append((f"tap {name}", corner, value, figures[name]))
+    return rows
+
+
 def gather(spec_folder: Path, thr_cell, zero_cell, preamp_folder: Path):
     """The rows to compare: thresholds, clock-to-output delay, the preamplifiers' gain and tau_P, trim step and
     range and supply current at every corner, offset sigma where mismatch was sampled."""
@@ -170,6 +188,8 @@ def main(report_path, folders, preamp_folder) -> int:
         if not {"cmp_thr", "cmp_zero"} <= set(by_name):
             raise PredictionError("the comparison needs the sized cmp_thr and cmp_zero")
         rows = gather(report_path.parent / "spec", by_name["cmp_thr"], by_name["cmp_zero"], preamp_folder)
+        if {"summer", "tap_unit"} <= set(by_name):
+            rows += node_rows(report_path.parent / "spec", by_name["summer"], by_name["tap_unit"])
         marked = compare(rows)
         outliers = preamp_outliers(rows)
     except (PredictionError, cells.CellError) as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from kumcml.layout.plan import PlanError, arrange, dummies_needed
 
-GENERATORS = {"MasterSlaveLatch": "latch.py"}
+GENERATORS = {"MasterSlaveLatch": "latch.py", "Summer": "latch.py", "Xor": "latch.py", "TapUnit": "latch.py"}
 KIT_KLAYOUT = ("ihp-sg13g2", "libs.tech", "klayout")
 MINUTES = 10
 

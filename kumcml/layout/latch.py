@@ -112,9 +112,15 @@ def latch_cell(layout: db.Layout, sized: dict) -> db.Cell:
               for device in sized["devices"]}
 
     # plan rows and wiring
-    rows = plan.latch_rows(sized, footprints)
     ports = [port["name"] for port in sized["ports"]]
-    drawing = plan.floorplan(rows, ports=ports, pairs=plan.output_pairs(sized))
+    try:
+        drawing = plan.floorplan(plan.latch_rows(sized, footprints), ports=ports, pairs=plan.output_pairs(sized))
+    except plan.PlanError as error:
+        # loose resistors beside the bottom row can reach up beside a wider row; they then take a row of their own
+        if "no room beside" not in str(error):
+            raise
+        drawing = plan.floorplan(plan.latch_rows(sized, footprints, flank=False), ports=ports,
+                                 pairs=plan.output_pairs(sized))
 
     top = layout.create_cell(sized["name"])
 

@@ -60,10 +60,10 @@ def around_middle(names, pairs):
     return names[:half] + [first for first, _ in reversed(pairs)] + centre + [second for _, second in pairs] + names[half:]
 
 
-def latch_rows(cell: dict, footprints: dict):
+def latch_rows(cell: dict, footprints: dict, flank: bool = True):
     """Rows from the bottom: MOS arrays, tails and switches, loose npn13G2, the master's arrays, loads, the slave's.
 
-    Loose resistors stand beside the bottom rows, or else take a row after the loads.
+    Loose resistors stand beside the bottom rows, or else (or when flank is false) take a row after the loads.
     """
     devices = {device["name"]: device for device in cell["devices"]}
     unknown = [name for name in devices if devices[name]["model"] not in PARTS]
@@ -154,7 +154,7 @@ def latch_rows(cell: dict, footprints: dict):
         # across the cell, which would lengthen every net that passes it.
         if stage is stages[2] and loose("res"):
             resistors = [item(name) for name in loose("res")]
-            if found and room_beside(found[0], widest, resistors):
+            if flank and found and room_beside(found[0], widest, resistors):
                 found[0].beside = [stand_up(each) for each in resistors]
             else:
                 found.append(Row("res", resistors))
