@@ -41,7 +41,7 @@ EOD od 0 op on 1
 
 
 def test_bench_delay_against_meas(tmp_path):
-    netlist = ROOT / "build" / "cmp_thr" / "cmp_thr.spice"
+    netlist = ROOT / "build" / "dfe" / "cmp_thr" / "cmp_thr.spice"
     if not netlist.is_file():
         pytest.fail(f"no {netlist}; run make first")
     if shutil.which("ngspice") is None:
