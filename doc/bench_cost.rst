@@ -437,3 +437,8 @@ thr_mid_after_low_mv at slow and cmp_mid's after-decision thresholds in about ha
      - 1.341 / 1.34 (-0.00063)
      - 1.28 / 1.28 (+1e-05)
      - 1.382 / 1.382 (-0.00064)
+
+Slice benches
+-------------
+
+The ac and tap benches came with the summer, the XOR and the tap unit (Summing node, summer and tap). One ac run takes 252 s of CPU at typ on the extracted cells, its ten points each a 32 ns transient with its own power-up, because ngspice found no dependable operating point for an AC analysis. One tap run, a single DC sweep of 1,617 points, takes 24 to 39 s. In the clean-clone CI run of 6e49869 on two cores the spec step ran 96 runs in 3681 s, of which the ac runs took 4 min 2 s to 4 min 58 s each and the tap runs 41 to 48 s, and the whole CI took 69 min 9 s and 135.6 CPU-minutes against 53 min 14 s and 101.2 before (design review, finding 8). Sharing one power-up among the ten ac points would save most of its cost; it was not tried.

@@ -54,7 +54,7 @@ Findings of the design review
      - CI does not fit 60 minutes on two cores.
      - medium
      - .ci/run prints each step's wall time. Since the bench-cost change (2026-12-21) both benches search inside the transient: the bisection runs in the circuit (benches/bisect.spice), the comparator bench's clocked transient runs without a stop and the trim bench's stops once a code, each input changes in 1 ps between two time points, and ngspice uses its KLU solver. One extracted comparator run at typ takes 43.7 s of CPU against 73.1 s for the deck before, one trim run 197.5 s against 296.2 s (Comparator bench cost, One transient a search). Before it the comparator bench had been cut to 0.46 of its CPU time by a 5 ps largest step and clock phases without breakpoints, and both benches had come to search about static thresholds (finding L14).
-     - The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
+     - With the summing node's cells and benches, the clean-clone .ci/run of 6e49869 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 69 min 9 s: install 8 s, make 44 s, check 4098 s (pytest 52 s, drc 21 s, lvs 19 s, pex 18 s, spec 3681 s over 96 runs, faults 281 s with all four caught, then the preamplifiers' step bench and the miss list), 135.6 CPU-minutes in all (user 8076 s, system 58 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. The four ac runs took 4 min 2 s to 4 min 58 s each and the four tap runs 41 to 48 s, two at a time, about 21 CPU-minutes together; about 44 CPU-minutes of the two-core 180 remain for the pattern, hysteresis and pattern_fast benches and the slice's faults, against the 42 that the plan's CI section gives them. Before it, The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -206,7 +206,7 @@ Building the summer, the XOR, the tap unit, ``size dfe`` and the ac and tap benc
      - The first node model read 7.57 GHz at typ for R_S = 44.7 ohm where the ac bench read 5.74 GHz on the schematic cells and 4.73 GHz on the extracted ones (3.86 GHz at cold_low, under the 5 GHz row at three corners). It counted each comparator side's Cbe at half where the pair's common emitter leaves a balanced side all of its node's swing and an idle side twice it, counted the summer's Cbc once where its base moves opposite to its collector, and had no term for the cells' own wiring.
      - high
      - The model counts Cbe times 2 (1 - s) and the summer's Cbc twice, which leaves 77 fF a side unexplained on the schematic at typ, and a fitted 205 fF a side (191 to 212 fF at the four corners on the extracted cells at 44.7 ohm) stands for that and the cells' wiring. R_S fell to 28.2 ohm at typ, the summer to 12.8 mA and 14 instances a side, the tap LSB rose to 39.4 uA.
-     - The ac bench on the extracted cells of the 44.7 ohm sizing (``signoff sim signoff/dfe_slice.toml ac``, four corners, 2026-12-21) gave the fit; on the cells of this change the same bench reads 7.55, 6.58, 8.96 and 6.14 GHz against the sizing's 7.28, 6.24, 8.86 and 6.01 GHz. ``make check`` lists the sizing's f-3dB beside the bench at every corner.
+     - The ac bench on the extracted cells of the 44.7 ohm sizing (``signoff sim signoff/dfe_slice.toml ac``, four corners, 2026-12-21) gave the fit; on the cells of this change the same bench reads 7.55, 6.58, 8.96 and 6.14 GHz against the sizing's 7.28, 6.24, 8.86 and 6.01 GHz. ``make check`` lists the sizing's f-3dB beside the bench at every corner. That agreement (within 5 %) is not independent of the bench, since the fitted term came from it; the hand checks in tests/test_dfe_sizing.py hold the model's equations, not its fit.
    * - S2
      - At R_S = 28.2 ohm the sized slice draws 38.3 mA, 95.8 mW at typ and 100.6 mW at fast, over the 80 mW row, of which the summer takes 12.8 mA and the taps 1.8 mA.
      - high

@@ -141,4 +141,6 @@ The tap bench (benches/tap.sp, the project's row tap_weight) holds the summer, t
      - 25.57
      - 30.47
 
-One ac run takes 252 s of CPU at typ on the extracted cells (ten transients of 32 ns, timed by the shell around that one run), and one tap run 24 to 39 s (timed on the cells of the first sizing).
+The sizing's f-3dB lies within 5 % of the bench at every corner (``make check`` lists both), but its 205 fF term was fitted to the same bench on the cells of the first sizing (R_S = 44.7 ohm, where the bench read 4.73, 4.10, 5.68 and 3.86 GHz), so the agreement is not an independent check of the model.
+
+One ac run takes 252 s of CPU at typ on the extracted cells (ten transients of 32 ns, timed by the shell around that one run), and one tap run 24 to 39 s (timed on the cells of the first sizing). In the two-core CI run of 6e49869 the four ac runs took 4 min 2 s to 4 min 58 s of wall time each and the four tap runs 41 to 48 s, two at a time (design review, finding 8).

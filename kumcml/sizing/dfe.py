@@ -1,6 +1,5 @@
 # DFE slice sizing: comparators, summer, sign XOR and tap units
 
-import cmath
 import math
 from dataclasses import dataclass
 
@@ -288,6 +287,11 @@ def summer_current(resistance):
     return math.ceil(SUMMER_SWING / resistance / REFERENCE_CURRENT - 1e-9) * REFERENCE_CURRENT
 
 
+def tap_lsb(resistance):
+    """A fifteenth of the tap current whose step on R_S cancels an ISI of 0.5."""
+    return 0.5 * LEVEL_STEP / 2 / resistance / 15
+
+
 def choose_node(comparators, isi):
     """R_S (typ) for NODE_BANDWIDTH at the worst corner and level, with the summer and taps it implies."""
     resistance = 60.0
@@ -295,7 +299,7 @@ def choose_node(comparators, isi):
     for _ in range(12):
         current = summer_current(resistance)
         count = choose_summer_count(current)
-        lsb = 0.5 * LEVEL_STEP / 2 / resistance / 15
+        lsb = tap_lsb(resistance)
         design = {"rs": resistance, "summer_tail": current, "summer_count": count, "comparators": comparators,
                   "tap_lsb": lsb, "tap_current": lsb * round(CODES_PER_ISI * isi)}
         lowest = min(worst_node(design, corner)[0]["f3db"] for corner in pdk.CORNERS.values())
@@ -431,9 +435,8 @@ def size_dfe(spec: DfeSpec, generator: str):
     # summing node and summer
     design = choose_node(comparators, spec.isi)
     resistance, current, count = design["rs"], design["summer_tail"], design["summer_count"]
-    load_l, load = resistor_pieces(resistance)
-    degen_target = degeneration_for_unity(current, count, load)
-    degen_l, degen = resistor_pieces(degen_target)
+    _, load = resistor_pieces(resistance)
+    _, degen = resistor_pieces(degeneration_for_unity(current, count, load))
     design["rs"] = load
     summer_sizes = summer_devices(current, count, degen, load)
     reference_fingers = 2
@@ -441,10 +444,8 @@ def size_dfe(spec: DfeSpec, generator: str):
             "reference_l": 1e-6, "reference_ng": reference_fingers}
 
     # tap unit
-    lsb_target = spec_lsb = 0.5 * LEVEL_STEP / 2 / load / 15
-    unit_w = mirror_width(lsb_target)
+    unit_w = mirror_width(tap_lsb(load))
     lsb = unit_w / mirror_width(REFERENCE_CURRENT) * REFERENCE_CURRENT
-    del spec_lsb
     code = round(CODES_PER_ISI * spec.isi)
     design["tap_lsb"], design["tap_current"] = lsb, lsb * code
     tap_sizes = tap_cell.TapDevices(steer_nx=1, unit_w=unit_w, unit_l=1e-6)
@@ -499,14 +500,12 @@ def size_dfe(spec: DfeSpec, generator: str):
 
         # operating-point Vce of every npn13G2
         summer_states = summer_points(design, summer_sizes, corner, degen)
-        listing = (latch_sizing.vce_listing(summer_probe, summer_states)
-                   + latch_sizing.vce_listing(xor_probe, xor_points(corner, xor_sizes, thr_spec))
-                   + latch_sizing.vce_listing(tap_probe, tap_points(design, corner, [(name, nets) for name, nets in summer_states])))
-        listing = [(f"{cell}.{device}", vce, state) for cell, part in (("summer", summer_probe), ("xor", xor_probe),
-                                                                      ("tap_unit", tap_probe))
-                   for device, vce, state in listing if device in {each.name for each in part.devices}]
-        listings[corner.name] = listing + [(f"cmp_thr.{device}", vce, state) for device, vce, state in thr_listing[corner.name]] \
-            + [(f"cmp_zero.{device}", vce, state) for device, vce, state in zero_listing[corner.name]]
+        by_cell = (("summer", latch_sizing.vce_listing(summer_probe, summer_states)),
+                   ("xor", latch_sizing.vce_listing(xor_probe, xor_points(corner, xor_sizes, thr_spec))),
+                   ("tap_unit", latch_sizing.vce_listing(tap_probe, tap_points(design, corner, summer_states))),
+                   ("cmp_thr", thr_listing[corner.name]), ("cmp_zero", zero_listing[corner.name]))
+        listings[corner.name] = [(f"{cell}.{device}", vce, state) for cell, listing in by_cell
+                                 for device, vce, state in listing]
         rows["vce_max_v"] = largest_vce(listings[corner.name])[1]
         predictions[corner.name] = rows
 
