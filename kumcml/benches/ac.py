@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kumcml.benches.comparator import BenchError, _count, _number
+from kumcml.benches.comparator import BenchError, _count, _number, bench_lines
 
 LEVELS_MV = (0.0, 33.3, -33.3, 66.7, -66.7)
 TAPS = (0, 15)
@@ -57,15 +57,7 @@ def parse(text: str) -> dict:
     """The frequency grid, the points (level, tap, operating point and response) and the end line of an ac
     bench log."""
     found = {"grid": None, "points": {}, "end": None}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("bench_"):
-            continue
-        if found["end"] is not None:
-            raise BenchError(f"a bench line after the end line: {line.strip()[:80]}")
-        kind = words[0].removeprefix("bench_")
-        if kind == "fault":
-            raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
+    for kind, words, line in bench_lines(text, found):
         if kind == "grid_hz":
             if found["grid"] is not None:
                 raise BenchError("a second frequency grid line")

@@ -55,19 +55,26 @@ def _count(word, line):
     return int(value)
 
 
-def parse(text: str) -> dict:
-    """The bisection set-up (each comparator's bracket centre, its half-width and step count), presets,
-    trials, Vce lines and end line of a comparator bench log."""
-    found = {"centre_mv": {}, "span_v": None, "steps": None, "cycles": [], "vce": {}, "delay_ps": {}, "end": None}
+def bench_lines(text: str, found: dict):
+    """Each bench line of a log as (kind, words, line). A line after the end line (once found["end"] is set)
+    and a bench_fault line are refused."""
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("bench_"):
             continue
         if found["end"] is not None:
-            raise BenchError(f"a bench line after the end line: {line.strip()}")
+            raise BenchError(f"a bench line after the end line: {line.strip()[:80]}")
         kind = words[0].removeprefix("bench_")
         if kind == "fault":
             raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
+        yield kind, words, line
+
+
+def parse(text: str) -> dict:
+    """The bisection set-up (each comparator's bracket centre, its half-width and step count), presets,
+    trials, Vce lines and end line of a comparator bench log."""
+    found = {"centre_mv": {}, "span_v": None, "steps": None, "cycles": [], "vce": {}, "delay_ps": {}, "end": None}
+    for kind, words, line in bench_lines(text, found):
         if kind == "centre":
             if len(words) != 3 or words[1] not in TARGETS_MV or words[1] in found["centre_mv"]:
                 raise BenchError(f"garbled or repeated centre line: {line.strip()}")

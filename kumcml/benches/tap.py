@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kumcml.benches.comparator import BenchError, _count, _number
+from kumcml.benches.comparator import BenchError, _count, _number, bench_lines
 
 UNITS = (1, 2, 3)
 # s of the DAC's equation for each TAPSGN state, d for each decision
@@ -38,15 +38,7 @@ def parse(text: str) -> dict:
     """The R_S step ({current: SUMP - SUMN}), the points ({(unit, sign, decision, code): SUMP - SUMN}) and the
     end line's count of a tap bench log."""
     found = {"rs": {}, "points": {}, "end": None}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("bench_"):
-            continue
-        if found["end"] is not None:
-            raise BenchError(f"a bench line after the end line: {line.strip()}")
-        kind = words[0].removeprefix("bench_")
-        if kind == "fault":
-            raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
+    for kind, words, line in bench_lines(text, found):
         if kind == "rs":
             if len(words) != 3:
                 raise BenchError(f"garbled R_S line: {line.strip()}")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kumcml.benches.comparator import BenchError, HELD_V, _count, _number, bisect, largest_vce, run_post
+from kumcml.benches.comparator import BenchError, HELD_V, _count, _number, bench_lines, bisect, largest_vce, run_post
 
 # cmp_thr as cmp_hi and cmp_zero as cmp_mid; the deck leaves out cmp_lo, cmp_hi mirrored
 TARGETS_MV = {"hi": 66.7, "mid": 0.0}
@@ -56,15 +56,7 @@ def parse(text: str) -> dict:
     """The servo staircase, supply currents, clocked searches, Vce lines and end line of a trim log."""
     found = {"dc": {}, "dc_end": None, "supply": {}, "centre": {}, "bisect": {}, "cycles": [], "vce": {},
              "end": None}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("bench_"):
-            continue
-        if found["end"] is not None:
-            raise BenchError(f"a bench line after the end line: {line.strip()}")
-        kind = words[0].removeprefix("bench_")
-        if kind == "fault":
-            raise BenchError(f"the bench reports: {' '.join(words[1:]) or 'a fault'}")
+    for kind, words, line in bench_lines(text, found):
         if kind == "dc":
             if len(words) != 3 + len(TARGETS_MV):
                 raise BenchError(f"garbled staircase line: {line.strip()}")
