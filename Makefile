@@ -32,9 +32,9 @@ tables: build/.installed
 	$(CHARACTERISE) -o data/characterisation --plots doc/characterisation
 
 # Size the slice's cells. The threshold comparators take 6 against 51 sense instances where the sizing's static
-# centring picks 6 against 55: after extraction the clocked thresholds read 0.4 to 1.5 mV above the static
-# prediction and cmp_hi and cmp_lo keep up to 2.5 mV of hysteresis at slow, and 6 against 51 centres what the
-# comparator bench measures.
+# centring picks 6 against 55: 6 against 51 centred the extracted clocked thresholds as the comparator bench read
+# them before it warmed up. Read warm, cmp_hi's thresholds lie 0.0 to 0.45 mV above the static prediction, with up
+# to 2.1 mV of hysteresis at slow, and threshold_error misses at fast (design review, P9).
 SIZED = $(foreach cell,$(CELLS),build/dfe/$(cell)/cell.json)
 
 $(SIZED) &: build/.installed $(wildcard data/characterisation/*.csv)

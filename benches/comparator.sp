@@ -9,23 +9,27 @@ Comparator threshold bench
 * quarters of its CPU time (Comparator bench cost, One transient a search).
 .options klu
 
-* Every source ramps up from zero within 1 ns, so the operating point is the trivial one near zero.
-* The bistable latches made the operating point at full supply fail at some corners and samples.
+* The transient starts warm. Its operating point is ngspice's transient operating point (optran in the
+* control): 60 ns with every time-dependent source at its value at t = 0, which holds the clock in track,
+* while the sources ramp up over the first 2 ns and a servo holds each comparator at its static threshold.
+* The small side of each threshold comparator's sense pair heats over tens of nanoseconds at balance, which
+* brings the thresholds of cmp_hi and cmp_lo up to 1 mV nearer zero; a search that starts 2 ns after a power-up
+* reads them before then. ngspice's DC operating point at full supply fails on these cells (design review, S3).
 
-* supply, and a reference 40 times the cells' unit (the tail's ratio kept) so that the six tail
-* gates settle within the ramp
-VDD vdd 0 pwl(0 0 1n {vdd})
-IREF vdd vbn pwl(0 10u 1n 4m)
+* supply, and a reference 40 times the cells' unit (the tail's ratio kept) that follows the supply's ramp.
+* The reference is a behavioural source: an independent current source reads zero in the transient after
+* a ramped optran in this ngspice.
+VDD vdd 0 dc {vdd}
+BIREF vdd vbn I = 4m * min(max(v(vdd) / {vdd}, 0), 1)
 XMREF vbn vbn 0 0 sg13_hv_nmos w=640u l=1u ng=80 m=1
 
-* 5 GHz clock at the clock buffer's levels, CKP rising at 25 ps; held with CKN high (the master tracks)
-* while a servo finds each comparator's static threshold, about which the clocked search is centred.
+* 5 GHz clock at the clock buffer's levels, CKP rising at 25 ps; CKN is high from t = 0 to 10 ps, so the
+* operating point holds the clock in track (the master tracks).
 * Draw the trapezoids with behavioural sources, which set no breakpoints: the corners of pulse sources
 * each cut the time step and cost 15 % more time points for the same thresholds.
-VCKCM ckcm 0 pwl(0 0 1n {vdd-0.92})
-VHOLD hold 0 dc 0
-BCKP ckp ckcm V = v(hold) > 0.5 ? -0.15 : pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
-BCKN ckn ckcm V = v(hold) > 0.5 ? 0.15 : pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
+VCKCM ckcm 0 dc {vdd-0.92}
+BCKP ckp ckcm V = pwl(time - 200p * floor(time / 200p), 0, -0.15, 10p, -0.15, 40p, 0.15, 110p, 0.15, 140p, -0.15, 200p, -0.15)
+BCKN ckn ckcm V = pwl(time - 200p * floor(time / 200p), 0, 0.15, 10p, 0.15, 40p, -0.15, 110p, -0.15, 140p, 0.15, 200p, 0.15)
 
 * The clocked search runs inside one transient, without stopping it: each stop and resume of ngspice sets
 * up every compact-model instance again (0.6 to 1.1 s of CPU on these cells), and the deck before stopped 36 times.
@@ -51,37 +55,38 @@ BSELN seln 0 V = ramp(v(q), 0) - ramp(v(q), 2)
 
 .include $ROOT/benches/bisect.spice
 
-* summing-node common mode and, for each comparator, its input: the preset level and its trial, or the target
-* and a servo. While the clock is held, the servo adds the input that balances the master's outputs: it
-* integrates the outputs' difference on 1 pF (about 0.2 ns with the master's track gain of 2) and is shorted
-* out otherwise. 1 Gohm gives each integrator's node a DC path: without it the clocked transient's operating
-* point failed at slow. Each centre source holds the comparator's target for the servo and is then set to the
-* static threshold that the servo found.
-VCM cm 0 pwl(0 0 1n {vdd-0.2})
-VSERVO servo 0 dc 0
-VCENHI cen_hi 0 dc 66.7m
+* summing-node common mode and, for each comparator, its input: the preset level and its trial about the
+* centre. Each centre is the comparator's target and the output of a servo, which is on in the operating
+* point only: it integrates the master's output difference on 1 pF at 0.25 mA/V (a loop time constant of about
+* 0.5 ns through the preamplifier's and the master's gains of 7 to 9), so the operating point balances the
+* master, and from 1 ps the node holds that static threshold. At 2.5 mA/V 2 of the 84 runs stopped with a time
+* step too small, one in the operating point and one in the clocked transient. 1 Gohm gives each integrator's
+* node a DC path: without it the clocked transient's operating point failed at slow.
+VCM cm 0 dc {vdd-0.2}
+VSERVO servo 0 pwl(0 1 1p 0)
+BCENHI cen_hi 0 V = 66.7m + v(fbhi)
 XBNHI x cop_hi con_hi cen_hi tn_hi bisect off=1 sense=1 span={span}
 XBPHI x cop_hi con_hi cen_hi tp_hi bisect off=3 sense=1 span={span}
-BDHI dhi 0 V = v(preset) + v(seln) * v(tn_hi) + (1 - v(seln)) * v(tp_hi) + v(servo) * v(fbhi)
-BFBHI 0 fbhi I = -2.5m * v(servo) * (v(xhi.mp) - v(xhi.mn))
+BDHI dhi 0 V = v(preset) + v(seln) * v(tn_hi) + (1 - v(seln)) * v(tp_hi)
+BFBHI 0 fbhi I = -250u * v(servo) * (v(xhi.mp) - v(xhi.mn))
 CFBHI fbhi 0 1p
 RFBHI fbhi 0 1g
 EHIP inp_hi cm dhi 0 0.5
 EHIN inn_hi cm dhi 0 -0.5
-VCENMID cen_mid 0 dc 0
+BCENMID cen_mid 0 V = v(fbmid)
 XBNMID x cop_mid con_mid cen_mid tn_mid bisect off=1 sense=1 span={span}
 XBPMID x cop_mid con_mid cen_mid tp_mid bisect off=3 sense=1 span={span}
-BDMID dmid 0 V = v(preset) + v(seln) * v(tn_mid) + (1 - v(seln)) * v(tp_mid) + v(servo) * v(fbmid)
-BFBMID 0 fbmid I = -2.5m * v(servo) * (v(xmid.mp) - v(xmid.mn))
+BDMID dmid 0 V = v(preset) + v(seln) * v(tn_mid) + (1 - v(seln)) * v(tp_mid)
+BFBMID 0 fbmid I = -250u * v(servo) * (v(xmid.mp) - v(xmid.mn))
 CFBMID fbmid 0 1p
 RFBMID fbmid 0 1g
 EMIDP inp_mid cm dmid 0 0.5
 EMIDN inn_mid cm dmid 0 -0.5
-VCENLO cen_lo 0 dc -66.7m
+BCENLO cen_lo 0 V = -66.7m + v(fblo)
 XBNLO x cop_lo con_lo cen_lo tn_lo bisect off=1 sense=-1 span={span}
 XBPLO x cop_lo con_lo cen_lo tp_lo bisect off=3 sense=-1 span={span}
-BDLO dlo 0 V = v(preset) + v(seln) * v(tn_lo) + (1 - v(seln)) * v(tp_lo) + v(servo) * v(fblo)
-BFBLO 0 fblo I = 2.5m * v(servo) * (v(xlo.mp) - v(xlo.mn))
+BDLO dlo 0 V = v(preset) + v(seln) * v(tn_lo) + (1 - v(seln)) * v(tp_lo)
+BFBLO 0 fblo I = 250u * v(servo) * (v(xlo.mp) - v(xlo.mn))
 CFBLO fblo 0 1p
 RFBLO fblo 0 1g
 ELOP inp_lo cm dlo 0 0.5
@@ -97,7 +102,7 @@ XLO inn_lo inp_lo ckp ckn cop_lo con_lo vbn 0 0 0 0 0 0 vdd 0 cmp_thr
 .control
 set comparators = ( hi mid lo )
 
-* the search's set-up, made here in the constants plot so that both transients read it; the circuit's
+* the search's set-up, made here in the constants plot so that the transient's plot reads it; the circuit's
 * bisection has 8 steps
 let target_hi = 66.7e-3
 let target_mid = 0
@@ -125,39 +130,36 @@ let k = 0
 let crossing = 0
 let delay = 0
 
-* static threshold of each comparator: the clock held in track and the servo on, 1 ns of ramp and 2 ns to
-* settle, at a 50 ps largest step
-alter vhold dc = 1
-alter vservo dc = 1
-save fbhi fbmid fblo spanv
-tran 1p 3n 0 50p
-let last = length(time) - 1
-let span = v(spanv)[0]
-foreach c $comparators
-  let value = target_$c + v(fb$c)[last]
-  alter vcen$c dc = $&value
-  let value = value * 1000
-  echo bench_centre $c $&value
-end
-echo bench_bisect span_v $&span steps $&steps
-alter vservo dc = 0
-alter vhold dc = 0
+* the search's schedule, from its first cycle
 alter vseg dc = $&boundary
 alter @vbrk[pulse] = [ 0 1 $&boundary 1p 1p 198p 200p ]
 
-* clocked transient: ramp up over the first 5 clock cycles, settle for 5 more, and search. The preamplifiers'
-* tails and trim units put about 14 pF of gate on VBN, a time constant of about 0.8 ns with the reference
-* mirror: with 2 cycles to settle, 12 of 40 samples at slow had a latch that did not hold the first preset.
+* warm operating point: skip the Newton and stepping methods, ramp every source up over 2 ns and run 60 ns at
+* a 50 ps largest step. The static threshold of cmp_hi then lies within 10 uV of its value after 150 ns at
+* every corner, and after 40 ns it was 42 to 55 uV short. At a 100 ps largest step 2 or 3 of the 84 runs
+* stopped in it with a time step too small. The deck stops on the schematic cells at typ (Comparator bench
+* cost, Warm operating point).
+optran 1 0 0 50p 60n 2n
+
+* clocked transient from the warm operating point: 10 cycles for the clocked latches to settle, and search.
 * Keep the maximum step at 5 ps: it moves no threshold by more than one bisection step from 2 ps and,
 * with the clock's breakpoints gone, reads the largest Vce about 4 mV low; at 10 ps a latch lost its preset
 * (and, on the cells with the trim DAC, the time step fell too small at typ).
-save vdd cop_hi con_hi cop_mid con_mid cop_lo con_lo tn_hi tp_hi tn_mid tp_mid tn_lo tp_lo
+save vdd spanv cop_hi con_hi cop_mid con_mid cop_lo con_lo tn_hi tp_hi tn_mid tp_mid tn_lo tp_lo cen_hi cen_mid cen_lo
 foreach c $comparators
   save xbn{$c}.b0 xbn{$c}.b1 xbn{$c}.b2 xbn{$c}.b3 xbn{$c}.b4 xbn{$c}.b5 xbn{$c}.b6 xbn{$c}.b7
   save xbp{$c}.b0 xbp{$c}.b1 xbp{$c}.b2 xbp{$c}.b3 xbp{$c}.b4 xbp{$c}.b5 xbp{$c}.b6 xbp{$c}.b7
   save x{$c}.mn x{$c}.mp x{$c}.pp x{$c}.pn x{$c}.ep x{$c}.esm x{$c}.erm x{$c}.tm x{$c}.ess x{$c}.ers x{$c}.ts x{$c}.trk
 end
 tran 1p $&finish 0 5p
+
+* each bracket's centre, the static threshold that the servo held in the operating point
+let span = v(spanv)[0]
+foreach c $comparators
+  let value = v(cen_$c)[0] * 1000
+  echo bench_centre $c $&value
+end
+echo bench_bisect span_v $&span steps $&steps
 
 * Read each cycle's end, interpolated between the time points about it: a preset's held decision, and a trial's
 * value; and each trial's decision from its track and hold. Cycle 4 k + 1 is the preset and 4 k + 2 the trial after a low decision of step k,

@@ -1,7 +1,7 @@
 Comparator bench cost
 =====================
 
-The comparator bench runs 84 times in a sign-off (four corners, and 40 mismatch samples at typ and at slow), so its cost sets most of CI's time. The bench now warms up for 5 clock cycles (the 1 ns supply ramp) instead of 10, takes a maximum time step of 5 ps instead of 2 ps, and draws the two clock phases as behavioural sources with the same trapezoid, which set no breakpoints. The bisection itself is unchanged: a preset cycle before every trial, 10 steps, 30 mV either side of each target. Each preset and trial line of the log now carries its cycle number and the trial its previous decision, and a last line marks a complete log, so the post-processing can refuse a cut or reordered log.
+The comparator bench runs 84 times in a sign-off (four corners, and 40 mismatch samples at typ and at slow), so its cost sets most of CI's time. Each section below records one change of the benches and what it cost, oldest first; the comparator bench as it stands is described in Warm operating point. The first change warmed the bench up for 5 clock cycles (the 1 ns supply ramp) instead of 10, took a maximum time step of 5 ps instead of 2 ps, and drew the two clock phases as behavioural sources with the same trapezoid, which set no breakpoints. The bisection itself is unchanged: a preset cycle before every trial, 10 steps, 30 mV either side of each target. Each preset and trial line of the log now carries its cycle number and the trial its previous decision, and a last line marks a complete log, so the post-processing can refuse a cut or reordered log.
 
 Two other cuts were tried and dropped:
 
@@ -437,6 +437,150 @@ thr_mid_after_low_mv at slow and cmp_mid's after-decision thresholds in about ha
      - 1.341 / 1.34 (-0.00063)
      - 1.28 / 1.28 (+1e-05)
      - 1.382 / 1.382 (-0.00064)
+
+Warm operating point (2026-12-22)
+---------------------------------
+
+The 6 instances of the small side of each threshold comparator's sense pair carry as much current at balance as the 51 of the large side, so they heat by about 2 K at typ and their Vbe falls; the embedded threshold follows over tens of nanoseconds. The bench had searched 2.1 to 8.5 ns after its power-up, which read the thresholds of cmp_hi and cmp_lo 0.14 to 1.02 mV too far from zero, 14 of the 16 by 0.8 mV or more (Side by side). It now reads every threshold once the self-heating has settled.
+
+The clocked transient starts from ngspice's transient operating point (``optran 1 0 0 50p 60n 2n`` in the control): 60 ns at a 50 ps largest step, with every time-dependent source at its value at t = 0, which holds the clock in track, while the independent sources ramp up over the first 2 ns. The reference is a behavioural source that follows the supply. Each comparator's servo runs in that operating point only, so the operating point balances each master, and the clocked transient takes the servo's held output as the centre of its search: the servo transient that ran first before is gone. The 10 clocked cycles before the search, the search itself and its 5 ps largest step are unchanged. The largest Vce of the run now includes the first clock edge after the held clock, where the master's clock device on its regenerative side of cmp_zero reaches 1.355 V at cold_low (24 ps into the transient, against 1.06 V in the search).
+
+How settled
+~~~~~~~~~~~
+
+The static threshold of cmp_hi at the end of the operating point, against its length (100 ps steps, 2 ns ramp, extracted cells, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 40 ns
+     - 60 ns
+     - 80 ns
+     - 150 ns
+   * - typ
+     - 62.3865
+     - 62.3412
+     - 62.3343
+     - 62.3342
+   * - slow
+     - 75.4637
+     - 75.4198
+     - 75.4127
+     - 75.4109
+   * - fast
+     - 55.5166
+     - 55.4732
+     - 55.4690
+     - 55.4744
+   * - cold_low
+     - 58.5587
+     - 58.5127
+     - 58.5050
+     - 58.5036
+
+After 60 ns the static threshold lies within 10 uV of its value after 150 ns at every corner. The clocked thresholds were checked against a second run that held the clock running for 400 cycles (80 ns) after the same operating point before its search, both searching ±4 mV in 8 steps (31 uV): every one of the 24 thresholds lies within 32 uV of that run's (one step, and the 0.6 uV that the held servo output leaks in the 80 ns), and threshold_error within 1 uV (fast 11.6045 against 11.6037 mV, typ 4.6523 against 4.6519 mV).
+
+Cost
+~~~~
+
+One extracted run at typ, the deck that signoff generates, each run under ``/usr/bin/time`` on a core of its own (``taskset``), five at once with nothing else running, on the cells of this change (2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU (user)
+   * - before (servo transient of 3 ns, power-up in the clocked transient)
+     - 42.1 s
+   * - as committed (60 ns warm operating point)
+     - 56.8 s
+   * - 40 ns warm operating point
+     - 53.2 s
+   * - 5 clocked cycles before the search instead of 10
+     - 55.0 s
+   * - both
+     - 48.7 s
+
+A 40 ns operating point leaves the thresholds 0.05 mV above the settled ones. Five clocked cycles gave the same thresholds as ten to 0.2 uV, since nothing is left to settle after the power-up; the ten stay. ``signoff sim signoff/dfe_slice.toml comparator`` of all 84 runs, eight at a time on eight cores, took 5877 CPU-seconds against 4535 for the deck before.
+
+Settings tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each on all 84 runs unless a corner is named.
+
+- **A DC operating point at full supply** (typ only): the clocked transient's own, with the servo off and each input at its warm static threshold, failed in dynamic and true gmin stepping, source stepping and the transient fallback, with and without nodesets on the slaves' outputs; ``op`` with pushes on the slaves, 1 Tohm shunts, 10 pS of gmin or more gmin and source steps, the servo on or off, ended in NaN (design review, S3).
+- **A warm-up inside the clocked transient**: its 5 ps largest step holds for the whole transient, so 40 ns of warm-up with the clock held took 118 s of CPU at typ. A largest step of 20 or 50 ps with time points at the clock's corners moved thresholds by up to 0.5 mV and at typ left cycles without time points about their ends.
+- **An independent current source as the reference**: in the transient after a ramped optran it carried no current.
+- **Larger steps in the operating point**: at 200 ps it failed at slow whatever the ramp (1 to 10 ns; slow only); at 100 ps 2 of the 84 runs failed, with 1 Tohm shunts on every node 3 others, and with 10 pS of gmin and the reference that follows the supply added 2 others, each with a time step too small, in two of them 5 to 10 ns into it. At 50 ps with the servo at 2.5 mA/V, the fast corner's operating point failed and slow sample 23 stopped in the clocked transient. At 50 ps with the servo at 0.25 mA/V none of the 84 runs failed. A servo transient of 60 ns at 50 ps, as the bench's first transient was, ran through on the ten runs that had failed in these trials.
+
+On the schematic cells (``--schematic``) the deck stops at typ at 8.83 ns, in its delay presets, with a time step too small in the preamplifier's pair. It stops at the same instant with an operating point of 3, 30 or 60 ns, a ramp of 0.5 or 2 ns, the servo off, 1 Tohm shunts or 10 pS of gmin; the same deck powered up inside the clocked transient, without optran, runs through, as does the deck with Gear integration. The cause is not found. Sign-off runs the extracted cells only, on which none of the 84 runs stops, so the schematic run is a known gap of the bench, and the delay's second simulation (tests/test_delay_second_simulation.py) still holds the figure that the deck before read on the schematic.
+
+Side by side
+~~~~~~~~~~~~
+
+``signoff sim signoff/dfe_slice.toml comparator`` at the four corners on the extracted cells of this change, the deck before / as committed (new - old):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold_low
+   * - thr_hi_after_low_mv
+     - 63.21 / 62.28 (-0.93)
+     - 76.00 / 75.86 (-0.14)
+     - 56.05 / 55.17 (-0.87)
+     - 59.47 / 58.95 (-0.52)
+   * - thr_hi_after_high_mv
+     - 62.96 / 62.16 (-0.81)
+     - 74.62 / 73.73 (-0.89)
+     - 56.80 / 55.80 (-1.00)
+     - 58.10 / 57.20 (-0.90)
+   * - thr_mid_mv
+     - 0.13 / 0.19 (+0.06)
+     - 0.19 / 0.20 (+0.01)
+     - 0.19 / 0.19 (-0.01)
+     - 0.19 / 0.13 (-0.06)
+   * - thr_lo_after_low_mv
+     - -62.96 / -62.03 (+0.93)
+     - -74.62 / -73.73 (+0.89)
+     - -56.80 / -55.80 (+1.00)
+     - -58.10 / -57.08 (+1.02)
+   * - thr_lo_after_high_mv
+     - -63.21 / -62.28 (+0.93)
+     - -76.75 / -75.86 (+0.89)
+     - -56.05 / -55.05 (+1.00)
+     - -59.85 / -58.95 (+0.90)
+   * - hyst_hi_mv
+     - 0.25 / 0.125
+     - 1.375 / 2.125
+     - -0.75 / -0.625
+     - 1.375 / 1.75
+   * - threshold_error_mv
+     - 3.74 / 4.67
+     - 10.05 / 9.16
+     - 10.65 / 11.65
+     - 8.60 / 9.62
+   * - vce_max_v
+     - 1.152 / 1.221
+     - 1.135 / 1.189
+     - 1.177 / 1.188
+     - 1.221 / 1.355
+   * - delay_hi_ps
+     - 20.74 / 20.95
+     - 26.28 / 26.52
+     - 16.95 / 17.16
+     - 22.90 / 23.13
+   * - delay_mid_ps
+     - 31.53 / 31.82
+     - 40.84 / 41.18
+     - 25.03 / 25.30
+     - 35.76 / 36.05
+
+The offset rows' sigmas move by 0.04 to 0.08 mV: typ 1.590 / 2.084 / 2.046 mV before and 1.554 / 2.014 / 1.974 mV now, slow 2.158 / 2.579 / 2.670 mV and 2.075 / 2.509 / 2.612 mV (cmp_hi / cmp_mid / cmp_lo).
 
 Slice benches
 -------------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P4. The bench-cost change found B1 to B6, and building the summing node S1 to S6. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
+The design review of the architecture worked through the first plan at the corners, from the kit's model files. A second review of the plan added four cases, and a review of the measured comparators added findings 10 to 13, which put a clock-free preamplifier ahead of each latch. That change went to an independent review of its sizing before it was built (V1 to V6), and building it found P1 to P8; reading its thresholds once the cells had warmed up found P9. The bench-cost change found B1 to B6, and building the summing node S1 to S6. Each row below gives the failing case, its severity, the fix built into kumcml (or the reason there is none yet) and the test or run that covers it. A row whose test is not built yet says so. The findings L1 to L14, the review of the threshold scheme and the attempts on the offset and trim rows concern the comparators without a preamplifier (up to 901ab53) and are kept as the record that led to the change.
 
 Findings of the design review
 -----------------------------
@@ -33,8 +33,8 @@ Findings of the design review
    * - 4
      - N = 10 misses the 11 mV threshold row at slow (80.5 mV).
      - high
-     - The sizing applies nF with tnf, vbic_re, xre and rth per corner to the preamplifier's pair, and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least. The preamplifier is not clocked, so its static threshold is the clocked one, but the extracted comparator bench reads 0.4 to 1.5 mV above the static prediction and keeps up to 1.5 mV of hysteresis at slow; the Makefile therefore sizes cmp_thr with ``--sense 6:51`` (N = 8.5), which centres the measured thresholds, where the sizing alone picks 6 against 55. The row is met after extraction with 0.35 mV to spare (P1, P8 and the attempts on the threshold row).
-     - tests/test_sizing.py (nF VT ln N and the r_e term at 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (3.74 mV at typ, 10.05 at slow, 10.65 at fast and 8.73 at cold_low in ``signoff run`` on the cells of this change, 2026-12-21), and ``make check`` prints the sizing prediction beside each figure. On the comparators without a preamplifier: 10.51 mV at slow, 10.24 at fast, 6.99 at cold_low and 3.28 at typ in the clean-clone CI run of c71050e.
+     - The sizing applies nF with tnf, vbic_re, xre and rth per corner to the preamplifier's pair, and picks the plan whose worse of threshold error and offset sigma, each against its design target, is least. The preamplifier is not clocked, so its static threshold is the clocked one. Before it warmed up (P9) the extracted comparator bench read 0.4 to 1.5 mV above the static prediction; read warm, cmp_hi's thresholds lie 0.0 to 0.45 mV above it, with up to 2.1 mV of hysteresis at slow. The Makefile therefore sizes cmp_thr with ``--sense 6:51`` (N = 8.5), which centred the thresholds that the bench read before it warmed up, where the sizing alone picks 6 against 55. Read once the self-heating has settled, the row misses at fast by 0.65 mV and is met at the other corners (P9, P8 and the attempts on the threshold row; signoff/pending).
+     - tests/test_sizing.py (nF VT ln N and the r_e term at 27 and 85 C, centring); the comparator bench at all four corners after extraction gives threshold_error (4.67 mV at typ, 9.16 at slow, 11.65 at fast and 9.62 at cold_low in the ``signoff run`` of the warm comparator bench (2026-12-22)), and ``make check`` prints the sizing prediction beside each figure. On the comparators without a preamplifier: 10.51 mV at slow, 10.24 at fast, 6.99 at cold_low and 3.28 at typ in the clean-clone CI run of c71050e.
    * - 5
      - The trim DAC's end codes break the step row and the hold.
      - high
@@ -53,7 +53,7 @@ Findings of the design review
    * - 8
      - CI does not fit 60 minutes on two cores.
      - medium
-     - .ci/run prints each step's wall time. Since the bench-cost change (2026-12-21) both benches search inside the transient: the bisection runs in the circuit (benches/bisect.spice), the comparator bench's clocked transient runs without a stop and the trim bench's stops once a code, each input changes in 1 ps between two time points, and ngspice uses its KLU solver. One extracted comparator run at typ takes 43.7 s of CPU against 73.1 s for the deck before, one trim run 197.5 s against 296.2 s (Comparator bench cost, One transient a search). Before it the comparator bench had been cut to 0.46 of its CPU time by a 5 ps largest step and clock phases without breakpoints, and both benches had come to search about static thresholds (finding L14).
+     - .ci/run prints each step's wall time. Since the bench-cost change (2026-12-21) both benches search inside the transient: the bisection runs in the circuit (benches/bisect.spice), the comparator bench's clocked transient runs without a stop and the trim bench's stops once a code, each input changes in 1 ps between two time points, and ngspice uses its KLU solver. One extracted comparator run at typ took 43.7 s of CPU against 73.1 s for the deck before, one trim run 197.5 s against 296.2 s (Comparator bench cost, One transient a search). The warm operating point of P9 raised the comparator run at typ to 56.8 s from 42.1 s, both measured on the same machine and cells (Comparator bench cost, Warm operating point). Before it the comparator bench had been cut to 0.46 of its CPU time by a 5 ps largest step and clock phases without breakpoints, and both benches had come to search about static thresholds (finding L14).
      - With the summing node's cells and benches, the clean-clone .ci/run of 6e49869 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 69 min 9 s: install 8 s, make 44 s, check 4098 s (pytest 52 s, drc 21 s, lvs 19 s, pex 18 s, spec 3681 s over 96 runs, faults 281 s with all four caught, then the preamplifiers' step bench and the miss list), 135.6 CPU-minutes in all (user 8076 s, system 58 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. The four ac runs took 4 min 2 s to 4 min 58 s each and the four tap runs 41 to 48 s, two at a time, about 21 CPU-minutes together; about 44 CPU-minutes of the two-core 180 remain for the pattern, hysteresis and pattern_fast benches and the slice's faults, against the 42 that the plan's CI section gives them. Before it, The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
    * - 9
      - The loop has no margin at 7.5 GS/s.
@@ -79,7 +79,7 @@ The review of the measured comparators found that the bare master-slave latch on
      - After extraction the bare latches measured offset sigma 3.1 to 5.3 mV at slow, a clocked trim step of 2.1 to 2.7 mV at the sign change and a clocked range of 15 to 22 mV, with threshold_error passing by 0.5 mV (L6, L7, L12).
      - high
      - The preamplifier holds the threshold ratio (6 against 51 in cmp_thr, 8 against 8 in cmp_zero), divides every latch term by its gain, and takes the static trim DAC into its loads.
-     - ``signoff run`` after extraction: offset rows typ 1.59 / 2.08 / 2.05 mV and slow 2.16 / 2.58 / 2.69 mV (cmp_hi / cmp_mid / cmp_lo, 40 samples each); trim rows trim_step 1.33 (typ), 1.93 (slow), 1.29 (fast) and 1.23 mV (cold_low), trim_range 26.5, 31.7, 23.7 and 25.1 mV, in ``signoff run`` on the cells of this change, 2026-12-21; threshold_error 3.74 mV at typ, 10.05 at slow, 10.65 at fast and 8.73 at cold_low in ``signoff run`` on the cells of this change, 2026-12-21. The contributor study on the new cells is in Offset budget of the comparators.
+     - ``signoff run`` after extraction: offset rows typ 1.55 / 2.01 / 1.97 mV and slow 2.07 / 2.51 / 2.61 mV (cmp_hi / cmp_mid / cmp_lo, 40 samples each, in the ``signoff run`` of the warm comparator bench (2026-12-22)); trim rows trim_step 1.33 (typ), 1.93 (slow), 1.29 (fast) and 1.23 mV (cold_low), trim_range 26.5, 31.7, 23.7 and 25.1 mV, in ``signoff run`` on the cells of this change, 2026-12-21; threshold_error 4.67 mV at typ, 9.16 at slow, 11.65 at fast (missed) and 9.62 at cold_low in the ``signoff run`` of the warm comparator bench (2026-12-22). The contributor study on the new cells is in Offset budget of the comparators.
    * - 11
      - A 1 mA preamplifier is a 41 to 56 ps pole inside the first-tap loop.
      - high
@@ -89,12 +89,12 @@ The review of the measured comparators found that the bare master-slave latch on
      - At 1 mA no preamplifier gain meets both the loop and the 2.5 mV offset target.
      - high
      - 2.5 mA with a gain of 3.5 at slow; the latch term uses a referral of 1.3 for the regenerative pair (the middle of the measured 1.1 to 1.5). The sizing predicts 2.38 mV for cmp_thr and 2.42 mV for cmp_zero at slow.
-     - The 40-sample offset rows at typ and slow in ``signoff run`` (typ 1.59 / 2.08 / 2.05 mV and slow 2.16 / 2.58 / 2.69 mV (cmp_hi / cmp_mid / cmp_lo, 40 samples each)); a fresh draw at slow with seed 1001 (2.30 / 2.25 / 2.36 mV over 40 other samples, ``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001``, a review run and not a CI gate); the contributor study at slow on the extracted cells (Offset budget of the comparators).
+     - The 40-sample offset rows at typ and slow (typ 1.55 / 2.01 / 1.97 mV and slow 2.07 / 2.51 / 2.61 mV, cmp_hi / cmp_mid / cmp_lo, 40 samples each, in the ``signoff run`` of the warm comparator bench (2026-12-22)); a fresh draw at slow with seed 1001 (2.29 / 2.11 / 2.32 mV over 39 of 40 other samples, one left a trial of cmp_mid undecided; ``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001`` of the warm bench, 2026-12-22, a review run and not a CI gate); the contributor study at slow on the extracted cells (Offset budget of the comparators).
    * - 13
      - The CI budget was set before the benches were measured.
      - medium
      - The cost of one extracted comparator run and one trim run at typ is measured by phase before and after each change (Comparator bench cost), and the bench-cost change brought CI within 90 minutes on two cores (finding 8).
-     - One extracted comparator run at typ took 94 s of CPU against 103 s for the comparators of 901ab53, and one trim run 374 s against 280 s, each deck run under ``/usr/bin/time`` with other simulations beside it (Comparator bench cost, Preamplified comparators). After the bench-cost change, 43.7 s and 197.5 s, two runs at a time each on a core of its own and nothing else running (Comparator bench cost, One transient a search); the clean-clone CI run of b6d51a9 on two cores took 53 min 14 s and 101.2 CPU-minutes (finding 8). Sampled comparator runs cost more than the corner run (B6).
+     - One extracted comparator run at typ took 94 s of CPU against 103 s for the comparators of 901ab53, and one trim run 374 s against 280 s, each deck run under ``/usr/bin/time`` with other simulations beside it (Comparator bench cost, Preamplified comparators). After the bench-cost change, 43.7 s and 197.5 s, two runs at a time each on a core of its own and nothing else running (Comparator bench cost, One transient a search); the clean-clone CI run of b6d51a9 on two cores took 53 min 14 s and 101.2 CPU-minutes (finding 8). Sampled comparator runs cost more than the corner run (B6). With the warm operating point (P9), 56.8 s against 42.1 s for the deck before, five runs at once each on a core of its own (Comparator bench cost, Warm operating point).
 
 Independent review of the preamplifier sizing
 ---------------------------------------------
@@ -113,7 +113,7 @@ Before the cells were laid out, the requirements and the sizing of the change (6
    * - V1
      - The static threshold of cmp_thr at slow is 77.55 mV on the schematic (+10.85 mV) and the clocked one 77.75 to 78.05 mV, against the 11 mV row; the spread over the corners is 20.24 mV, centred at 67.43 mV. nF VT ln N alone moves 16.8 mV from 0 to 85 C. The sizing measured its error against the command line's 67 mV rather than 66.7 mV.
      - high
-     - Met by P1's and P8's changes: 2.5 mA and 6 against 51 put the extracted clocked thresholds of cmp_hi at 75.3 mV (slow) and 56.4 mV (fast), threshold_error 10.05 and 10.65 mV. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
+     - P1's and P8's changes, 2.5 mA and 6 against 51, put the extracted clocked thresholds of cmp_hi at 74.8 mV (slow) and 55.5 mV (fast), read once the cells have warmed up (P9): threshold_error 9.16 mV at slow, met, and 11.65 mV at fast, missed. The sizing still takes the target from ``--threshold`` as given (+67m); the 0.3 mV is inside the centring that the Makefile sets from the bench.
      - The review's DC sweep and clocked transient on the schematic at slow; the comparator bench after extraction (P1).
    * - V2
      - The large side of cmp_thr loads the summing node with 485 fF and 12.4 mS at 6 GHz at cold_low (431 fF and 10.8 mS at slow). A node deck with two cmp_thr, a cmp_zero and 100 fF a side gave 4.68 GHz with the 42.4 ohm that the sizing implied at cold_low, and needs about 33.5 ohm for 6 GHz, some 99 mW for the slice at fast against the 80 mW row. The sizing dropped the Miller conductance and counted no trim current in the slice.
@@ -185,7 +185,7 @@ The bench-cost change (finding 8) measured the comparator and trim benches by ph
    * - B6
      - The sampled comparator runs cost more than the corner run at the same number of time points: in the two-core CI run of b6d51a9 they took 35 to 107 s each (median 53 s), and the four slowest, run again two at a time on cores of their own, took 62 to 99 s of CPU (typ samples 6, 19, 8 and 9), against 43.7 s for the typ corner and the 60 s that the bench-cost issue asked of a run; typ sample 6 took 2335 time points against 2329 for the corner.
      - low
-     - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV, so a cheaper operating point is still open. The whole CI stays within its two-core budget (finding 8).
+     - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV. Since P9 the clocked transient starts from the warm operating point, a transient of its own without gmin stepping. The whole CI stays within its two-core budget (finding 8).
      - The two-core CI run of b6d51a9, the runs again of its four slowest samples, and ``rusage all`` of typ sample 6 and of the typ corner (2026-12-21).
 
 Findings while building the summing node
@@ -231,7 +231,7 @@ Building the summer, the XOR, the tap unit, ``size dfe`` and the ac and tap benc
      - A sizing that refused a design whose trim range fell short of its threshold error and offsets made the ratio_one fault's build fail, which signoff counts as no catch.
      - low
      - ``size dfe`` notes a shortfall and writes the cells, so that the comparator bench judges the threshold.
-     - The ratio_one fault in ``signoff run``; tests/test_dfe_sizing.py.
+     - The ratio_one fault in ``signoff run``, which signoff counts as catching nothing while threshold_error fails at fast without it (signoff/pending), though the fault's run reads 66.57 to 66.70 mV at all four corners; tests/test_fault_ratio_one.py (the patch on a copy moves the sizing's threshold error past 55 mV at every corner); tests/test_dfe_sizing.py.
 
 Findings while building the preamplified comparators
 ----------------------------------------------------
@@ -248,7 +248,7 @@ Findings while building the preamplified comparators
    * - P1
      - With 6 against 57 at 2 mA, R_P 113 ohm, the extracted cmp_hi kept 7.25 mV of hysteresis at slow (5.75 at cold_low, 0.5 at fast) and threshold_error was 13.9 mV at slow. The large side's output PP carries 52 to 57 collectors and 66 fF of wiring, about 260 fF, and settles with about 33 ps; after a preset that switches the preamplifier fully, the residue at the sampling edge 110 ps later depends on the previous decision. A schematic deck of the preamplifier alone with 70 fF of wiring gave 4.3 mV of this hysteresis at slow, 1.96 mV at 2.5 mA and 0.97 mV at 3 mA; the rest comes from the latch (cmp_mid, whose preamplifier is fast, kept 2.6 mV at slow).
      - high
-     - The preamplifier runs at 2.5 mA with R_P for the same gain (93 ohm at typ), so its poles are a fifth shorter, and cmp_thr took 6 against 52, which centred the measured thresholds. Extracted: hysteresis 1.5 mV at slow, threshold_error 9.91 mV (slow), 9.93 (fast), 8.38 (cold_low) and 3.22 (typ); the later changes of the trim DAC moved cmp_lo (P8), and cmp_thr now takes 6 against 51. The cost is 0.5 mA a comparator.
+     - The preamplifier runs at 2.5 mA with R_P for the same gain (93 ohm at typ), so its poles are a fifth shorter, and cmp_thr took 6 against 52, which centred the measured thresholds. Extracted, and read before the bench warmed up (P9): hysteresis 1.5 mV at slow, threshold_error 9.91 mV (slow), 9.93 (fast), 8.38 (cold_low) and 3.22 (typ); the later changes of the trim DAC moved cmp_lo (P8), and cmp_thr now takes 6 against 51 (its warm figures are in the attempts below). The cost is 0.5 mA a comparator.
      - ``signoff sim signoff/dfe_slice.toml comparator --samples 0`` on the extracted cells of each variant (2026-12-21); see Attempts on the threshold row with the preamplifier.
    * - P2
      - The trim bench's servo check allowed 0.2 mV between the master's outputs, which through the preamplifier's gain is 2.7 times stricter at the input than before; at slow and cold_low codes with many bits turning over failed it (0.21 to 0.72 mV), and -16 to -15, which turns over every bit, was held only 1 ns.
@@ -263,13 +263,13 @@ Findings while building the preamplified comparators
    * - P4
      - The clock-to-output prediction missed the bench by 1.7 to 2.5 times, because it timed only the slave's own output. At the CKP edge the slave is in track and follows the master as it regenerates, so the master's output time constant belongs in the delay too (design review L13).
      - medium
-     - The prediction adds ln 2 R_M C_M of the master's outputs (its own pairs, the slave's sense pair and the neutralising junctions) and the transit time of the master's regenerative pair, with the wiring of both latches' outputs fitted to the extracted layouts. It now lies within 10 % of the extracted bench at every corner (19.8 against 20.8 ps for cmp_thr at typ, 37.8 against 40.8 ps for cmp_zero at slow).
+     - The prediction adds ln 2 R_M C_M of the master's outputs (its own pairs, the slave's sense pair and the neutralising junctions) and the transit time of the master's regenerative pair, with the wiring of both latches' outputs fitted to the extracted layouts. It lies within 10 % of the extracted bench at every corner (19.8 against 20.9 ps for cmp_thr at typ, 37.8 against 41.2 ps for cmp_zero at slow, in the ``signoff run`` of the warm comparator bench, 2026-12-22).
      - The comparator bench's delay_*_ps after extraction beside the sizing on the miss list of ``make check``; tests/test_delay_second_simulation.py holds the bench's typ schematic delay (14.52 ps) to a plain transient timed by .meas (14.53 ps).
    * - P5
      - At code 0 no bit of the trim DAC conducts, so the sign pair's common emitter TRK floated. With the sign pair's bases lowered (P6) it drifted down during the benches' 1 ns supply ramp, and the sign pair saw 1.51 to 1.60 V in the comparator bench and up to 1.58 V in the trim bench, against the 1.5 V row; the threshold at code 0 also depended on the last code's history.
      - high
      - MTK keeps a sixteenth of a unit in the conducting side at every code, and the base levels carry three units, so that their resistors follow the ramp (with one unit the conducting base lagged VDD by 0.7 V at the end of the ramp). Every code then carries a sixteenth of a unit of its sign, and the step from 0 to -1 is 1.125 units.
-     - soa_comparator and soa_trim in ``signoff run`` (1.22 V at most in the comparator bench and 1.38 V in the trim bench, cold_low); ``signoff sim`` of both benches on the variants (2026-12-21).
+     - soa_comparator and soa_trim (1.36 V at most in the comparator bench, at cold_low on the first clock edge after the operating point's held clock, in the ``signoff run`` of the warm comparator bench (2026-12-22); 1.38 V in the trim bench, cold_low, ``signoff run`` of 2026-12-21); ``signoff sim`` of both benches on the variants (2026-12-21).
    * - P6
      - With the sign pair's bases on VDD, the conducting side's base-collector junction was forward biased by up to 0.3 V whenever its preamplifier output swung low, and the clocked trim step from 0 to -1 of cmp_hi at fast was 2.10 mV against 0.85 mV in DC.
      - high
@@ -283,13 +283,18 @@ Findings while building the preamplified comparators
    * - P8
      - The mirrored threshold comparators differ at slow: cmp_lo, which is cmp_thr with its inputs and outputs swapped, kept 2.25 to 2.5 mV of hysteresis where cmp_hi kept 1.4 to 1.6 mV, and with 6 against 52 its threshold after a high decision, -77.76 mV, missed the row by 0.06 mV. Without mismatch the two see the same inputs in the cell's own frame, two cycles apart in the bench's interleaved search; the cause was not found.
      - medium
-     - cmp_thr takes 6 against 51, which balances the worst errors at slow and fast as measured.
+     - cmp_thr takes 6 against 51, which balanced the worst errors at slow and fast as the bench read them before it warmed up. Read warm (P9), threshold_error is 9.16 mV at slow and 11.65 mV at fast, the latter cmp_lo's after a high decision, in the ``signoff run`` of the warm comparator bench (2026-12-22).
      - The comparator bench after extraction (threshold_error); see Attempts on the threshold row with the preamplifier.
+   * - P9
+     - Thresholds were read 2 to 8 ns after power-up, before the sense pairs' self-heating settled: cmp_hi about 1 mV high at fast.
+     - high
+     - A 60 ns warm operating point precedes the search; threshold_error misses at fast.
+     - ``signoff run``, 2026-12-22.
 
 Attempts on the threshold row with the preamplifier
 ---------------------------------------------------
 
-Each attempt is the extracted comparator bench without mismatch (``signoff sim signoff/dfe_slice.toml comparator --samples 0``, 2026-12-21). cmp_hi's thresholds after a low and after a high decision are in mV.
+Each attempt is the extracted comparator bench without mismatch (``signoff sim signoff/dfe_slice.toml comparator --samples 0``). Every row but the last was read on 2026-12-21 by the bench before P9, 2 to 8 ns after a power-up; the last row is read warm, the ``signoff run`` of the warm comparator bench (2026-12-22). cmp_hi's thresholds after a low and after a high decision are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -313,9 +318,9 @@ Each attempt is the extracted comparator bench without mismatch (``signoff sim s
    * - The same with the sign pair's bases 0.35 V under VDD and its standing current (P5, P6)
      - cmp_hi slow 76.63 / 75.26 (1.38), fast 56.59 / 57.34; cmp_lo slow -75.26 / -77.76 (2.5); threshold_error 11.06 (slow, cmp_lo), 10.11 (fast), 8.32 (cold_low), 3.17 (typ)
      - missed at slow by 0.06 mV (P8)
-   * - As built: 6 against 51
-     - cmp_hi slow 76.00 / 74.62 (1.38), fast 56.05 / 56.80, cold_low 59.48 / 58.10, typ 63.21 / 62.96; cmp_lo slow -74.62 / -76.75 (2.13); threshold_error 10.05 (slow), 10.65 (fast), 8.73 (cold_low), 3.74 (typ)
-     - met, 0.35 mV to spare at fast
+   * - As built: 6 against 51, read warm
+     - cmp_hi slow 75.86 / 73.73 (2.13), fast 55.17 / 55.80, cold_low 58.95 / 57.20, typ 62.28 / 62.16; cmp_lo slow -73.73 / -75.86 (2.13), fast -55.80 / -55.05; threshold_error 9.16 (slow), 11.65 (fast, cmp_lo), 9.62 (cold_low), 4.67 (typ)
+     - missed at fast by 0.65 mV (P9)
 
 Findings while building the latch comparators
 ---------------------------------------------
@@ -399,7 +404,7 @@ These came from the comparator bench on the first built latches, without a pream
    * - L14
      - The comparator bench's 84 runs and the trim bench's four made CI 57 min 47 s on eight cores (finding 8). Centring each search on a static threshold shortens it, but the comparator bench's searches now end about 3 ns sooner after power-up, with the instances' thermal time constant about 5 ns, and cmp_hi's thresholds at slow rose by 0.3 to 0.4 mV (threshold_error 10.51 mV against 10.11).
      - medium
-     - The comparator bench first runs a servo with the clock held in track (3 ns at a 50 ps step) and searches ±16 mV in 8 steps about each comparator's static threshold (it searched ±120 mV in 12 steps about the target); three presets at the end time the clock-to-output delay. The trim bench drops cmp_lo (cmp_hi mirrored without mismatch), holds each code of its DC walk 1 ns (2 ns for +15 to +16) and bisects ±8 mV in 7 steps about brackets from its DC walk.
+     - The comparator bench then first ran a servo with the clock held in track (3 ns at a 50 ps step; the servo now runs in the warm operating point of P9) and searches ±16 mV in 8 steps about each comparator's static threshold (it searched ±120 mV in 12 steps about the target); three presets at the end time the clock-to-output delay. The trim bench drops cmp_lo (cmp_hi mirrored without mismatch), holds each code of its DC walk 1 ns (2 ns for +15 to +16) and bisects ±8 mV in 7 steps about brackets from its DC walk.
      - Typ, extracted, both decks at once on one machine, one thread each, with other runs beside them: 2 min 19 s against 3 min 12 s for the comparator bench (the new deck before its three delay cycles were added). ``signoff sim`` of both benches at the four corners (2026-12-21) and the clean-clone CI run of c71050e (finding 8), whose sampled comparator runs took 167 to 197 s each against 201 s before: less gain than the side-by-side run showed, as every trial of the narrower search lies near the threshold, where the regeneration is slow. The trim bench's clocked transient starts from an operating point that signoff notes as found only by ngspice's transient fallback (its servo nodes float while the servo is off, as the comparator bench's did before their 1 Gohm); this was so before the change as well and is not mended yet.
 
 Cases of the second review

@@ -184,19 +184,19 @@ cmp_thr with 6 against 51 in its preamplifier and 4 regenerative instances a sid
      - 3.00
      - 2.38, 2.42
    * - sign-off, 40 samples
-     - 2.16
-     - 2.58
-     - 2.69
+     - 2.07
+     - 2.51
+     - 2.61
      - 2.38, 2.42
-   * - fresh draw, seed 1001, 40 samples
-     - 2.30
-     - 2.25
-     - 2.36
+   * - fresh draw, seed 1001, 39 samples
+     - 2.29
+     - 2.11
+     - 2.32
      - 2.38, 2.42
 
-The preamplifier's pair is now the largest term in every comparator, and the latch's terms come in at about the size the sizing gives them after the division by the gain: the master's sense pair at 0.9 to 1.3 mV against 1.22 mV, the regenerative pair at 0.6 to 1.5 mV against 0.64 to 0.98 mV. The regenerative pair of cmp_thr reaches the master's input at 1.7 (cmp_lo) to 2.1 (cmp_hi) times its own sigma of 2.65 mV, taking the gain of 3.6 that the step bench measures, against 1.3 in the sizing; cmp_zero's 8 instances a side halve its share. The loads and the other devices together stay under 0.6 mV. With 12 seeds each figure is known to about 20 %, so the shares of the variance that the study prints (their sum 210 % for cmp_hi and 51 % for cmp_lo) separate the large terms from the small ones and no finer. The fresh draw at slow, 40 samples that CI does not use, gives 2.30 / 2.25 / 2.36 mV against CI's 2.16 / 2.58 / 2.69 mV. The fresh draw lies under the 2.5 mV design target for all three, CI's draw over it for cmp_mid and cmp_lo, and both under the 3 mV row.
+The preamplifier's pair is now the largest term in every comparator, and the latch's terms come in at about the size the sizing gives them after the division by the gain: the master's sense pair at 0.9 to 1.3 mV against 1.22 mV, the regenerative pair at 0.6 to 1.5 mV against 0.64 to 0.98 mV. The regenerative pair of cmp_thr reaches the master's input at 1.7 (cmp_lo) to 2.1 (cmp_hi) times its own sigma of 2.65 mV, taking the gain of 3.6 that the step bench measures, against 1.3 in the sizing; cmp_zero's 8 instances a side halve its share. The loads and the other devices together stay under 0.6 mV. With 12 seeds each figure is known to about 20 %, so the shares of the variance that the study prints (their sum 210 % for cmp_hi and 51 % for cmp_lo) separate the large terms from the small ones and no finer. The fresh draw at slow, 40 samples that CI does not use, gives 2.29 / 2.11 / 2.32 mV over the 39 that gave figures (in one, cmp_mid left a trial undecided at 0.5 uV, which the bench refuses) against CI's 2.07 / 2.51 / 2.61 mV. The fresh draw lies under the 2.5 mV design target for all three, CI's draw over it for cmp_mid and cmp_lo, and both under the 3 mV row.
 
-Run: ``python3 -m kumcml.benches.contributors --cells <signoff's extracted cmp_thr and cmp_zero> --corner slow --samples 12 --groups all,pre_sense,pre_load,sense,regen,load+clock+neutral+tail+slave+trim --jobs 6``, 2026-12-21, beside the fresh draw ``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001``. The 40-sample figures are from ``signoff run`` on the same cells.
+Run: ``python3 -m kumcml.benches.contributors --cells <signoff's extracted cmp_thr and cmp_zero> --corner slow --samples 12 --groups all,pre_sense,pre_load,sense,regen,load+clock+neutral+tail+slave+trim --jobs 6``, 2026-12-21, on the comparator bench before its warm operating point (Comparator bench cost, Warm operating point); it was not run again. The sign-off row and the fresh draw (``signoff sim signoff/dfe_slice.toml comparator --corner slow --seed 1001``) are from the warm bench on the same cells, 2026-12-22, the first from its ``signoff run``.
 
 Capacitance and current
 -----------------------

@@ -13,8 +13,10 @@ from kumcml.benches import runner
 
 from conftest import ROOT
 
-# delay_hi_ps of `signoff sim signoff/dfe_slice.toml comparator --schematic --corner typ --samples 0` on the
-# cells of this commit (2026-12-21), measured by the bench's walk back from the end of its last two presets
+# delay_hi_ps of `signoff sim signoff/dfe_slice.toml comparator --schematic --corner typ --samples 0` on these
+# cells (2026-12-21), measured by the bench's walk back from the end of its last two presets. That was the deck
+# before its warm operating point: the deck as it stands stops on the schematic at typ in those presets, and on
+# the extracted cells it reads 0.2 ps (1 %) more than the deck before (Comparator bench cost, Warm operating point).
 BENCH_TYP_SCHEMATIC_PS = 14.473
 
 DECK = """* cmp_thr clock to output by .meas
