@@ -54,7 +54,7 @@ Findings of the design review
      - CI does not fit 60 minutes on two cores.
      - medium
      - .ci/run prints each step's wall time. Since the bench-cost change (2026-12-21) both benches search inside the transient: the bisection runs in the circuit (benches/bisect.spice), the comparator bench's clocked transient runs without a stop and the trim bench's stops once a code, each input changes in 1 ps between two time points, and ngspice uses its KLU solver. One extracted comparator run at typ took 43.7 s of CPU against 73.1 s for the deck before, one trim run 197.5 s against 296.2 s (Comparator bench cost, One transient a search). The warm operating point of P9 raised the comparator run at typ to 56.8 s from 42.1 s, both measured on the same machine and cells (Comparator bench cost, Warm operating point). Before it the comparator bench had been cut to 0.46 of its CPU time by a 5 ps largest step and clock phases without breakpoints, and both benches had come to search about static thresholds (finding L14).
-     - With the summing node's cells and benches, the clean-clone .ci/run of 6e49869 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 69 min 9 s: install 8 s, make 44 s, check 4098 s (pytest 52 s, drc 21 s, lvs 19 s, pex 18 s, spec 3681 s over 96 runs, faults 281 s with all four caught, then the preamplifiers' step bench and the miss list), 135.6 CPU-minutes in all (user 8076 s, system 58 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. The four ac runs took 4 min 2 s to 4 min 58 s each and the four tap runs 41 to 48 s, two at a time, about 21 CPU-minutes together; about 44 CPU-minutes of the two-core 180 remain for the pattern, hysteresis and pattern_fast benches and the slice's faults, against the 42 that the plan's CI section gives them. Before it, The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
+     - With the warm comparator bench (P9), the clean-clone .ci/run of ce9eac9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-22) passed in 65 min 30 s: install 6 s, make 32 s, check 3892 s (pytest 43 s, drc 16 s, lvs 17 s, pex 17 s, spec 3495 s over 96 runs, faults 287 s with three of the four counted as caught and ratio_one open in signoff/pending, then the preamplifiers' step bench and the miss list), 128.9 CPU-minutes in all (user 7680 s, system 54 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN with figures equal to the eight-core ``signoff run`` to the last digit. Its 84 comparator runs took 47 to 76 s each (median 59 s), two at a time, against 35 to 107 s (median 53 s) in the CI run of b6d51a9, since the warm operating point replaces the gmin-stepped one that made some sampled runs slow (B6). Before it, with the summing node's cells and benches, the clean-clone .ci/run of 6e49869 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 69 min 9 s: install 8 s, make 44 s, check 4098 s (pytest 52 s, drc 21 s, lvs 19 s, pex 18 s, spec 3681 s over 96 runs, faults 281 s with all four caught, then the preamplifiers' step bench and the miss list), 135.6 CPU-minutes in all (user 8076 s, system 58 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. The four ac runs took 4 min 2 s to 4 min 58 s each and the four tap runs 41 to 48 s, two at a time, about 21 CPU-minutes together; about 44 CPU-minutes of the two-core 180 remain for the pattern, hysteresis and pattern_fast benches and the slice's faults, against the 42 that the plan's CI section gives them. Before it, The clean-clone .ci/run of b6d51a9 held to two cores (``taskset -c 0,1``, empty HOME, CI=true, a read-only copy of shared/ beside it, 2026-12-21) passed in 53 min 14 s: install 9 s, make 29 s, check 3156 s (pytest 46 s, layout matching, rebuilt and lock, drc 71 s, lvs 4 s, pex 4 s, spec 2811 s, faults 207 s with both caught, then the preamplifiers' step bench and the miss list), 101.2 CPU-minutes in all (user 6033 s, system 41 s, by ``/usr/bin/time -v``), ending SIGNOFF OPEN. Two cores give 180 CPU-minutes in 90 minutes, which leaves about 79 CPU-minutes for the slice benches, against the 62 that the plan's CI section gives the ac, hysteresis, pattern and pattern_fast benches and the slice's faults; the wall-clock margin is about 37 minutes. Its spec step ran 88 runs with 0.9 % of its core-seconds idle: the 80 sampled comparator runs first (35 to 107 s each, median 53 s, two at a time), then the four trim runs (212 to 236 s), then the comparator's four corners (about 70 s each). Its figures equal those of ``signoff run --only spec`` on eight cores to the last digit. Before it on two cores: the clean-clone run of ee1af56 (input changes of 5 ps without time points) took 47 min 17 s and 88.0 CPU-minutes and failed, 8 of the 40 samples at slow stopping at a delay preset (B2); that of 56be3cd took 53 min 54 s and 101.5 CPU-minutes with the spec step open, and failed on the dummy_removed fault's build (B4). On eight cores signoff starts the four trim runs after the 80 sampled comparator runs, though signoff/dfe_slice.toml lists the trim bench first, so the longest runs start last: in ``signoff run signoff/dfe_slice.toml --only spec`` with the benches of 56be3cd on eight cores the spec step took 653 s, the trim runs (180 to 202 s) started at 443 to 451 s, from about 530 s only they ran, and 12.4 % of the step's core-seconds were idle, about 80 s of the step; in the clean-clone CI run of 9647f58 on eight cores the same tail left 4 of 8 cores idle for about 5 minutes, 10.5 % of its 1425 s spec step. Signoff's order of runs is its own. The runs before the bench-cost change: A clean-clone .ci/run of f2848dd held to two cores (``taskset -c 0,1``, empty HOME, 2026-12-20): install 10 s, make 17 s, check 2765 s (pytest 23 s, drc 90 s, the comparator benches 2740 s), 2792 s in all, ending SIGNOFF OPEN. The same run of 0134935, whose cells and benches are f2848dd's, on six cores (``taskset -c 2-7``): 1023 s. Two cores leave about 13 minutes of the 60 for the slice's benches, so the pattern benches must still meet the 3 CPU-minute budget of the plan. With the trim DAC and its bench, the clean-clone CI run of 0b11cc1 on eight cores took 57 min 47 s (install 11 s, make 24 s, the rest in check: the comparator bench's 84 runs, now with a 12-step search and larger cells, then the trim bench's four runs of about 20 minutes each, then both faults in 124 s), ending SIGNOFF FAIL on offset_sigma_mid (3.009 mV at slow), which then went into signoff/pending. It leaves no room on eight cores, and two cores are out of reach; the trim bench's clocked search (about 430 cycles a corner) is the first place to save. With both benches searching about static thresholds (finding L14), the clean-clone CI run of c71050e on eight cores (empty HOME, 2026-12-21) took 45 min 54 s: install 12 s, make 38 s (the npn13G2 tables included), check 2704 s (pytest 56 s, drc, lvs and pex 34 s, spec 2536 s: the 80 sampled comparator runs of 167 to 197 s each, then the trim bench's four runs of about 10 minutes beside the comparator's four corners; faults 109 s), ending SIGNOFF OPEN. The margin is some 14 minutes on eight cores, and two cores remain out of reach. With the preamplified comparators, the clean-clone CI run of 9647f58 on eight cores (empty HOME, a copy of shared/ beside it, 2026-12-21) took 26 min 38 s: install 7 s, make 24 s, check 1567 s (pytest 37 s, drc, lvs and pex 17 s, spec 1429 s, faults 69 s, then the preamplifiers' step bench and the miss list), 178 CPU-minutes in all, ending SIGNOFF OPEN. On two cores that is about 89 minutes of simulation alone, before any slice bench, so two cores remain out of reach; that is the bench-cost issue.
    * - 9
      - The loop has no margin at 7.5 GS/s.
      - medium
@@ -185,7 +185,7 @@ The bench-cost change (finding 8) measured the comparator and trim benches by ph
    * - B6
      - The sampled comparator runs cost more than the corner run at the same number of time points: in the two-core CI run of b6d51a9 they took 35 to 107 s each (median 53 s), and the four slowest, run again two at a time on cores of their own, took 62 to 99 s of CPU (typ samples 6, 19, 8 and 9), against 43.7 s for the typ corner and the 60 s that the bench-cost issue asked of a run; typ sample 6 took 2335 time points against 2329 for the corner.
      - low
-     - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV. Since P9 the clocked transient starts from the warm operating point, a transient of its own without gmin stepping. The whole CI stays within its two-core budget (finding 8).
+     - None yet. ``rusage all`` after typ sample 6 puts the difference in the clocked transient's operating point: 18.5 s of its 56.7 s of analysis, against 2.2 s of 43.1 s at the typ corner, with the same iterations (8316 against 8270) and time points in the transient itself; the operating point with mismatch needs longer gmin stepping. Skipping it (``uic``) moved thresholds by up to 0.69 mV. Since P9 the clocked transient starts from the warm operating point, a transient of its own without gmin stepping; in the clean-clone CI run of ce9eac9 on two cores the 84 comparator runs took 47 to 76 s each (finding 8). The whole CI stays within its two-core budget (finding 8).
      - The two-core CI run of b6d51a9, the runs again of its four slowest samples, and ``rusage all`` of typ sample 6 and of the typ corner (2026-12-21).
 
 Findings while building the summing node
