@@ -502,7 +502,7 @@ One extracted run at typ, the deck that signoff generates, each run under ``/usr
    * - both
      - 48.7 s
 
-A 40 ns operating point leaves the thresholds 0.05 mV above the settled ones. Five clocked cycles gave the same thresholds as ten to 0.2 uV, since nothing is left to settle after the power-up; the ten stay. ``signoff sim signoff/dfe_slice.toml comparator`` of all 84 runs, eight at a time on eight cores, took 5877 CPU-seconds against 4535 for the deck before. In the clean-clone CI run of ce9eac9 on two cores the 84 runs took 47 to 76 s each (median 59 s), against 35 to 107 s (median 53 s) in that of b6d51a9: the warm operating point needs no gmin stepping, which had made some sampled runs slow, and the whole CI took 128.9 CPU-minutes against 135.6 for 6e49869 (design review, finding 8).
+A 40 ns operating point leaves the thresholds at typ 0.05 mV further from zero than the settled ones. Five clocked cycles gave the same thresholds as ten to 0.2 uV, since nothing is left to settle after the power-up; the ten stay. ``signoff sim signoff/dfe_slice.toml comparator`` of all 84 runs, eight at a time on eight cores, took 5877 CPU-seconds against 4535 for the deck before. In the clean-clone CI run of ce9eac9 on two cores the 84 runs took 47 to 76 s each (median 59 s), against 35 to 107 s (median 53 s) in that of b6d51a9: the warm operating point needs no gmin stepping, which had made some sampled runs slow, and the whole CI took 128.9 CPU-minutes against 135.6 for 6e49869 (design review, finding 8).
 
 Settings tried and dropped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
