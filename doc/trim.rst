@@ -3,6 +3,8 @@ Offset-trim DAC
 
 Each comparator carries a sign and 5-bit magnitude current DAC that moves its threshold. The static code TR5..TR0 (0 or VDD) sets it: TR0 to TR4 are the magnitude's bits and TR5 the sign, high for a negative code. The DAC sinks its current from one of the preamplifier's two loads. A positive code pulls the output PP down, so the threshold rises; a negative code pulls PN down and lowers it. cmp_lo is cmp_thr with its inputs and outputs swapped, so its positive codes lower the bench's threshold.
 
+The embedded threshold follows VT ln N, so a code found at one temperature does not hold at another; find the codes at the operating temperature.
+
 Nothing in the DAC is clocked. The preamplifier is clock-free too, so the latch always sees a balanced input at the trimmed threshold, and the clocked threshold moves with the static one (the 16QAM DFE paper, section II.B, names the imbalance that a DAC at the first latch's output would cause). The DAC of the comparators without a preamplifier sat on the master's outputs and had to be switched off while the master held, which made its clocked step at the sign change and its clocked range miss the rows (design review, L10 and L12).
 
 Circuit

@@ -15,7 +15,7 @@ kumcml size latch --swing 300m --rate 5G --threshold +67m -o build/cmp_thr
 
 `size latch` sizes one comparator on its own. It writes the sized cell as `cell.json` and prints its predictions at every corner of the specification (typ, slow, fast, cold_low): the tail currents and loads of the preamplifier, master and slave, the preamplifier's sense pair, its threshold with the nF VT ln N, r_e and self-heating terms, the preamplifier's gain and time constant tau_P with the capacitance on each of its outputs, the offset sigma split into the preamplifier's pair, its loads and the latch's terms over the gain, the input capacitance at balance and at 6 GHz, the R_S that the large side implies for a 6 GHz summing node at cold_low and the slice current and power at fast that it costs, the clock-to-output delay, the trim DAC's LSB current, its steps at the centre and end codes and its range for each sign, the supply current, and the operating-point Vce of every npn13G2 against a 1.3 V design rule. The preamplifier's load is chosen for a gain of 3.5 at slow; the sizing refuses a design whose gain at slow falls under 3.4, whose tau_P at slow exceeds 25 ps at 5 GS/s (scaled with the rate), or whose trim range falls under 20 mV at any corner, and says which limit failed. `--sense 6:52` sets the preamplifier's sense pair (small side first), `--pre-tail` its tail current (2.5m by default), `--regen 8` the latch's regenerative pair instances a side (4 by default), `--master-swing` the master's swing (0.4 of the output swing by default) and `--master-tail` the master's tail current (`--tail` by default).
 
-The comparator has the ports INP/INN, CKP/CKN, OUTP/OUTN, VBN (the bias mirror's gate), TR0 to TR5 (the static trim code, 0 or VDD), VDD and VSS. The preamplifier's unequal sense pair of separate Nx = 1 instances embeds the threshold, and its outputs PP/PN drive the master's equal sense pair directly. The master tracks while CKN is high, so the decision is taken at the CKP rising edge; neutralising junctions cancel the slave's kickback into the master. The trim DAC is a static sign and 5-bit magnitude current DAC into the preamplifier's loads (TR5 high for a negative code, which lowers the threshold); nothing in it is clocked. The typed cell lists the preamplifier as a part with its own ports. The design notes in doc/ hold the details: Offset-trim DAC describes the DAC and its bench, Design review findings lists the findings behind these choices, Offset budget of the comparators splits the offset by device group, and Comparator bench cost records what the benches cost. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m); a negative threshold is written `--threshold=-67m`. Bad input gives one line on stderr, exit status 2, and no file.
+The comparator has the ports INP/INN, CKP/CKN (the clock, 0.15 V either side of VDD - 0.92 V, at which every figure here was measured; the clock pair's collector-emitter voltage rises one for one as that level falls), OUTP/OUTN, VBN (the bias mirror's gate), TR0 to TR5 (the static trim code, 0 or VDD), VDD and VSS. The preamplifier's unequal sense pair of separate Nx = 1 instances embeds the threshold, and its outputs PP/PN drive the master's equal sense pair directly. The master tracks while CKN is high, so the decision is taken at the CKP rising edge; neutralising junctions cancel the slave's kickback into the master. The trim DAC is a static sign and 5-bit magnitude current DAC into the preamplifier's loads (TR5 high for a negative code, which lowers the threshold); nothing in it is clocked. The typed cell lists the preamplifier as a part with its own ports. The design notes in doc/ hold the details: Offset-trim DAC describes the DAC and its bench, Design review findings lists the findings behind these choices, Offset budget of the comparators splits the offset by device group, and Comparator bench cost records what the benches cost. `emit spice` and `emit gds` write the subcircuit and the layout from that file only. Figures take SI suffixes (300m, 5G, +67m); a negative threshold is written `--threshold=-67m`. Bad input gives one line on stderr, exit status 2, and no file.
 
 `kumcml characterise npn13G2 --corners typ,fast,slow` runs the kit's npn13G2 in ngspice for Nx = 1 to 10 over collector currents from 10 uA to 3 mA an emitter at Vce = 1.0 V, one ngspice run a corner and Nx spread over the cores, and writes a table of Vbe, beta, gm, Cbe, Cbc and fT a corner (`npn13G2_CORNER.csv`) with a plot of fT and gm. The sizing reads the committed tables in data/characterisation for the HBT's capacitances and transit time; `make tables` writes them and the plots in doc/characterisation, and the design note npn13G2 characterisation describes the method and the checks.
 
